@@ -3,7 +3,7 @@
 import shutil
 import sys
 
-from . import characterise, cells, cli, jobs, kit, spec
+from . import characterise, cells, jobs, kit, spec
 
 RUNS = jobs.ROOT / "build" / "bench"
 
@@ -14,7 +14,7 @@ def main(argv=None):
 
     # time each cell's decks alone, one after another, so no run shares a core
     print(f"{'cell':34} {'points':>6} {'nldm s':>8} {'s/point':>8} {'leakage s':>10}")
-    for name in cli.SAMPLE:
+    for name in cells.SAMPLE:
         cell, grid = cells.cell(name), grids[name]
         found = {job.name: job for job in characterise.make_jobs(cell, corner, grid, header)}
         nldm, leakage = found[f"nldm_{cell.inputs[0]}"], found["leakage"]

@@ -9,6 +9,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from onloaddelay import spice
+from onloaddelay.errors import ProjectError
 from onloaddelay.kit import model_lines
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,6 +44,14 @@ WIDTH_STEP = 0.01
 
 SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 SIZES = (4, 8, 16)
+
+# cells that CI characterises at every corner, and whose Verilog models carry specify delays
+SAMPLE = ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__clkinv_4", "onloaddelay__inv_lvt_4", "onloaddelay__buf_hvt_16",
+          "onloaddelay__nand2_hvt_4")
+
+
+class CellError(ProjectError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -171,7 +180,7 @@ def cell(name):
     for found in all_cells():
         if found.name == name:
             return found
-    raise KeyError(f"no cell {name}")
+    raise CellError(f"unknown cell {name}: neither an own cell of onloaddelay.cells nor a kit anchor")
 
 
 # netlists
@@ -186,11 +195,13 @@ def netlist(cell):
 
 # Verilog models
 
-def _time_divisor(library):
-    unit = str(library.get("time_unit", "1ns")).strip("\"")
+def _time_divisor(liberty_path, library):
+    if library.get("time_unit") is None:
+        raise CellError(f"{liberty_path}: no time_unit")
+    unit = str(library["time_unit"]).strip("\"")
     found = re.fullmatch(r"(1|10|100)(ps|ns|us)", unit)
     if not found:
-        raise ValueError(f"unknown Liberty time unit {unit}")
+        raise CellError(f"{liberty_path}: unknown time unit {unit}")
     per_nanosecond = {"ps": 1000, "ns": 1, "us": 0.001}[found[2]]
     return per_nanosecond / int(found[1])
 
@@ -201,41 +212,41 @@ def _middle(table):
 
 
 def specify_delays(liberty_path, cell_name):
-    """{input: (rise, fall)} in ns at the middle index of each cell_rise and cell_fall table; empty
-    when the Liberty file or the cell is missing."""
+    """{input: (rise, fall)} in ns at the middle index of each cell_rise and cell_fall table."""
     liberty_path = Path(liberty_path)
     if not liberty_path.is_file():
-        return {}
+        raise CellError(f"{liberty_path} is missing, so {cell_name} has no specify delays")
     library = parse_liberty(liberty_path.read_text())
     found = [group for group in library.get_groups("cell") if str(group.args[0]).strip("\"") == cell_name]
     if not found:
-        return {}
+        raise CellError(f"{liberty_path}: no cell {cell_name}")
 
     # Find each input's arc on the output pin.
     facts = cell(cell_name)
-    divisor = _time_divisor(library)
+    divisor = _time_divisor(liberty_path, library)
     pins = [pin for pin in found[0].get_groups("pin") if str(pin.args[0]).strip("\"") == facts.output]
     if len(pins) != 1:
-        raise ValueError(f"{liberty_path}: {cell_name} has no single output pin {facts.output}")
+        raise CellError(f"{liberty_path}: {cell_name} has no single output pin {facts.output}")
     delays = {}
     for pin in facts.inputs:
         arcs = [arc for arc in pins[0].get_groups("timing") if str(arc.get("related_pin")).strip("\"") == pin]
         if len(arcs) != 1:
-            raise ValueError(f"{liberty_path}: {cell_name} has no single arc {pin} to {facts.output}")
+            raise CellError(f"{liberty_path}: {cell_name} has no single arc {pin} to {facts.output}")
         rise = _middle(arcs[0].get_group("cell_rise")) / divisor
         fall = _middle(arcs[0].get_group("cell_fall")) / divisor
         delays[pin] = (rise, fall)
     return delays
 
 
-def verilog(cell, liberty_path=SAMPLE_LIBRARY):
+def verilog(cell, liberty_path):
+    """The cell's Verilog model, with specify delays from liberty_path, or none where liberty_path is None."""
     ports = (*cell.inputs, cell.output)
     lines = [f"// {GENERATED}", "`timescale 1ns/1ps", "", f"module {cell.name} ({', '.join(ports)});"]
     lines += [f"  input {pin};" for pin in cell.inputs]
     lines += [f"  output {cell.output};", "", f"  {KINDS[cell.kind].primitive} ({', '.join((cell.output, *cell.inputs))});"]
 
-    delays = specify_delays(liberty_path, cell.name)
-    if delays:
+    if liberty_path is not None:
+        delays = specify_delays(liberty_path, cell.name)
         lines += ["", "  specify"]
         lines += [f"    ({pin} => {cell.output}) = ({rise!r}, {fall!r});" for pin, (rise, fall) in delays.items()]
         lines += ["  endspecify"]
@@ -251,7 +262,8 @@ def rendered(liberty_path=SAMPLE_LIBRARY):
     for found in own_cells():
         files[f"{found.name}.spice"] = netlist(found)
     for found in all_cells():
-        files[f"{found.name}.v"] = verilog(found, liberty_path)
+        # cells outside the CI sample have no characterised tables yet, so no delays
+        files[f"{found.name}.v"] = verilog(found, liberty_path if found.name in SAMPLE else None)
     return files
 
 

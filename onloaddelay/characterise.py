@@ -10,7 +10,10 @@ from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 
+import numpy as np
+
 from . import cells, jobs, kit, spec
+from .errors import ProjectError
 
 ROOT = jobs.ROOT
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -28,8 +31,11 @@ SETTLE_FRACTION = 0.01
 PIN_CAP_SLEW = 50e-12
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
 
+# Raise this when a parser below changes what it returns, so finished runs are parsed again.
+PARSER_VERSION = 1
 
-class CharacteriseError(RuntimeError):
+
+class CharacteriseError(ProjectError):
     pass
 
 
@@ -39,16 +45,39 @@ class Grid:
     loads: tuple
 
 
-def grids(path=GRIDS):
+def grids(path=None):
     """{cell: Grid} in seconds and farads, from the per-cell table in ns and pF."""
-    data = tomllib.loads(Path(path).read_text())
+    path = Path(path or GRIDS)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{path}: {error}") from None
     found = {}
     for name, entry in data.items():
-        slews, loads = [float(value) * 1e-9 for value in entry["slews_ns"]], [float(value) * 1e-12 for value in entry["loads_pf"]]
-        if len(slews) < 2 or len(loads) < 2 or slews != sorted(set(slews)) or loads != sorted(set(loads)) or min(slews + loads) <= 0:
-            raise CharacteriseError(f"grid of {name} in {path} is not two rising positive axes")
-        found[name] = Grid(tuple(slews), tuple(loads))
+        if not isinstance(entry, dict):
+            raise CharacteriseError(f"{path}: {name} is not a table of slews_ns and loads_pf")
+        unknown = sorted(set(entry) - {"slews_ns", "loads_pf"})
+        if unknown:
+            raise CharacteriseError(f"{path}: {name}: unknown key {', '.join(unknown)}")
+        slews = _axis(path, name, entry, "slews_ns", 1e-9)
+        loads = _axis(path, name, entry, "loads_pf", 1e-12)
+        found[name] = Grid(slews, loads)
     return found
+
+
+def _axis(path, name, entry, key, scale):
+    """One rising axis of finite positive numbers, scaled to seconds or farads."""
+    if key not in entry:
+        raise CharacteriseError(f"{path}: {name}: no {key}")
+    values = entry[key]
+    if not isinstance(values, list) or len(values) < 2:
+        raise CharacteriseError(f"{path}: {name}: {key} is not a list of two numbers or more")
+    for at, value in enumerate(values):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise CharacteriseError(f"{path}: {name}: {key} entry {at + 1} is {value!r}, not a finite positive number")
+        if at and value <= values[at - 1]:
+            raise CharacteriseError(f"{path}: {name}: {key} entry {at + 1} ({value!r}) does not rise above {values[at - 1]!r}")
+    return tuple(float(value) * scale for value in values)
 
 
 def fill(template, mapping):
@@ -60,9 +89,9 @@ def fill(template, mapping):
 
 
 def netlist(cell):
-    """The subcircuit text of a cell: the kit's for an anchor, the generated file for an own cell."""
+    """The subcircuit text of a cell: the kit's with its fingers merged for an anchor, the generated file for an own cell."""
     if cell.name.startswith(kit.LIBRARY):
-        return kit.subcircuit(cell.name)
+        return kit.merge_fingers(kit.subcircuit(cell.name))
     path = ROOT / "cells" / f"{cell.name}.spice"
     if not path.is_file():
         raise CharacteriseError(f"{path} is missing; run python -m onloaddelay.cells")
@@ -113,9 +142,9 @@ def sense_of(cell, pin):
     return sense[pin] if isinstance(sense, dict) else sense
 
 
-def common(cell, corner, header, pin):
-    """Template values shared by the three decks."""
-    text, sides = netlist(cell), side_levels(cell, pin)
+def common(cell, corner, header, pin, text=None):
+    """Template values shared by the three decks; text replaces the cell's own subcircuit."""
+    text, sides = text or netlist(cell), side_levels(cell, pin)
     return {
         "cell": cell.name, "corner": corner.name, "temp": f"{corner.temp:g}", "vdd": f"{corner.vdd:g}",
         "models": "\n".join(kit.model_lines(corner.process)), "options": OPTIONS, "netlist": text,
@@ -124,7 +153,7 @@ def common(cell, corner, header, pin):
     }
 
 
-def nldm_deck(cell, corner, grid, header, pin=None):
+def nldm_deck(cell, corner, grid, header, pin=None, text=None):
     pin = pin or cell.inputs[0]
     vdd, falling = corner.vdd, inverting(cell, pin)
     edges = ("fall", "rise") if falling else ("rise", "fall")
@@ -136,7 +165,7 @@ def nldm_deck(cell, corner, grid, header, pin=None):
         return [f"{fraction * vdd:.6g}" for fraction in (input_edge.input, output.output, start, end)]
 
     first, second = marks(edges[0]), marks(edges[1])
-    mapping = common(cell, corner, header, pin) | {
+    mapping = common(cell, corner, header, pin, text) | {
         "slews": " ".join(f"{value:.6g}" for value in grid.slews),
         "loads": " ".join(f"{value:.6g}" for value in grid.loads),
         "guess": f"{FIRST_GUESS:g}", "start": f"{START:g}", "ramp_per_slew": f"{ramp_per_slew(header):.9g}",
@@ -269,7 +298,13 @@ def assemble(cell, corner, grid, values):
         cap = values[f"pin_cap_{pin}"]
         if abs(cap["first_end"] - (0 if falling else vdd)) > SETTLE_FRACTION * vdd or abs(cap["second_end"] - (vdd if falling else 0)) > SETTLE_FRACTION * vdd:
             raise CharacteriseError(f"pin capacitance run of {pin} did not settle")
-        capacitance[pin] = {"rise": abs(cap["rise_charge"]) / vdd, "fall": abs(cap["fall_charge"]) / vdd}
+
+        # The source delivers charge on the rising input and takes it back on the falling one, and
+        # ngspice counts current into the source's positive node, so the rise charge is negative.
+        if cap["rise_charge"] >= 0 or cap["fall_charge"] <= 0:
+            raise CharacteriseError(f"pin capacitance run of {pin}: charge of the wrong sign "
+                                    f"(rise {cap['rise_charge']:.4g} C, fall {cap['fall_charge']:.4g} C)")
+        capacitance[pin] = {"rise": -cap["rise_charge"] / vdd, "fall": cap["fall_charge"] / vdd}
 
         # leakage of the states reached after the input rises and after it falls
         after_rise = leakage[next(when for when, levels in states(cell) if levels == sides | {pin: 1})]
@@ -290,6 +325,19 @@ def assemble(cell, corner, grid, values):
                          "fall_transition": fall[1], "rise_energy": rise[2], "fall_energy": fall[2]})
         arcs[pin] = rows
     return arcs, {"capacitance": capacitance, "leakage": leakage}
+
+
+def grid_arrays(name, grid, rows, quantities=QUANTITIES):
+    """{quantity: slews x loads array} of one arc's rows, after checking each row's slew and load against the grid."""
+    shape = (len(grid.slews), len(grid.loads))
+    if len(rows) != shape[0] * shape[1]:
+        raise CharacteriseError(f"{name}: {len(rows)} table rows for a {shape[0]} x {shape[1]} grid")
+    for at, row in enumerate(rows):
+        slew, load = grid.slews[at // shape[1]], grid.loads[at % shape[1]]
+        if not (math.isclose(row["slew"], slew, rel_tol=1e-6) and math.isclose(row["load"], load, rel_tol=1e-6)):
+            raise CharacteriseError(f"{name}: table row {at + 1} is at {row['slew']:.4g} s, {row['load']:.4g} F "
+                                    f"where the grid has {slew:.4g} s, {load:.4g} F")
+    return {quantity: np.array([row[quantity] for row in rows]).reshape(shape) for quantity in quantities}
 
 
 def write_tables(folder, cell, arcs, scalars):

@@ -1,15 +1,20 @@
 """onloaddelay command line"""
 
 import argparse
-import json
 import sys
 import time
 from pathlib import Path
 
 from . import cells, characterise, gridstudy, jobs, liberty, spec
+from .errors import ProjectError
 
-SAMPLE = ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__clkinv_4", "onloaddelay__inv_lvt_4", "onloaddelay__buf_hvt_16", "onloaddelay__nand2_hvt_4")
-FAILURES = Path("build") / "lib" / "left_out.json"
+BUILD = jobs.ROOT / "build"
+
+# exit statuses
+DONE = 0
+LEFT_OUT = 1
+STOPPED = 2
+INTERRUPTED = 130
 
 
 def _corners(text):
@@ -19,36 +24,56 @@ def _corners(text):
     names = text.split(",")
     unknown = [name for name in names if name not in every]
     if unknown:
-        raise SystemExit(f"unknown corner {', '.join(unknown)}")
+        raise ProjectError(f"{spec.LIMITS_FILE}: no corner {', '.join(unknown)}")
     return names
 
 
 def _cells(text):
-    return list(SAMPLE) if text == "sample" else text.split(",")
+    """Cell names, each checked against the cell table and the grids before anything runs or is written."""
+    names = list(cells.SAMPLE) if text == "sample" else text.split(",")
+    grids = characterise.grids()
+    for name in names:
+        cells.cell(name)
+        if name not in grids:
+            raise ProjectError(f"{characterise.GRIDS}: {name}: no grid")
+    return names
 
 
-def build(cells, corners, workers=None, stream=sys.stdout):
-    """Characterise, then write one library a corner. Returns {corner: {cell: why it is left out}}."""
+def build(names, corners, workers=None, folder=BUILD, stream=None):
+    """Characterise, then write one library a corner. Returns {corner: {cell: why}} of the cells left out unlisted."""
+    folder, stream = Path(folder), stream or sys.stdout
     started = time.monotonic()
-    failures = characterise.characterise(cells, corners, workers)
-    print(f"characterised {len(cells)} cells at {len(corners)} corners in {time.monotonic() - started:.0f} s", file=stream, flush=True)
-    left_out = {}
+    failures = characterise.characterise(names, corners, workers, tables=folder / "tables", runs=folder / "runs")
+    print(f"characterised {len(names)} cells at {len(corners)} corners in {time.monotonic() - started:.0f} s", file=stream, flush=True)
+    return write_libraries(names, corners, folder, failures, stream)
+
+
+def write_libraries(names, corners, folder=BUILD, failures=None, stream=None):
+    """Write the library of each corner and print what each holds. Returns {corner: {cell: why}} of unlisted misses."""
+    folder, failures, stream = Path(folder), failures or {}, stream or sys.stdout
+    unlisted = {}
     for corner in corners:
-        path, missing = liberty.write_library(corner, cells)
-        reasons = {name: failures.get(corner, {}).get(name, why) for name, why in missing.items()}
-        if reasons:
-            left_out[corner] = reasons
-        written = f"wrote {path.relative_to(jobs.ROOT)}" if path.exists() else f"wrote no {path.relative_to(jobs.ROOT)}"
-        print(f"{written} with {len(cells) - len(reasons)} of {len(cells)} cells", file=stream, flush=True)
-    jobs.write_atomic(jobs.ROOT / FAILURES, json.dumps(left_out, indent=1))
-    for corner, reasons in left_out.items():
+        written = liberty.write_library(corner, names, folder / "tables", folder / "lib")
+        held = len(names) - len(written.left_out) - len(written.listed)
+        if written.wrote:
+            print(f"wrote {written.path} with {held} of {len(names)} cells", file=stream, flush=True)
+        elif written.path.exists():
+            print(f"no tables at {corner}: kept the earlier {written.path}", file=stream, flush=True)
+        else:
+            print(f"no tables at {corner}: wrote no {written.path}", file=stream, flush=True)
+        for name, why in written.listed.items():
+            print(f"left out as listed in signoff/pending: {name} at {corner}", file=stream, flush=True)
+        for name, why in written.left_out.items():
+            unlisted.setdefault(corner, {})[name] = failures.get(corner, {}).get(name, why)
+    for corner, reasons in unlisted.items():
         for name, why in reasons.items():
-            print(f"left out: onloaddelay:liberty:{name}/{corner}/present  {why}", file=stream, flush=True)
-    return left_out
+            print(f"left out: {name} at {corner}: {why}", file=stream, flush=True)
+    return unlisted
 
 
-def delay_table(names, corner, stream=sys.stdout, tables=None, grids=None):
+def delay_table(names, corner, stream=None, tables=None, grids=None):
     """Print each cell's delays at the middle of its grid."""
+    stream = stream or sys.stdout
     tables = Path(tables or jobs.ROOT / characterise.TABLES) / corner
     grids = grids or characterise.grids()
     print(f"{'cell':34} {'slew ps':>8} {'load fF':>8} {'cell_rise':>10} {'cell_fall':>10} {'rise_tr':>9} {'fall_tr':>9}", file=stream)
@@ -64,14 +89,15 @@ def delay_table(names, corner, stream=sys.stdout, tables=None, grids=None):
               file=stream)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="onloaddelay")
-    commands = parser.add_subparsers(dest="command", required=True)
+def parser():
+    found = argparse.ArgumentParser(prog="onloaddelay")
+    found.add_argument("--build", default=str(BUILD), help="folder for runs, tables and libraries (default: build)")
+    commands = found.add_subparsers(dest="command", required=True)
     for name in ("characterise", "build"):
         command = commands.add_parser(name)
         command.add_argument("--cells", default="sample", help="comma-separated names, or sample")
         command.add_argument("--corners", default="all", help="comma-separated names, or all")
-        command.add_argument("--workers", type=int, default=None)
+        command.add_argument("--workers", type=int, default=None, help="ngspice runs at a time (default: the cores this process may use)")
     command = commands.add_parser("liberty")
     command.add_argument("--cells", default="sample")
     command.add_argument("--corners", default="all")
@@ -82,35 +108,50 @@ def main(argv=None):
     command.add_argument("--report", default=None, help="Markdown file for the table")
     command = commands.add_parser("run")
     command.add_argument("--workers", type=int, default=None)
-    arguments = parser.parse_args(argv)
+    return found
 
+
+def command(arguments):
+    folder = Path(arguments.build)
     if arguments.command == "characterise":
-        failures = characterise.characterise(_cells(arguments.cells), _corners(arguments.corners), arguments.workers)
+        names, corners = _cells(arguments.cells), _corners(arguments.corners)
+        failures = characterise.characterise(names, corners, arguments.workers, tables=folder / "tables", runs=folder / "runs")
         for corner, reasons in failures.items():
             for name, why in reasons.items():
                 print(f"failed: {name} at {corner}: {why}")
-        return 1 if failures else 0
+        return LEFT_OUT if failures else DONE
     if arguments.command == "liberty":
-        for corner in _corners(arguments.corners):
-            path, missing = liberty.write_library(corner, _cells(arguments.cells))
-            print(f"wrote {path} ({len(missing)} cells left out)")
-        return 0
+        names, corners = _cells(arguments.cells), _corners(arguments.corners)
+        return LEFT_OUT if write_libraries(names, corners, folder) else DONE
     if arguments.command == "build":
-        build(_cells(arguments.cells), _corners(arguments.corners), arguments.workers)
-        return 0
+        names, corners = _cells(arguments.cells), _corners(arguments.corners)
+        return LEFT_OUT if build(names, corners, arguments.workers, folder) else DONE
     if arguments.command == "gridstudy":
-        found = gridstudy.study(_cells(arguments.cells), _corners(arguments.corners), arguments.workers)
+        names, corners = _cells(arguments.cells), _corners(arguments.corners)
+        found = gridstudy.study(names, corners, arguments.workers, tables=folder / "tables", runs=folder / "runs")
         text = gridstudy.report(found)
         print(text)
         if arguments.report:
             jobs.write_atomic(arguments.report, text)
-        return 1 if any(worst.over for worst in found) else 0
+        return LEFT_OUT if any(worst.over for worst in found) else DONE
     if arguments.command == "run":
-        corner = spec.NOMINAL_CORNER
-        left_out = build(list(SAMPLE), [corner], arguments.workers)
-        delay_table(list(SAMPLE), corner)
-        return 1 if left_out else 0
-    return 2
+        names, corner = list(cells.SAMPLE), spec.NOMINAL_CORNER
+        left_out = build(names, [corner], arguments.workers, folder)
+        delay_table(names, corner, tables=folder / "tables")
+        return LEFT_OUT if left_out else DONE
+    return STOPPED
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return command(arguments)
+    except ProjectError as error:
+        print(f"onloaddelay: {error}", file=sys.stderr)
+        return STOPPED
+    except KeyboardInterrupt:
+        print("onloaddelay: interrupted, queued runs cancelled and running ngspice ended", file=sys.stderr)
+        return INTERRUPTED
 
 
 if __name__ == "__main__":

@@ -39,10 +39,10 @@ def compare(cell, corner, pin, grid, rows, simulated):
     """Worst of each quantity over every interval midpoint and cell centre. simulated: the nldm values of the half grid."""
     fine = half_grid(grid)
     falling = characterise.inverting(cell, pin)
-    shape = (len(grid.slews), len(grid.loads))
+    arrays = characterise.grid_arrays(cell.name, grid, rows, QUANTITIES)
     found = []
     for quantity in QUANTITIES:
-        table = Table(grid.slews, grid.loads, [[rows[i * shape[1] + j][quantity] for j in range(shape[1])] for i in range(shape[0])])
+        table = Table(grid.slews, grid.loads, arrays[quantity])
         # the deck prints first and second edges, which are fall then rise for an inverting arc
         at = {"cell_fall": 0, "fall_transition": 1, "cell_rise": 2, "rise_transition": 3} if falling else \
              {"cell_rise": 0, "rise_transition": 1, "cell_fall": 2, "fall_transition": 3}

@@ -3,11 +3,14 @@
 import os
 import re
 from dataclasses import dataclass, fields
+from decimal import Decimal
 from functools import cache
 from pathlib import Path
 from typing import NamedTuple
 
 from liberty.parser import LibertyParserError, parse_liberty
+
+from .errors import ProjectError
 
 KIT = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
@@ -17,8 +20,15 @@ ROW_CELL = "inv_1"
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 CELL_GROUP = re.compile(r"^\s*cell\s*\(")
 
+SPICE_SCALES = {"t": "1e12", "g": "1e9", "meg": "1e6", "k": "1e3", "": "1", "m": "1e-3", "mil": "25.4e-6",
+                "u": "1e-6", "n": "1e-9", "p": "1e-12", "f": "1e-15"}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?", re.I)
+SIDED_PARAMETERS = (("ad", "as"), ("pd", "ps"), ("nrd", "nrs"))
+RAILS = ("VGND", "VPWR")
+MULTIPLIERS = ("m", "mult")
 
-class KitError(RuntimeError):
+
+class KitError(ProjectError):
     pass
 
 
@@ -194,6 +204,92 @@ def subcircuit(cell, library=LIBRARY, kit=KIT):
     if not found:
         raise KitError(f"{path} has no subcircuit {cell}")
     return found[0] + "\n"
+
+
+def merge_fingers(text):
+    """The subcircuit text with the parallel fingers of each device written as one line with m=N mult=N.
+
+    Fingers merge when model, gate, body and every parameter are equal and drain and source are the
+    same pair; a finger with the pair swapped is compared with ad/as, pd/ps and nrd/nrs swapped too.
+    Numbers compare by value, so w=650000u equals w=0.65. Equal m and mult are multiplied by the
+    finger count. The merged line takes the first finger's name and place. Other lines are kept as written.
+    """
+    # Use the merged text for nominal runs only: under Monte Carlo every finger draws its own
+    # mismatch, while one merged device draws a single sample.
+    lines = text.splitlines()
+    groups, after_device = {}, False
+    for at, line in enumerate(lines):
+        if line[:1] == "+" and after_device:
+            raise KitError(f"continued device line is not merged: {lines[at - 1].strip()}")
+        if line[:1].lower() == "x":
+            words, parameters = _finger(line)
+            groups.setdefault(min(_finger_key(words, parameters, swapped) for swapped in (False, True)), []).append(at)
+        if line.strip() and line[:1] != "*":
+            after_device = line[:1].lower() == "x"
+
+    # write each group at its first finger
+    merged, dropped = {}, set()
+    for members in groups.values():
+        if len(members) > 1:
+            # Write the device with its source on a rail where a finger has it so: ngspice then steps
+            # closer to the kit's fingers. With the drain on the rail, clkinv_4 delays and transitions
+            # moved by up to 14 fs at the test points.
+            chosen = next((at for at in members if lines[at].split()[3] in RAILS), members[0])
+            line = _merged_line(lines[chosen], len(members), lines[members[0]].split()[0])
+            if line is not None:
+                merged[members[0]] = line
+                dropped.update(members[1:])
+    kept = [merged.get(at, line) for at, line in enumerate(lines) if at not in dropped]
+    return "\n".join(kept) + ("\n" if text.endswith("\n") else "")
+
+
+def _finger(line):
+    """(name, drain, gate, source, body, model) and {parameter: value as written} of one X line."""
+    words = line.split()
+    named = next((at for at, word in enumerate(words) if "=" in word), len(words))
+    if named != 6 or not all("=" in word for word in words[named:]):
+        raise KitError(f"not a four-terminal device line: {line.strip()}")
+    parameters = {}
+    for word in words[6:]:
+        name, _, value = word.partition("=")
+        name = name.lower()
+        if not name or not value or name in parameters:
+            raise KitError(f"unreadable parameter {word} in: {line.strip()}")
+        parameters[name] = value
+    return words[:6], parameters
+
+
+def _finger_key(words, parameters, swapped):
+    _, drain, gate, source, body, model = words
+    if swapped:
+        sides = {one: other for pair in SIDED_PARAMETERS for one, other in (pair, pair[::-1])}
+        drain, source = source, drain
+        parameters = {sides.get(name, name): value for name, value in parameters.items()}
+    return drain, gate, source, body, model, tuple(sorted((name, _canonical(value)) for name, value in parameters.items()))
+
+
+def _spice_number(word):
+    """The exact value of a SPICE number such as 650000u or 1e+06u, or None for anything else."""
+    found = SPICE_NUMBER.fullmatch(word)
+    if not found:
+        return None
+    return Decimal(found[1]) * Decimal(SPICE_SCALES[(found[2] or "").lower()])
+
+
+def _canonical(word):
+    number = _spice_number(word)
+    return ("text", word) if number is None else ("number", str(number.normalize()))
+
+
+def _merged_line(line, count, instance):
+    """One device line for count fingers like line, or None when an m or mult is not a plain number."""
+    words, parameters = _finger(line)
+    multipliers = {name: _spice_number(parameters.get(name, "1")) for name in MULTIPLIERS}
+    if None in multipliers.values():
+        return None
+    kept = [word for word in line.split()[6:] if word.partition("=")[0].lower() not in MULTIPLIERS]
+    scaled = [f"{name}={(count * value).normalize():f}" for name, value in multipliers.items()]
+    return " ".join([instance, *words[1:6], *kept, *scaled])
 
 
 # Cell sizes

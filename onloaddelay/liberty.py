@@ -1,11 +1,13 @@
 """Liberty writer"""
 
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import cells, characterise, jobs, kit, spec
+from .errors import ProjectError
 
 ROOT = jobs.ROOT
 LIBRARIES = Path("build") / "lib"
@@ -14,7 +16,7 @@ PREFIX = "onloaddelay__"
 DIGITS = 7
 
 
-class LibertyError(RuntimeError):
+class LibertyError(ProjectError):
     pass
 
 
@@ -101,15 +103,7 @@ def area_of(cell):
 
 
 def _tables(cell, grid, rows):
-    shape = (len(grid.slews), len(grid.loads))
-    if len(rows) != shape[0] * shape[1]:
-        raise LibertyError(f"{cell.name}: {len(rows)} table rows for a {shape[0]} x {shape[1]} grid")
-    tables = {name: np.array([row[name] for row in rows]).reshape(shape) for name in characterise.QUANTITIES}
-    for name in ("slew", "load"):
-        column = np.array([row[name] for row in rows]).reshape(shape)
-        expected = np.array(grid.slews)[:, None] if name == "slew" else np.array(grid.loads)[None, :]
-        if not np.allclose(column, np.broadcast_to(expected, shape), rtol=1e-6, atol=0):
-            raise LibertyError(f"{cell.name}: table rows are not in grid order")
+    tables = characterise.grid_arrays(cell.name, grid, rows)
     if (tables["rise_transition"] <= 0).any() or (tables["fall_transition"] <= 0).any():
         raise LibertyError(f"{cell.name}: a transition of zero or less")
     return tables
@@ -210,24 +204,33 @@ def listed_misses(path=PENDING):
     return found
 
 
+@dataclass
+class Written:
+    """One corner's library: where it is, whether it was written, and the cells left out with the reason."""
+
+    path: Path
+    wrote: bool
+    left_out: dict
+    listed: dict
+
+
 def write_library(corner_name, names, tables=None, folder=None, pending=PENDING):
-    """Write one corner's library from the tables that exist. Returns (path, {cell: why it was left out})."""
+    """Write one corner's library from the tables that exist. A corner with no tables keeps its earlier library."""
     tables = Path(tables or ROOT / characterise.TABLES) / corner_name
     folder = Path(folder or ROOT / LIBRARIES)
     corner, header, grids = spec.corner(corner_name), kit.read_header(), characterise.grids()
     misses = listed_misses(pending)
-    entries, left_out = [], {}
+    entries, left_out, listed = [], {}, {}
     for name in names:
         if (name, corner_name) in misses:
-            left_out[name] = f"listed as a miss: {misses[name, corner_name]}"
+            listed[name] = misses[name, corner_name]
             continue
         if not (tables / f"{name}.json").is_file():
-            left_out[name] = "no tables (its characterisation failed)"
+            left_out[name] = "no tables (its characterisation failed or was not run)"
             continue
         arcs, scalars = characterise.read_tables(tables, name)
         entries.append((cells.cell(name), grids[name], arcs, scalars))
     path = folder / f"{library_name(corner_name)}.lib"
-    path.unlink(missing_ok=True)
     if entries:
         jobs.write_atomic(path, library_text(corner, entries, header))
-    return path, left_out
+    return Written(path, bool(entries), left_out, listed)

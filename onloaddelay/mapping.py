@@ -5,11 +5,12 @@ import subprocess
 from pathlib import Path
 
 from .characterise import fill
+from .errors import ProjectError
 
 SCRIPT = Path(__file__).resolve().parent / "tcl" / "map.ys"
 
 
-class MappingError(RuntimeError):
+class MappingError(ProjectError):
     pass
 
 

@@ -2,16 +2,29 @@
 
 import os
 import re
+import signal
 import subprocess
+import threading
+from functools import cache
 from pathlib import Path
+
+from .errors import ProjectError
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|undefined parameter|could not find a valid modelname|too (few|many) parameters",
                    re.I | re.M)
 
+# A one-word .lib line opens a section, so only .lib lines naming a file and a section include one.
+INCLUDE = re.compile(r"""^[ \t]*(?:\.inc(?:lude)?[ \t]+("[^"\n]*"|'[^'\n]*'|\S+)|"""
+                     r"""\.lib[ \t]+("[^"\n]*"|'[^'\n]*'|\S+)[ \t]+\S)""", re.I | re.M)
 
-class SpiceError(RuntimeError):
+_lock = threading.Lock()
+_live = set()
+_halted = False
+
+
+class SpiceError(ProjectError):
     pass
 
 
@@ -24,13 +37,73 @@ def run(deck_text, folder, name="deck"):
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              env=_environment(folder))
+        code = _wait(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                     env=_environment(folder))
     text = log.read_text(errors="replace")
     problems = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if done.returncode != 0 or problems:
-        raise SpiceError(f"ngspice failed on {deck}: " + ("; ".join(problems[:3]) or f"exit code {done.returncode}"))
+    if code != 0 or problems:
+        raise SpiceError(f"ngspice failed on {deck}: " + ("; ".join(problems[:3]) or f"exit code {code}"))
     return text
+
+
+def _wait(command, **options):
+    """Run a command where halt() can reach it, and return its exit code."""
+    # Start each ngspice in its own session so that a terminal's Ctrl-C reaches only Python,
+    # which then ends the runs itself and knows which of them were cut short.
+    with _lock:
+        if _halted:
+            raise SpiceError("ngspice runs are halted")
+        process = subprocess.Popen(command, stdin=subprocess.DEVNULL, start_new_session=True, **options)
+        _live.add(process)
+    try:
+        return process.wait()
+    except BaseException:
+        _kill(process)
+        process.wait()
+        raise
+    finally:
+        with _lock:
+            _live.discard(process)
+
+
+def _kill(process):
+    if process.returncode is None:
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
+
+def halt():
+    """Kill every running ngspice with its process group, and start no other until resume()."""
+    global _halted
+    with _lock:
+        _halted = True
+        for process in _live:
+            _kill(process)
+
+
+def resume():
+    global _halted
+    with _lock:
+        _halted = False
+
+
+@cache
+def version():
+    """What ngspice --version prints, read once a process."""
+    try:
+        done = subprocess.run(["ngspice", "--version"], stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except OSError as error:
+        raise SpiceError(f"ngspice --version: {error}") from None
+    if done.returncode != 0 or not done.stdout.strip():
+        raise SpiceError(f"ngspice --version failed with exit code {done.returncode}")
+    return done.stdout.strip()
+
+
+def includes(text):
+    """The file names of the .include and .lib lines of a deck or model file, as written."""
+    return [(match[1] or match[2]).strip("\"'") for match in INCLUDE.finditer(text)]
 
 
 def _environment(folder):

@@ -4,8 +4,10 @@ import bisect
 import math
 from dataclasses import dataclass
 
+from .errors import ProjectError
 
-class TableError(ValueError):
+
+class TableError(ProjectError, ValueError):
     pass
 
 

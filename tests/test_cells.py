@@ -113,7 +113,7 @@ def test_cell_structure():
 
     assert cells.cell("sky130_fd_sc_hd__buf_8").kind == "buf"
     assert cells.cell("sky130_fd_sc_hd__clkinv_4").output == "Y"
-    with pytest.raises(KeyError):
+    with pytest.raises(cells.CellError, match="unknown cell"):
         cells.cell("onloaddelay__inv_hvt_3")
 
 
@@ -126,5 +126,45 @@ def test_specify_takes_middle_entries():
     print(f"specify arcs from {library.name}: {arcs}")
     assert arcs == [("A", "Y", repr(MIDDLE_RISE), repr(MIDDLE_FALL))]
 
-    bare = cells.verilog(cells.cell(MIDDLE_CELL), CASES / "absent.lib")
+    bare = cells.verilog(cells.cell(MIDDLE_CELL), None)
     assert "specify" not in bare and "not (Y, A);" in bare
+
+
+def test_specify_without_its_input_fails(tmp_path):
+    print("specify delays from a missing library, a missing cell and a library with no time unit")
+    with pytest.raises(cells.CellError, match="missing"):
+        cells.specify_delays(CASES / "absent.lib", MIDDLE_CELL)
+    with pytest.raises(cells.CellError, match="absent.lib"):
+        cells.verilog(cells.cell(MIDDLE_CELL), CASES / "absent.lib")
+    with pytest.raises(cells.CellError, match="no cell onloaddelay__inv_hvt_8"):
+        cells.specify_delays(CASES / "middle.lib", "onloaddelay__inv_hvt_8")
+
+    text = (CASES / "middle.lib").read_text()
+    stripped, count = re.subn(r"^\s*time_unit\s*:.*\n", "", text, flags=re.M)
+    assert count == 1
+    (tmp_path / "no_unit.lib").write_text(stripped)
+    with pytest.raises(cells.CellError, match="no time_unit"):
+        cells.specify_delays(tmp_path / "no_unit.lib", MIDDLE_CELL)
+
+
+# lvt pfet width
+
+def stand_in_currents(svt_current, lvt_width_at_match):
+    """On-currents that rise with width as w^0.8, matching the svt pfet at the given lvt width."""
+    def currents(probes, folder, name="on_current", section="tt"):
+        found = {}
+        for label, (_, line) in probes.items():
+            width = float(re.search(r" w=(\S+)", line)[1])
+            if "pfet_01v8_lvt" in line:
+                found[label] = svt_current * (width / lvt_width_at_match) ** 0.8
+            else:
+                found[label] = svt_current
+        return found
+    return currents
+
+
+@pytest.mark.parametrize("match, expected", [(1.127, 1.13), (0.874, 0.87), (1.4151, 1.42)])
+def test_lvt_width_calibration(tmp_path, monkeypatch, match, expected):
+    print(f"stand-in on-currents matching at {match} um")
+    monkeypatch.setattr(cells, "on_currents", stand_in_currents(2.5e-4, match))
+    assert cells.measure_lvt_pfet_width(tmp_path) == pytest.approx(expected, abs=1e-9)

@@ -6,7 +6,7 @@ import pytest
 
 from onloaddelay import cells, characterise, jobs, kit, liberty, spec, spice
 
-from onloaddelay.cli import SAMPLE
+from onloaddelay.cells import SAMPLE
 
 
 def log_of(points, finished=True):
@@ -87,24 +87,47 @@ def test_parse_leakage_needs_both_states():
 
 # assembly by hand
 
-def test_assemble_energy_and_capacitance_by_hand():
-    print("internal energy and pin capacitance of an inverter against a hand calculation")
-    cell, corner = cells.cell("onloaddelay__inv_lvt_4"), spec.corner("tt_025C_1v80")
-    grid = characterise.Grid((1e-11,), (1e-13,))
-    # output falls on the first half, rises on the second
-    values = {
-        "nldm_A": {"0 0": [20e-12, 30e-12, 25e-12, 35e-12, 5e-15, -200e-15, 1e-9, 2e-9, 1]},
-        "pin_cap_A": {"rise_charge": -9e-15, "fall_charge": 7.2e-15, "first_end": 0.0, "second_end": 1.8},
-        "leakage": {"0": {"power": 2e-9, "output": 1.8}, "1": {"power": 1e-9, "output": 0.0}},
+def hand_values(kind):
+    """One grid point of the NLDM deck, the pin capacitance run and both leakage states, as the parsers return them."""
+    if kind == "inv":
+        # output falls on the first half, rises on the second, and the supply charges the load on the second
+        point = [20e-12, 30e-12, 25e-12, 35e-12, 5e-15, -200e-15, 1e-9, 2e-9, 1]
+        ends, outputs = (0.0, 1.8), (1.8, 0.0)
+    else:
+        # output rises on the first half, and the supply charges the load there
+        point = [20e-12, 30e-12, 25e-12, 35e-12, -200e-15, 5e-15, 1e-9, 2e-9, 1]
+        ends, outputs = (1.8, 0.0), (0.0, 1.8)
+    return {
+        "nldm_A": {"0 0": point},
+        "pin_cap_A": {"rise_charge": -9e-15, "fall_charge": 7.2e-15, "first_end": ends[0], "second_end": ends[1]},
+        "leakage": {"0": {"power": 2e-9, "output": outputs[0]}, "1": {"power": 1e-9, "output": outputs[1]}},
     }
-    arcs, scalars = characterise.assemble(cell, corner, grid, values)
+
+
+HAND_CELLS = {"inv": "onloaddelay__inv_lvt_4", "buf": "onloaddelay__buf_hvt_16"}
+HAND_GRID = characterise.Grid((1e-11,), (1e-13,))
+
+
+@pytest.mark.parametrize("kind", ["inv", "buf"])
+def test_assemble_energy_and_capacitance_by_hand(kind):
+    print(f"internal energy, edge order and pin capacitance of the {kind} against a hand calculation")
+    cell, corner = cells.cell(HAND_CELLS[kind]), spec.corner("tt_025C_1v80")
+    arcs, scalars = characterise.assemble(cell, corner, HAND_GRID, hand_values(kind))
     row = arcs["A"][0]
-    assert row["cell_fall"] == 20e-12 and row["fall_transition"] == 30e-12
-    assert row["cell_rise"] == 25e-12 and row["rise_transition"] == 35e-12
-    # falling output: -vdd q less 1 nW over 1 ns
-    assert row["fall_energy"] == pytest.approx(-1.8 * 5e-15 - 1e-9 * 1e-9)
-    # rising output: 1.8 V x 200 fC = 360 fJ, less 2 nW over 1 ns, less 0.1 pF x 1.8 V squared
-    assert row["rise_energy"] == pytest.approx(360e-15 - 2e-18 - 324e-15)
+    if kind == "inv":
+        assert row["cell_fall"] == 20e-12 and row["fall_transition"] == 30e-12
+        assert row["cell_rise"] == 25e-12 and row["rise_transition"] == 35e-12
+        # falling output after the input rises: -vdd q less 1 nW (state A) over 1 ns
+        assert row["fall_energy"] == pytest.approx(-1.8 * 5e-15 - 1e-9 * 1e-9)
+        # rising output: 1.8 V x 200 fC = 360 fJ, less 2 nW (state !A) over 1 ns, less 0.1 pF x 1.8 V squared
+        assert row["rise_energy"] == pytest.approx(360e-15 - 2e-18 - 324e-15)
+    else:
+        assert row["cell_rise"] == 20e-12 and row["rise_transition"] == 30e-12
+        assert row["cell_fall"] == 25e-12 and row["fall_transition"] == 35e-12
+        # rising output after the input rises: 360 fJ less 1 nW (state A) over 1 ns, less the load's 324 fJ
+        assert row["rise_energy"] == pytest.approx(360e-15 - 1e-18 - 324e-15)
+        # falling output: -vdd q less 2 nW (state !A) over 1 ns
+        assert row["fall_energy"] == pytest.approx(-1.8 * 5e-15 - 2e-18)
     assert scalars["capacitance"]["A"] == {"rise": pytest.approx(5e-15), "fall": pytest.approx(4e-15)}
     assert scalars["leakage"] == {"!A": 2e-9, "A": 1e-9}
 
@@ -114,6 +137,69 @@ def test_assemble_rejects_wrong_static_output():
     values = {"nldm_A": {}, "pin_cap_A": {}, "leakage": {"0": {"power": 1e-9, "output": 0.9}, "1": {"power": 1e-9, "output": 0.0}}}
     with pytest.raises(characterise.CharacteriseError, match="output"):
         characterise.assemble(cell, corner, characterise.Grid((1e-11,), (1e-13,)), values)
+
+
+@pytest.mark.parametrize("fraction, settles", [(0.0098, True), (0.0102, False)])
+@pytest.mark.parametrize("check", ["leakage output", "pin capacitance end"])
+def test_settle_limits(check, fraction, settles):
+    print(f"{check} {fraction:.2%} of the supply off its rail")
+    cell, corner = cells.cell("onloaddelay__inv_lvt_4"), spec.corner("tt_025C_1v80")
+    values = hand_values("inv")
+    if check == "leakage output":
+        values["leakage"]["0"]["output"] = 1.8 * (1 - fraction)
+    else:
+        values["pin_cap_A"]["first_end"] = 1.8 * fraction
+    if settles:
+        characterise.assemble(cell, corner, HAND_GRID, values)
+    else:
+        with pytest.raises(characterise.CharacteriseError, match="output|settle"):
+            characterise.assemble(cell, corner, HAND_GRID, values)
+
+
+@pytest.mark.parametrize("rise, fall", [(9e-15, 7.2e-15), (-9e-15, -7.2e-15), (7.2e-15, -9e-15)])
+def test_pin_charge_of_the_wrong_sign_fails(rise, fall):
+    print(f"pin charges {rise:.3g} C on the rising input and {fall:.3g} C on the falling one")
+    values = hand_values("inv")
+    values["pin_cap_A"] |= {"rise_charge": rise, "fall_charge": fall}
+    with pytest.raises(characterise.CharacteriseError, match="wrong sign"):
+        characterise.assemble(cells.cell("onloaddelay__inv_lvt_4"), spec.corner("tt_025C_1v80"), HAND_GRID, values)
+
+
+# grids
+
+GOOD_GRID = 'slews_ns = [0.005, 0.05, 1.5]\nloads_pf = [0.0005, 0.01, 0.7]\n'
+
+
+@pytest.mark.parametrize("change, message", [
+    (("0.05, 1.5", "1.5, 0.05"), "slews_ns entry 3 .* does not rise"),
+    (("0.01, 0.7", "0.01, 0.01"), "loads_pf entry 3 .* does not rise"),
+    (("0.05, 1.5", "0.05, x"), ""),
+    (("0.05, 1.5", '0.05, "1.5"'), "slews_ns entry 3 is '1.5', not a finite positive number"),
+    (("0.05, 1.5", "0.05, inf"), "slews_ns entry 3 is inf, not a finite positive number"),
+    (("0.05, 1.5", "0.05, nan"), "slews_ns entry 3 is nan"),
+    (("0.0005, 0.01", "0, 0.01"), "loads_pf entry 1 is 0, not a finite positive number"),
+    (("0.0005, 0.01", "-0.0005, 0.01"), "loads_pf entry 1 is -0.0005"),
+    (("loads_pf = [0.0005, 0.01, 0.7]\n", ""), "no loads_pf"),
+    (("slews_ns = [0.005, 0.05, 1.5]", "slews_ns = [0.005]"), "slews_ns is not a list of two numbers"),
+    (("loads_pf", "load_pf"), "unknown key load_pf"),
+])
+def test_garbled_grid_fails_by_name(tmp_path, change, message):
+    text = '["onloaddelay__inv_lvt_4"]\n' + GOOD_GRID.replace(*change)
+    print(f"grid file with {change[1]!r} in place of {change[0]!r}")
+    path = tmp_path / "grids.toml"
+    path.write_text(text)
+    with pytest.raises(characterise.CharacteriseError) as raised:
+        characterise.grids(path)
+    assert str(path) in str(raised.value)
+    assert "onloaddelay__inv_lvt_4" in str(raised.value) or message == ""
+    assert raised.match(message)
+
+
+def test_good_grid_reads(tmp_path):
+    path = tmp_path / "grids.toml"
+    path.write_text('["onloaddelay__inv_lvt_4"]\n' + GOOD_GRID)
+    grid = characterise.grids(path)["onloaddelay__inv_lvt_4"]
+    assert grid.slews == pytest.approx((5e-12, 5e-11, 1.5e-9)) and grid.loads == pytest.approx((5e-16, 1e-14, 7e-13))
 
 
 def test_grids_cover_the_sample():
@@ -136,8 +222,8 @@ def characterise_tiny(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "grids", lambda: {"onloaddelay__inv_lvt_4": TINY_GRID})
     failures = characterise.characterise(["onloaddelay__inv_lvt_4"], ["tt_025C_1v80"], workers=1,
                                          tables=tmp_path / "tables", runs=tmp_path / "runs")
-    path, left_out = liberty.write_library("tt_025C_1v80", ["onloaddelay__inv_lvt_4"], tmp_path / "tables", tmp_path / "lib")
-    return failures, path, left_out
+    written = liberty.write_library("tt_025C_1v80", ["onloaddelay__inv_lvt_4"], tmp_path / "tables", tmp_path / "lib")
+    return failures, written.path, written.left_out
 
 
 def broken_deck(cell, corner, grid, header, pin=None):
@@ -170,6 +256,77 @@ def test_bad_output_leaves_no_liberty(tmp_path, monkeypatch, damage):
     failures, path, _ = characterise_tiny(tmp_path, monkeypatch)
     assert "onloaddelay__inv_lvt_4" in failures["tt_025C_1v80"]
     assert not path.exists()
+
+
+def swapped_pin_cap_deck(cell, corner, grid, header, pin=None):
+    """The pin capacitance deck with its two integration windows swapped."""
+    text = REAL_PIN_CAP_DECK(cell, corner, grid, header, pin)
+    swapped = text.replace("rise_charge integ", "first_window integ").replace("fall_charge integ", "rise_charge integ")
+    return swapped.replace("first_window integ", "fall_charge integ")
+
+
+REAL_PIN_CAP_DECK = characterise.pin_cap_deck
+
+
+@pytest.mark.spice
+def test_swapped_pin_charge_windows_fail(tmp_path, monkeypatch):
+    print("a pin capacitance deck that integrates the falling input as the rising one")
+    monkeypatch.setattr(characterise, "pin_cap_deck", swapped_pin_cap_deck)
+    failures, path, left_out = characterise_tiny(tmp_path, monkeypatch)
+    assert "wrong sign" in failures["tt_025C_1v80"]["onloaddelay__inv_lvt_4"]
+    assert left_out and not path.exists()
+
+
+# window of the next point
+
+# An inverter of two behavioural current sources, whose edges are plain RC edges into the load, so one
+# edge can be made ten times slower than the other and each rail can be moved off by a set voltage.
+STAND_IN = """.subckt onloaddelay__inv_lvt_4 A VGND VNB VPB VPWR Y
+bup VPWR Y i = (1 - v(A) / {vdd}) * (v(VPWR) - {high_gap} - v(Y)) / {pull_up}
+bdown Y VGND i = v(A) / {vdd} * (v(Y) - {low_gap}) / {pull_down}
+.ends
+"""
+
+
+def stand_in_run(tmp_path, name, grid, pull_up, pull_down, high_gap=0.0, low_gap=0.0):
+    corner = spec.corner("tt_025C_1v80")
+    text = STAND_IN.format(vdd=corner.vdd, pull_up=pull_up, pull_down=pull_down, high_gap=high_gap, low_gap=low_gap)
+    deck = characterise.nldm_deck(cells.cell("onloaddelay__inv_lvt_4"), corner, grid, kit.read_header(), text=text)
+    return spice.run(deck, tmp_path / name, name)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("pull_up, pull_down", [(1e3, 10e3), (10e3, 1e3)])
+def test_window_follows_the_slower_edge(tmp_path, pull_up, pull_down):
+    slower = "fall (first)" if pull_down > pull_up else "rise (second)"
+    print(f"stand-in inverter whose {slower} edge is ten times slower")
+    grid = characterise.Grid((20e-12, 40e-12), (10e-15, 20e-15))
+    points = characterise.parse_nldm(stand_in_run(tmp_path, "window", grid, pull_up, pull_down), (2, 2))
+    first_slew, second_slew = points["0 0"][1], points["0 0"][3]
+    assert max(first_slew, second_slew) > 5 * min(first_slew, second_slew)
+
+    # the next point's window is six of the slower transitions, scaled by the load step
+    ramp = 20e-12 * characterise.ramp_per_slew(kit.read_header())
+    estimate = max(first_slew, second_slew) * grid.loads[1] / grid.loads[0]
+    window = 1.5 * ramp + characterise.WINDOW_TRANSITIONS * estimate + characterise.WINDOW_FLOOR
+    middle, tries = points["0 1"][6], points["0 1"][8]
+    print(f"slews {first_slew * 1e12:.2f} and {second_slew * 1e12:.2f} ps, middle {middle * 1e12:.2f} ps after {tries:g} tries")
+    assert tries == 1
+    assert middle == pytest.approx(characterise.START + ramp + window, rel=1e-4)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("fraction, settles", [(0.0098, True), (0.0102, False)])
+@pytest.mark.parametrize("rail", ["low", "high"])
+def test_deck_settle_limit(tmp_path, rail, fraction, settles):
+    print(f"stand-in inverter whose {rail} level stops {fraction:.2%} of the supply short of the rail")
+    gap = {f"{rail}_gap": fraction * 1.8}
+    text = stand_in_run(tmp_path, "settle", characterise.Grid((20e-12, 40e-12), (10e-15, 20e-15)), 2e3, 2e3, **gap)
+    if settles:
+        characterise.parse_nldm(text, (2, 2))
+    else:
+        with pytest.raises(characterise.CharacteriseError, match="settle"):
+            characterise.parse_nldm(text, (2, 2))
 
 
 # time step

@@ -1,9 +1,20 @@
 """Command line"""
 
 import io
+import os
+import signal
+import subprocess
+import sys
+import time
 
-from onloaddelay import characterise, cli
+import pytest
+
+from onloaddelay import characterise, cli, spec
+from test_jobs import STANDIN, alive
 from test_liberty import synthetic
+
+CELL = "onloaddelay__inv_lvt_4"
+CORNER = "tt_025C_1v80"
 
 
 def test_delay_table_prints_the_middle_entry(tmp_path):
@@ -21,3 +32,161 @@ def test_delay_table_prints_the_middle_entry(tmp_path):
     # middle entry of the synthetic inverter: 10 + 3 + 7 ps rise, twice that fall
     assert lines[1].split()[3:5] == ["20.00", "40.00"]
     assert lines[3].endswith("no tables")
+
+
+# failed runs
+
+@pytest.fixture
+def failing_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\necho 'stand-in ngspice that always fails' >&2\nexit 1\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return folder
+
+
+def test_build_with_failing_ngspice_exits_non_zero(tmp_path, failing_ngspice, capsys):
+    print("a build whose every ngspice run exits 1")
+    status = cli.main(["--build", str(tmp_path / "build"), "build", "--cells", CELL, "--corners", CORNER, "--workers", "1"])
+    output = capsys.readouterr().out
+    assert status == cli.LEFT_OUT
+    assert f"left out: {CELL} at {CORNER}" in output
+    assert not list((tmp_path / "build").rglob("*.lib"))
+
+
+# libraries from existing tables
+
+@pytest.fixture
+def one_corner_of_tables(tmp_path, monkeypatch):
+    """Synthetic tables of one cell at one corner, and the grid they were made on."""
+    cell, grid, arcs, scalars = synthetic(CELL)
+    characterise.write_tables(tmp_path / "build" / "tables" / CORNER, CELL, arcs, scalars)
+    monkeypatch.setattr(characterise, "grids", lambda path=None: {CELL: grid})
+    return tmp_path / "build"
+
+
+def earlier_library(build, corner):
+    path = build / "lib" / f"onloaddelay__{corner}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("earlier library\n")
+    return path
+
+
+def test_unknown_cell_touches_nothing(one_corner_of_tables, capsys):
+    print("onloaddelay liberty --cells no_such_cell")
+    earlier = earlier_library(one_corner_of_tables, CORNER)
+    status = cli.main(["--build", str(one_corner_of_tables), "liberty", "--cells", "no_such_cell"])
+    captured = capsys.readouterr()
+    assert status == cli.STOPPED
+    assert "unknown cell no_such_cell" in captured.err and "Traceback" not in captured.err
+    assert earlier.read_text() == "earlier library\n"
+
+
+def test_corner_without_tables_keeps_its_library(one_corner_of_tables, capsys):
+    print("tables at one corner of eighteen")
+    other = "ss_n40C_1v60"
+    earlier = earlier_library(one_corner_of_tables, other)
+    status = cli.main(["--build", str(one_corner_of_tables), "liberty", "--cells", CELL, "--corners", "all"])
+    output = capsys.readouterr().out
+    assert status == cli.LEFT_OUT
+    assert earlier.read_text() == "earlier library\n"
+    assert f"no tables at {other}: kept the earlier" in output
+    assert f"no tables at ff_125C_1v60: wrote no" in output
+    assert output.count("wrote ") - output.count("wrote no") == 1
+    written = one_corner_of_tables / "lib" / f"onloaddelay__{CORNER}.lib"
+    assert f'cell ("{CELL}")' in written.read_text()
+    libraries = sorted(path.name for path in (one_corner_of_tables / "lib").glob("*.lib"))
+    assert libraries == [f"onloaddelay__{other}.lib", f"onloaddelay__{CORNER}.lib"]
+
+
+# known errors in one line
+
+GRID_TEXT = f'["{CELL}"]\nslews_ns = [0.005, 0.05, 1.5]\nloads_pf = [0.0005, 0.01, 0.7]\n'
+
+
+@pytest.mark.parametrize("text, message", [
+    (GRID_TEXT.replace("0.05, 1.5", '0.05, "fast"'), f"{CELL}: slews_ns entry 3 is 'fast'"),
+    (GRID_TEXT.replace("0.01, 0.7]", "0.01, 0.7"), "Unclosed array"),
+    (GRID_TEXT.replace("loads_pf = [0.0005, 0.01, 0.7]\n", ""), f"{CELL}: no loads_pf"),
+    (GRID_TEXT.replace("0.05, 1.5", "0.05, inf"), f"{CELL}: slews_ns entry 3 is inf"),
+], ids=["quoted", "syntax", "no loads", "inf"])
+def test_garbled_grid_file_is_one_line(tmp_path, monkeypatch, capsys, text, message):
+    print(f"grid file: {text!r}")
+    path = tmp_path / "grids.toml"
+    path.write_text(text)
+    monkeypatch.setattr(characterise, "GRIDS", path)
+    status = cli.main(["--build", str(tmp_path / "build"), "build", "--cells", CELL, "--corners", CORNER])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == cli.STOPPED
+    assert len(error.strip().splitlines()) == 1 and str(path) in error and message in error
+    assert not (tmp_path / "build").exists()
+
+
+def test_unknown_cell_is_one_line(tmp_path, capsys):
+    status = cli.main(["--build", str(tmp_path / "build"), "build", "--cells", f"{CELL},onloaddelay__inv_hvt_3"])
+    error = capsys.readouterr().err
+    assert status == cli.STOPPED
+    assert error.strip() == "onloaddelay: unknown cell onloaddelay__inv_hvt_3: neither an own cell of onloaddelay.cells nor a kit anchor"
+    assert not (tmp_path / "build").exists()
+
+
+def test_unknown_corner_is_one_line(tmp_path, capsys):
+    status = cli.main(["--build", str(tmp_path / "build"), "build", "--cells", CELL, "--corners", "tt_nokit"])
+    error = capsys.readouterr().err
+    assert status == cli.STOPPED and "no corner tt_nokit" in error and str(spec.LIMITS_FILE) in error
+
+
+@pytest.mark.parametrize("root", [None, "missing"])
+def test_missing_kit_is_one_line(tmp_path, monkeypatch, capsys, root):
+    print(f"PDK_ROOT {'unset' if root is None else 'pointing at an empty folder'}")
+    if root is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / root))
+    status = cli.main(["--build", str(tmp_path / "build"), "build", "--cells", CELL, "--corners", CORNER])
+    error = capsys.readouterr().err
+    assert status == cli.STOPPED
+    assert len(error.strip().splitlines()) == 1 and "Traceback" not in error
+    assert ("PDK_ROOT is not set" in error) if root is None else (str(tmp_path / root) in error)
+
+
+# interrupt
+
+def test_interrupt_stops_a_build(tmp_path):
+    print("SIGINT to onloaddelay build with two workers on sleeping stand-in ngspice runs")
+    pids, build = tmp_path / "pids", tmp_path / "build"
+    pids.mkdir()
+    environment = dict(os.environ, PATH=f"{STANDIN}{os.pathsep}{os.environ['PATH']}", STANDIN_PIDS=str(pids))
+    command = [sys.executable, "-m", "onloaddelay.cli", "--build", str(build), "build", "--cells", CELL,
+               "--corners", f"{CORNER},ss_n40C_1v60", "--workers", "2"]
+    child = subprocess.Popen(command, env=environment, text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                             start_new_session=True)
+    try:
+        # wait for two stand-ins
+        for _ in range(600):
+            if len(list(pids.iterdir())) >= 2 or child.poll() is not None:
+                break
+            time.sleep(0.1)
+        started = [int(path.name) for path in pids.iterdir()]
+        assert len(started) == 2 and child.poll() is None, f"{len(started)} stand-ins running, exit code {child.poll()}"
+
+        os.kill(child.pid, signal.SIGINT)
+        try:
+            output, errors = child.communicate(timeout=60)
+        except subprocess.TimeoutExpired:
+            pytest.fail("onloaddelay build did not stop within 60 s of SIGINT")
+        print(errors.strip())
+        assert child.returncode == cli.INTERRUPTED and "interrupted" in errors and "Traceback" not in errors
+        assert sorted(int(path.name) for path in pids.iterdir()) == sorted(started)
+        assert not [pid for pid in started if alive(pid)]
+        assert not list(build.rglob("values.json")) and not list(build.rglob("*.lib")) and not list(build.rglob("*.csv"))
+    finally:
+        if child.poll() is None:
+            os.killpg(child.pid, signal.SIGKILL)
+            child.communicate()
+        for path in pids.iterdir():
+            if alive(int(path.name)):
+                os.kill(int(path.name), signal.SIGKILL)

@@ -6,14 +6,15 @@ from onloaddelay import cells, characterise, gridstudy, spec
 
 GRID = characterise.Grid((1e-11, 3e-11), (1e-15, 3e-15))
 CELL = cells.cell("onloaddelay__inv_lvt_4")
+BUFFER = cells.cell("onloaddelay__buf_hvt_16")
 CORNER = spec.corner("tt_025C_1v80")
 
 
-def rows():
+def rows(grid=GRID):
     """A bilinear surface, so the table is exact between its points unless the simulation says otherwise."""
     found = []
-    for slew in GRID.slews:
-        for load in GRID.loads:
+    for slew in grid.slews:
+        for load in grid.loads:
             delay = 10e-12 + 0.5 * slew + 5e3 * load
             found.append({"slew": slew, "load": load, "cell_rise": delay, "cell_fall": delay, "rise_transition": delay,
                           "fall_transition": delay, "rise_energy": 0.0, "fall_energy": 0.0})
@@ -59,11 +60,27 @@ def test_worst_is_taken_in_either_order(first, second):
     assert rise.load == (GRID.loads[0] if first > second else GRID.loads[1])
 
 
-def test_edges_are_not_swapped():
-    print("an error in the rising edge's slot shows on rise_transition only")
-    found = gridstudy.compare(CELL, CORNER, "A", GRID, rows(), simulated({"1 1": (3, 5e-12)}))
-    assert worst_of(found, "rise_transition").over == 1
-    assert worst_of(found, "fall_transition").over == 0
+@pytest.mark.parametrize("cell, slot, shows, clean", [
+    (CELL, 3, "rise_transition", "fall_transition"),
+    (CELL, 1, "fall_transition", "rise_transition"),
+    (BUFFER, 1, "rise_transition", "fall_transition"),
+    (BUFFER, 2, "cell_fall", "cell_rise"),
+])
+def test_edges_are_not_swapped(cell, slot, shows, clean):
+    print(f"an error in slot {slot} of the {cell.kind} deck's line shows on {shows} only")
+    found = gridstudy.compare(cell, CORNER, "A", GRID, rows(), simulated({"1 1": (slot, 5e-12)}))
+    assert worst_of(found, shows).over == 1
+    assert worst_of(found, clean).over == 0
+
+
+def test_rows_of_another_grid_fail():
+    print("tables of a three-slew grid against a two-slew grid, and of a moved load")
+    longer = characterise.Grid((1e-11, 2e-11, 3e-11), GRID.loads)
+    with pytest.raises(characterise.CharacteriseError, match="6 table rows for a 2 x 2 grid"):
+        gridstudy.compare(CELL, CORNER, "A", GRID, rows(longer), simulated())
+    moved = characterise.Grid(GRID.slews, (1e-15, 2e-15))
+    with pytest.raises(characterise.CharacteriseError, match="row 2 is at"):
+        gridstudy.compare(CELL, CORNER, "A", GRID, rows(moved), simulated())
 
 
 def test_missing_point_fails():

@@ -82,7 +82,8 @@ def test_each_kind_of_value_reads_back(written):
     leakage = {str(entry["when"]).strip('"'): float(entry["value"]) for entry in group.get_groups("leakage_power")}
     assert leakage == pytest.approx({"!A": 2.5e-3, "A": 7.5e-3})
     assert float(group["cell_leakage_power"]) == pytest.approx(5e-3)
-    assert float(group["area"]) == pytest.approx(cell.area_um2)
+    # four fingers of each polarity and one more site, 0.46 um wide, in a 2.72 um row
+    assert float(group["area"]) == pytest.approx(5 * 0.46 * 2.72)
 
 
 def test_nand_has_an_arc_for_each_input(written):
@@ -118,7 +119,7 @@ def test_anchor_area_comes_from_the_kit():
 def test_rows_out_of_order_fail():
     cell, grid, arcs, scalars = synthetic("onloaddelay__inv_lvt_4")
     arcs["A"][0], arcs["A"][1] = arcs["A"][1], arcs["A"][0]
-    with pytest.raises(liberty.LibertyError, match="order"):
+    with pytest.raises(characterise.CharacteriseError, match="row 1 is at"):
         liberty.library_text(spec.corner("tt_025C_1v80"), [(cell, grid, arcs, scalars)], kit.read_header())
 
 

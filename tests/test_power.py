@@ -4,39 +4,39 @@ import pytest
 
 from onloaddelay import cells, characterise, kit, spec, spice
 
-CELL = "onloaddelay__inv_lvt_4"
 CORNER = "tt_025C_1v80"
 GRID = characterise.Grid((20e-12, 200e-12), (2e-15, 50e-15))
 TOLERANCE = 0.05
 
 
-@pytest.fixture(scope="module")
-def tables(tmp_path_factory):
-    print(f"characterising {CELL} on a 2 x 2 grid")
+@pytest.fixture(scope="module", params=["onloaddelay__inv_lvt_4", "onloaddelay__buf_hvt_16"])
+def tables(tmp_path_factory, request):
+    name = request.param
+    print(f"characterising {name} on a 2 x 2 grid")
     folder = tmp_path_factory.mktemp("power")
     original = characterise.grids
-    characterise.grids = lambda: {CELL: GRID}
+    characterise.grids = lambda: {name: GRID}
     try:
-        failures = characterise.characterise([CELL], [CORNER], tables=folder / "tables", runs=folder / "runs")
+        failures = characterise.characterise([name], [CORNER], tables=folder / "tables", runs=folder / "runs")
     finally:
         characterise.grids = original
     assert not failures
-    arcs, scalars = characterise.read_tables(folder / "tables" / CORNER, CELL)
-    return folder, arcs["A"], scalars
+    arcs, scalars = characterise.read_tables(folder / "tables" / CORNER, name)
+    return cells.cell(name), folder, arcs["A"], scalars
 
 
-def second_run(folder, name, body):
+def second_run(cell, folder, name, body):
     """A plain deck of its own: the cell between a supply and a driven input."""
-    cell, corner = cells.cell(CELL), spec.corner(CORNER)
+    corner = spec.corner(CORNER)
     deck = "\n".join([f"* second run {name}", *kit.model_lines(corner.process), f".temp {corner.temp:g}",
-                      ".option method=gear reltol=1e-5", (cells.CELL_FOLDER / f"{CELL}.spice").read_text(),
+                      ".option method=gear reltol=1e-5", (cells.CELL_FOLDER / f"{cell.name}.spice").read_text(),
                       f"vsupply vpwr 0 {corner.vdd:g}", f"xdut in 0 0 vpwr vpwr out {cell.name}", body, ".end"])
     return spice.values(spice.run(deck, folder / "second" / name, name), "figure")
 
 
 def test_energy_of_each_edge(tables):
     print("internal energy of each edge at one grid point, from a long fixed-step run")
-    folder, rows, scalars = tables
+    cell, folder, rows, scalars = tables
     row = rows[1 * 2 + 1]
     vdd, slew, load = 1.8, row["slew"], row["load"]
     ramp, half = slew / 0.6, 4e-9
@@ -50,13 +50,18 @@ echo figure rising = $&rising_input
 echo figure falling = $&falling_input
 quit
 .endc"""
-    found = second_run(folder, "energy", body)
+    found = second_run(cell, folder, "energy", body)
     duration = 0.1e-9 + ramp + half
     leakage = scalars["leakage"]
-    # input rise: output falls, and the supply gives only crossover and internal charge
-    fall = -vdd * found["rising"] - leakage["A"] * duration
-    # input fall: output rises, and the supply also charges the load
-    rise = -vdd * found["falling"] - leakage["!A"] * duration - load * vdd ** 2
+    if cell.kind == "inv":
+        # input rise: output falls, and the supply gives only crossover and internal charge
+        fall = -vdd * found["rising"] - leakage["A"] * duration
+        # input fall: output rises, and the supply also charges the load
+        rise = -vdd * found["falling"] - leakage["!A"] * duration - load * vdd ** 2
+    else:
+        # input rise: output rises, and the supply also charges the load
+        rise = -vdd * found["rising"] - leakage["A"] * duration - load * vdd ** 2
+        fall = -vdd * found["falling"] - leakage["!A"] * duration
     print(f"fall {fall * 1e15:.3f} fJ against {row['fall_energy'] * 1e15:.3f}; rise {rise * 1e15:.3f} fJ against {row['rise_energy'] * 1e15:.3f}")
     assert rise == pytest.approx(row["rise_energy"], rel=TOLERANCE)
     assert fall == pytest.approx(row["fall_energy"], rel=TOLERANCE)
@@ -64,7 +69,7 @@ quit
 
 def test_pin_capacitance_at_another_slew(tables):
     print("input charge over the swing with a 200 ps input and a 50 fF load")
-    folder, _, scalars = tables
+    cell, folder, _, scalars = tables
     vdd, ramp = 1.8, 200e-12 / 0.6
     body = f"""vin in 0 pulse(0 {vdd} 0.1n {ramp:.6g} {ramp:.6g} 5n 1)
 cl out 0 50f
@@ -76,7 +81,7 @@ echo figure rising = $&rising
 echo figure falling = $&falling
 quit
 .endc"""
-    found = second_run(folder, "pin_cap", body)
+    found = second_run(cell, folder, "pin_cap", body)
     stated = scalars["capacitance"]["A"]
     print(f"rise {abs(found['rising']) / vdd * 1e15:.3f} fF against {stated['rise'] * 1e15:.3f}")
     assert abs(found["rising"]) / vdd == pytest.approx(stated["rise"], rel=TOLERANCE)
@@ -85,7 +90,7 @@ quit
 
 def test_leakage_from_a_held_transient(tables):
     print("supply power after holding each input level for 20 ns")
-    folder, _, scalars = tables
+    cell, folder, _, scalars = tables
     figures = {}
     for level, when in ((0.0, "!A"), (1.8, "A")):
         # match the leakage deck's gmin, which is otherwise a large share of a few pW
@@ -97,7 +102,7 @@ meas tran current avg i(vsupply) from=19n to=20n
 echo figure power = $&current
 quit
 .endc"""
-        figures[when] = -1.8 * second_run(folder, f"leakage_{when.replace('!', 'not_')}", body)["power"]
+        figures[when] = -1.8 * second_run(cell, folder, f"leakage_{when.replace('!', 'not_')}", body)["power"]
     print(f"leakage {figures} against {scalars['leakage']}")
     for when, watts in figures.items():
         assert watts == pytest.approx(scalars["leakage"][when], rel=TOLERANCE)

@@ -40,7 +40,7 @@ while i < slew_count
     let step = fastest / $points_per_edge
     let window = 1.5 * ramp + $window_transitions * estimate + $window_floor
 
-    * widen the window until both edges settle, at most four times
+    * widen the window until both edges settle, at most three times
     let tries = 0
     let settled = 0
     while settled < 1
