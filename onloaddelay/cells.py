@@ -41,6 +41,7 @@ CELL_HEIGHT = 2.72
 SUPPLY = 1.8
 TEMPERATURE = 25
 WIDTH_STEP = 0.01
+CALIBRATION_STEPS = 40
 
 SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 SIZES = (4, 8, 16)
@@ -330,23 +331,23 @@ def measure_lvt_pfet_width(folder, section="tt"):
         found = on_currents(probes, folder, name, section)
         return [found[f"w{index}"] for index in range(len(widths))]
 
-    # Step a secant on width, rounded to the grid, until it lands on a width already tried.
+    # Step a secant on width, rounded to the grid. Where it lands on a width already tried, step one
+    # grid point from the best width toward the target instead, because on a curved current the
+    # secant can stall far from the match; stop once that point too has been tried.
     tried = dict(zip((PFET_WIDTH, 2 * PFET_WIDTH), currents((PFET_WIDTH, 2 * PFET_WIDTH), "lvt_start")))
-    for step in range(10):
+    for step in range(CALIBRATION_STEPS):
+        best = min(tried, key=lambda width: abs(tried[width] - target))
         (near, near_current), (far, far_current) = sorted(tried.items(), key=lambda item: abs(item[1] - target))[:2]
+        if far_current == near_current:
+            raise spice.SpiceError(f"lvt pfet on-current is the same at {near:g} and {far:g} um")
         width = _on_grid(near + (target - near_current) * (far - near) / (far_current - near_current))
         if width in tried:
-            break
+            width = _on_grid(best + (WIDTH_STEP if tried[best] < target else -WIDTH_STEP))
+            if width in tried:
+                # Every width returned has passed an ngspice run, which stops on a width outside the model bins.
+                return best
         tried[width] = currents((width,), f"lvt_step{step}")[0]
-    else:
-        raise spice.SpiceError(f"lvt pfet width did not settle: {tried}")
-
-    # Measure both grid neighbours so the rounding lands on the nearest width. Every width returned
-    # has passed an ngspice run, which stops on a width outside the model bins.
-    best = min(tried, key=lambda width: abs(tried[width] - target))
-    neighbours = [_on_grid(best + offset * WIDTH_STEP) for offset in (-1, 1)]
-    tried.update(zip(neighbours, currents(neighbours, "lvt_neighbours")))
-    return min(tried, key=lambda width: abs(tried[width] - target))
+    raise spice.SpiceError(f"lvt pfet width did not settle in {CALIBRATION_STEPS} steps: {tried}")
 
 
 def main(argv=None):

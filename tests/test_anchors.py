@@ -106,7 +106,7 @@ def test_lookup_reads_each_entry_in_seconds(fake_kit, time_unit, time_scale, cap
         for i, slew in enumerate(SLEWS_NS):
             for j, load in enumerate(LOADS_PF):
                 found = tables[quantity].at(slew * 1e-9, load * 1e-12)
-                assert found == pytest.approx(kit_value(quantity, i, j) * 1e-9, rel=1e-9), (quantity, i, j)
+                assert found == pytest.approx(kit_value(quantity, i, j) * 1e-9, rel=1e-9, abs=0), (quantity, i, j)
 
 
 def test_point_off_the_index_fails(fake_kit):

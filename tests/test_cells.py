@@ -149,22 +149,40 @@ def test_specify_without_its_input_fails(tmp_path):
 
 # lvt pfet width
 
-def stand_in_currents(svt_current, lvt_width_at_match):
-    """On-currents that rise with width as w^0.8, matching the svt pfet at the given lvt width."""
+def stand_in_currents(svt_current, lvt_width_at_match, exponent=0.8):
+    """On-currents that rise with width as a power of it, matching the svt pfet at the given lvt width."""
     def currents(probes, folder, name="on_current", section="tt"):
         found = {}
         for label, (_, line) in probes.items():
             width = float(re.search(r" w=(\S+)", line)[1])
             if "pfet_01v8_lvt" in line:
-                found[label] = svt_current * (width / lvt_width_at_match) ** 0.8
+                found[label] = svt_current * (width / lvt_width_at_match) ** exponent
             else:
                 found[label] = svt_current
         return found
     return currents
 
 
-@pytest.mark.parametrize("match, expected", [(1.127, 1.13), (0.874, 0.87), (1.4151, 1.42)])
-def test_lvt_width_calibration(tmp_path, monkeypatch, match, expected):
-    print(f"stand-in on-currents matching at {match} um")
-    monkeypatch.setattr(cells, "on_currents", stand_in_currents(2.5e-4, match))
+# The last case is a cubic current matched far above the starting widths, where the secant alone
+# stops on 2.0 or 2.01.
+@pytest.mark.parametrize("match, exponent, expected", [(1.127, 0.8, 1.13), (0.874, 0.8, 0.87), (1.4151, 0.8, 1.42),
+                                                       (1.1249, 1.0, 1.12), (2.5298, 3.0, 2.53)])
+def test_lvt_width_calibration(tmp_path, monkeypatch, match, exponent, expected):
+    print(f"stand-in on-currents as width to the power {exponent}, matching at {match} um")
+    monkeypatch.setattr(cells, "on_currents", stand_in_currents(2.5e-4, match, exponent))
     assert cells.measure_lvt_pfet_width(tmp_path) == pytest.approx(expected, abs=1e-9)
+
+
+def test_lvt_width_calibration_fails_on_a_flat_current(tmp_path, monkeypatch):
+    print("an on-current that does not change with width")
+    monkeypatch.setattr(cells, "on_currents", stand_in_currents(2.5e-4, 1.13, 0.0))
+    with pytest.raises(spice.SpiceError, match="the same at"):
+        cells.measure_lvt_pfet_width(tmp_path)
+
+
+def test_lvt_width_calibration_stops_by_count(tmp_path, monkeypatch):
+    print("the cubic current with two steps allowed")
+    monkeypatch.setattr(cells, "on_currents", stand_in_currents(2.5e-4, 2.5298, 3.0))
+    monkeypatch.setattr(cells, "CALIBRATION_STEPS", 2)
+    with pytest.raises(spice.SpiceError, match="did not settle in 2 steps"):
+        cells.measure_lvt_pfet_width(tmp_path)

@@ -9,6 +9,11 @@ from onloaddelay import cells, characterise, jobs, kit, liberty, spec, spice
 from onloaddelay.cells import SAMPLE
 
 
+def exactly(value):
+    """Equal to nine digits; pytest.approx alone would also pass anything within 1e-12, which is most of a femtojoule table."""
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
 def log_of(points, finished=True):
     lines = ["ngspice banner"]
     for (i, j), values in points.items():
@@ -41,7 +46,7 @@ def test_parse_reads_every_point():
     print("reading a complete log")
     found = characterise.parse_nldm(log_of(good_points()), (2, 3))
     assert sorted(found) == ["0 0", "0 1", "0 2", "1 0", "1 1", "1 2"]
-    assert found["1 2"][0] == pytest.approx(1e-11)
+    assert found["1 2"][0] == exactly(1e-11)
 
 
 def test_parse_fails_when_cut_short():
@@ -118,17 +123,17 @@ def test_assemble_energy_and_capacitance_by_hand(kind):
         assert row["cell_fall"] == 20e-12 and row["fall_transition"] == 30e-12
         assert row["cell_rise"] == 25e-12 and row["rise_transition"] == 35e-12
         # falling output after the input rises: -vdd q less 1 nW (state A) over 1 ns
-        assert row["fall_energy"] == pytest.approx(-1.8 * 5e-15 - 1e-9 * 1e-9)
+        assert row["fall_energy"] == exactly(-1.8 * 5e-15 - 1e-9 * 1e-9)
         # rising output: 1.8 V x 200 fC = 360 fJ, less 2 nW (state !A) over 1 ns, less 0.1 pF x 1.8 V squared
-        assert row["rise_energy"] == pytest.approx(360e-15 - 2e-18 - 324e-15)
+        assert row["rise_energy"] == exactly(360e-15 - 2e-18 - 324e-15)
     else:
         assert row["cell_rise"] == 20e-12 and row["rise_transition"] == 30e-12
         assert row["cell_fall"] == 25e-12 and row["fall_transition"] == 35e-12
         # rising output after the input rises: 360 fJ less 1 nW (state A) over 1 ns, less the load's 324 fJ
-        assert row["rise_energy"] == pytest.approx(360e-15 - 1e-18 - 324e-15)
+        assert row["rise_energy"] == exactly(360e-15 - 1e-18 - 324e-15)
         # falling output: -vdd q less 2 nW (state !A) over 1 ns
-        assert row["fall_energy"] == pytest.approx(-1.8 * 5e-15 - 2e-18)
-    assert scalars["capacitance"]["A"] == {"rise": pytest.approx(5e-15), "fall": pytest.approx(4e-15)}
+        assert row["fall_energy"] == exactly(-1.8 * 5e-15 - 2e-18)
+    assert scalars["capacitance"]["A"] == {"rise": exactly(5e-15), "fall": exactly(4e-15)}
     assert scalars["leakage"] == {"!A": 2e-9, "A": 1e-9}
 
 
@@ -199,7 +204,7 @@ def test_good_grid_reads(tmp_path):
     path = tmp_path / "grids.toml"
     path.write_text('["onloaddelay__inv_lvt_4"]\n' + GOOD_GRID)
     grid = characterise.grids(path)["onloaddelay__inv_lvt_4"]
-    assert grid.slews == pytest.approx((5e-12, 5e-11, 1.5e-9)) and grid.loads == pytest.approx((5e-16, 1e-14, 7e-13))
+    assert grid.slews == exactly((5e-12, 5e-11, 1.5e-9)) and grid.loads == exactly((5e-16, 1e-14, 7e-13))
 
 
 def test_grids_cover_the_sample():
@@ -207,8 +212,8 @@ def test_grids_cover_the_sample():
     for name in SAMPLE:
         grid = grids[name]
         assert len(grid.slews) >= 9 and len(grid.loads) >= 9
-        assert grid.slews[0] == pytest.approx(5e-12) and grid.slews[-1] == pytest.approx(1.5e-9)
-        assert grid.loads[0] == pytest.approx(0.5e-15)
+        assert grid.slews[0] == exactly(5e-12) and grid.slews[-1] == exactly(1.5e-9)
+        assert grid.loads[0] == exactly(0.5e-15)
 
 
 # failures in ngspice

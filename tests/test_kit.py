@@ -107,8 +107,8 @@ def test_typical_header():
     assert header.leakage_power_unit == "1nW"
     assert header.pulling_resistance_unit == "1kohm"
     assert header.capacitive_load_unit == (1.0, "pf")
-    assert header.seconds_per_time_unit == pytest.approx(1e-9, rel=1e-12)
-    assert header.farads_per_capacitance_unit == pytest.approx(1e-12, rel=1e-12)
+    assert header.seconds_per_time_unit == pytest.approx(1e-9, rel=1e-12, abs=0)
+    assert header.farads_per_capacitance_unit == pytest.approx(1e-12, rel=1e-12, abs=0)
 
 
 def test_header_copy_reads(fake_root, kit_head):

@@ -63,8 +63,8 @@ quit
         rise = -vdd * found["rising"] - leakage["A"] * duration - load * vdd ** 2
         fall = -vdd * found["falling"] - leakage["!A"] * duration
     print(f"fall {fall * 1e15:.3f} fJ against {row['fall_energy'] * 1e15:.3f}; rise {rise * 1e15:.3f} fJ against {row['rise_energy'] * 1e15:.3f}")
-    assert rise == pytest.approx(row["rise_energy"], rel=TOLERANCE)
-    assert fall == pytest.approx(row["fall_energy"], rel=TOLERANCE)
+    assert rise == pytest.approx(row["rise_energy"], rel=TOLERANCE, abs=0)
+    assert fall == pytest.approx(row["fall_energy"], rel=TOLERANCE, abs=0)
 
 
 def test_pin_capacitance_at_another_slew(tables):
@@ -84,8 +84,8 @@ quit
     found = second_run(cell, folder, "pin_cap", body)
     stated = scalars["capacitance"]["A"]
     print(f"rise {abs(found['rising']) / vdd * 1e15:.3f} fF against {stated['rise'] * 1e15:.3f}")
-    assert abs(found["rising"]) / vdd == pytest.approx(stated["rise"], rel=TOLERANCE)
-    assert abs(found["falling"]) / vdd == pytest.approx(stated["fall"], rel=TOLERANCE)
+    assert abs(found["rising"]) / vdd == pytest.approx(stated["rise"], rel=TOLERANCE, abs=0)
+    assert abs(found["falling"]) / vdd == pytest.approx(stated["fall"], rel=TOLERANCE, abs=0)
 
 
 def test_leakage_from_a_held_transient(tables):
@@ -105,5 +105,5 @@ quit
         figures[when] = -1.8 * second_run(cell, folder, f"leakage_{when.replace('!', 'not_')}", body)["power"]
     print(f"leakage {figures} against {scalars['leakage']}")
     for when, watts in figures.items():
-        assert watts == pytest.approx(scalars["leakage"][when], rel=TOLERANCE)
-    assert figures["A"] != pytest.approx(figures["!A"], rel=TOLERANCE)
+        assert watts == pytest.approx(scalars["leakage"][when], rel=TOLERANCE, abs=0)
+    assert figures["A"] != pytest.approx(figures["!A"], rel=TOLERANCE, abs=0)
