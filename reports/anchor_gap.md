@@ -4,7 +4,7 @@ The two kit anchors, sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__clkinv_4, are c
 
 ## How it was run
 
-You can repeat the study from the project's root. The commands ran on commit b1a4caf. The working tree had uncommitted changes.
+You can repeat the study from the project's root. The commands ran on commit 4f03fb6.
 
     signoff extract signoff/onloaddelay.toml sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkinv_4 --to build/extracted --out build/signoff/extract
     python -m onloaddelay.anchors --corners tt_025C_1v80,ss_n40C_1v60 --report reports/anchor_gap.md
