@@ -18,7 +18,8 @@ the fixed plan. They were found by reading the plan against the specification,
 and nothing was simulated for them.
 
 The characterisation path (cells, decks, Liberty writer and sign-off in CI) is
-built. Every other part is not built yet. A finding that concerns
+built. It was then read and run with bad input of every kind, and the faults
+found are P1 to P15. Every other part is not built yet. A finding that concerns
 such a part stands on the pending list ``signoff/pending`` until its test
 passes, so you can see in the CI output which fixes are still unbuilt. For
 these rows the covering test is the planned test of that part.
@@ -365,20 +366,155 @@ these rows the covering test is the planned test of that part.
        an anchor point as twice a two-device point, so buf_8 alone takes 60%
        of the characterisation time.
      - minor
-     - The budget is recounted with measured times. The four-cell sample
-       keeps more than 25% margin on two cores.
-     - Step times printed by ``.ci/run``.
-     - Measured, see the README.
+     - The parallel fingers of the kit's netlists are merged into one device
+       with ``m=N mult=N`` for nominal runs (P14). buf_8 then costs 0.096 s a
+       point and clkinv_4 0.038 s.
+     - ``tests/test_kit.py``: merged and kit netlist print the same delays and
+       transitions at four points, and fingers that differ in a terminal or a
+       parameter stay apart. Step times printed by ``.ci/run``.
+     - Fixed. Measured in the README, section Budget.
    * - C3
      - Found in the first CI runs. sky130_fd_sc_hd__buf_8 from the kit's plain
        netlist is 28.0% below the kit's ss_n40C_1v60 tables at the median, over
        the 25% bound (14.4% for both anchors at tt_025C_1v80). Both anchors
        together give 24.9% there on the CI grids and 25.2% with one slew point
        fewer, so the corner median passes or fails with the choice of grid
-       points. The kit's tables were made with layout parasitics, which the
-       plain netlist lacks.
+       points.
      - serious
      - buf_8 is left out of the ss_n40C_1v60 Liberty and listed with its own
        error. clkinv_4 alone gives 16.2% there.
-     - Signoff's reference check at both kit corners.
+     - Signoff's reference check at both kit corners. The anchor gap study
+       (``reports/anchor_gap.md``) shows that the layout's parasitics close
+       47% of buf_8's gap at tt_025C_1v80 and only 23% at ss_n40C_1v60 (P15).
      - Open, listed on the pending list as a miss.
+   * - P1
+     - With ngspice missing from PATH every job fails and every cell is left
+       out, and ``onloaddelay build`` still exits 0.
+     - serious
+     - ``build`` and ``liberty`` exit 1 when a cell is left out for a reason
+       other than a row of ``signoff/pending``, and print each cell with
+       its reason.
+     - ``tests/test_cli.py``, a build with a stand-in ngspice that exits 1.
+     - Fixed.
+   * - P2
+     - No test ran a non-inverting arc, so moving the CV² term to the other
+       edge or swapping a buffer's rise and fall slots passed.
+     - serious
+     - The hand calculation of edge order and energy, the second-run energies
+       and the grid study's edge test run on buf_hvt_16 too.
+     - ``tests/test_characterise.py``, ``tests/test_power.py``,
+       ``tests/test_gridstudy.py``. The hand calculations also lost
+       pytest's default absolute slack of 1e-12, which had let any
+       femtojoule value pass.
+     - Fixed.
+   * - P3
+     - Rise and fall input capacitance of inv_lvt_4 differ by 0.26%, the test
+       allowed 5%, and the parser took the magnitude of both charges, so
+       swapped windows passed.
+     - serious
+     - The rising input's charge must be negative and the falling input's
+       positive, else the cell fails at that corner.
+     - ``tests/test_characterise.py``, hand values of each wrong sign and a
+       deck with its two windows swapped.
+     - Fixed.
+   * - P4
+     - No limit had a case just past it: the settle checks, the grid validation
+       and the 5% branch of the arc bound.
+     - minor
+     - Cases at 0.98% and 1.02% of the supply for the static output, the pin
+       capacitance run and the NLDM deck's own settle loop, grid files
+       with a falling axis, a repeated point and non-numbers, and bounds
+       near 40 ps and 100 ps.
+     - ``tests/test_characterise.py``, ``tests/test_spec.py``.
+     - Fixed.
+   * - P5
+     - The lvt pfet width calibration and the deck's pick of the slower edge
+       for the next window were never run in a test.
+     - minor
+     - Tests with stand-in on-currents and with a behavioural inverter whose
+       one edge is ten times slower, in both orders. A cubic stand-in
+       showed the secant stalling on 2.0 um when the match was 2.53 um,
+       so the calibration now walks the grid from the best width.
+     - ``tests/test_cells.py``, ``tests/test_characterise.py``.
+     - Fixed.
+   * - P6
+     - A missing Liberty sample, a missing cell or a missing ``time_unit`` gave
+       a Verilog model without delays or a 1 ns unit, silently.
+     - minor
+     - Each raises. Cells outside the CI sample are generated with no delays by
+       an explicit choice.
+     - ``tests/test_cells.py``.
+     - Fixed.
+   * - P7
+     - The grid study indexed table rows by position, so tables from a 14-slew
+       grid compared after the grid lost a point were mislabelled.
+     - serious
+     - The rows are checked against the grid by the same function as the
+       Liberty writer uses.
+     - ``tests/test_gridstudy.py``.
+     - Fixed.
+   * - P8
+     - A finished job was reused whenever its deck text matched, so an edited
+       model file, another ngspice or a changed parser reused stale
+       numbers.
+     - serious
+     - The reuse key holds the deck, the ngspice version, a hash of every
+       included file (followed recursively) and the parser's version.
+     - ``tests/test_jobs.py``.
+     - Fixed.
+   * - P9
+     - ``onloaddelay liberty`` deleted an existing library and printed that it
+       wrote one when it wrote nothing.
+     - serious
+     - Names are checked before anything is touched, and a corner with no
+       tables keeps its earlier library and says so.
+     - ``tests/test_cli.py``.
+     - Fixed.
+   * - P10
+     - A grid entry of ``inf`` passed the grid check and reached ngspice.
+     - minor
+     - Every entry must be a finite positive number, and the message names the
+       file, the cell and the entry.
+     - ``tests/test_characterise.py``, ``tests/test_cli.py``.
+     - Fixed.
+   * - P11
+     - Known errors ended in a Python traceback.
+     - minor
+     - The project's errors share one class, which the command line prints in
+       one line with exit status 2.
+     - ``tests/test_cli.py``: unknown cell and corner, garbled grids, missing
+       kit.
+     - Fixed.
+   * - P12
+     - SIGINT to a build with two workers raised only after the queue had
+       drained.
+     - serious
+     - Jobs run on threads that each wait for one ngspice. An interrupt cancels
+       the queue, kills the running ngspice process groups and leaves no
+       values for an unfinished job.
+     - ``tests/test_jobs.py`` and ``tests/test_cli.py``, with a stand-in
+       ngspice that sleeps.
+     - Fixed.
+   * - P13
+     - The cell area had no independent check.
+     - minor
+     - One own cell's area is asserted from the site width and row height by
+       hand.
+     - ``tests/test_liberty.py``.
+     - Fixed.
+   * - P14
+     - Two-core CI took 36 min with five cells, most of it in the anchors.
+     - serious
+     - Parallel fingers of the kit's netlists are merged for nominal
+       characterisation (see C2).
+     - ``tests/test_kit.py``. Two-core CI measured again, in the README.
+     - Fixed.
+   * - P15
+     - The reason of the buf_8 row at ss_n40C_1v60 blamed layout parasitics,
+       which a probe did not bear out.
+     - minor
+     - The comparison was repeated with the project's decks on plain and
+       extracted netlists at both kit corners, and the row states its
+       reason from that.
+     - ``python -m onloaddelay.anchors``, ``reports/anchor_gap.md``.
+     - Reason restated. The row stays open on the pending list.

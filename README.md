@@ -1,6 +1,6 @@
 # onloaddelay
 
-onloaddelay is a driver-plus-wire delay calculator for sky130. It characterises small driver netlists with ngspice 45 into Liberty, and will time those drivers into resistive RC nets with an effective-capacitance method, add Elmore and S2P wire delay and give a one-sigma figure for every point. Every number is checked against ngspice and OpenSTA.
+onloaddelay times a sky130 driver cell into a resistive RC net. You give it a driver netlist, and it characterises the driver with ngspice 45 into Liberty, so that OpenSTA and Yosys can read it. It is written for the output drivers of an SRAM-style macro whose integrators time it behind long routes. The nets, the effective-capacitance iteration, Elmore and S2P wire delay, and a one-sigma figure for every point follow in later releases.
 
 This release holds the characterisation path. Five cells are characterised at all eighteen corners of the sign-off configuration and written as one Liberty file a corner:
 
@@ -10,33 +10,57 @@ This release holds the characterisation path. Five cells are characterised at al
 | sky130_fd_sc_hd__clkinv_4 | inverter | kit anchor, from the kit's SPICE netlist |
 | onloaddelay__inv_lvt_4 | inverter | own cell, lvt pair, pfet at its 0.35 um minimum length |
 | onloaddelay__buf_hvt_16 | buffer | own cell, two stages, the largest size |
-| onloaddelay__nand2_hvt_4 | nand2 | own cell, two arcs; the third cell class that Yosys's `abc -liberty` needs |
+| onloaddelay__nand2_hvt_4 | nand2 | own cell, two arcs, the third cell class that Yosys's `abc -liberty` needs |
 
-The nets, the delay calculator, LVF and the correlation studies are not built yet. They stand on the pending list `signoff/pending`, which CI prints.
+Everything that is not built yet, and every measured miss, stands on the pending list `signoff/pending`, which CI prints.
 
 ## Set-up
 
-You need the tools below on your PATH, and `PDK_ROOT` pointing at a folder that holds sky130A.
+You need Python 3.11 or later with its `venv` module, and `PDK_ROOT` pointing at a folder that holds sky130A. The tools below must be on your PATH.
 
-| tool | use |
+| tool | needed by |
 |---|---|
-| ngspice 45 | every simulation, in batch mode |
-| OpenSTA (`sta`) | reads the Liberty files |
-| Yosys | reads the Liberty files |
-| `signoff` | the project's sign-off command |
+| ngspice 45 | `make run` and `make test`, for every simulation |
+| OpenSTA (`sta`) | `make test`, through `signoff` |
+| Yosys | `make test`, for the mapping test and through `signoff` |
+| `signoff` | `make test`, the project's sign-off command |
 
-Then run one of the two commands:
+`make run` needs only ngspice and `PDK_ROOT`. The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser and pytest, all from PyPI, and every one of them was served.
+
+## Running
 
     make run     # creates .venv, characterises the five cells at tt_025C_1v80, writes their Liberty and prints their delays
-    make test    # installs, runs pytest, builds the CI set at all corners, maps a design onto each library and runs signoff
+    make test    # installs, runs pytest, builds the five cells at all corners, maps a design onto each library and runs signoff
 
-`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. While items stand on the pending list, a clean run ends with SIGNOFF OPEN.
+After the install, `make run` took 25 s on eight cores from an empty build folder (`onloaddelay --build DIR run`, commit f9a1b6a). `make test` took 21 minutes on two cores, including the install (section Budget).
 
-The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser and pytest, all from PyPI. Every one of them was served, so none was replaced.
+`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand on the pending list, a clean run ends with SIGNOFF OPEN.
+
+The `onloaddelay` command takes these subcommands:
+
+| command | does |
+|---|---|
+| `onloaddelay build --cells sample --corners all` | characterises and writes `build/lib/onloaddelay__CORNER.lib` |
+| `onloaddelay characterise` | writes the tables in `build/tables/CORNER/` only |
+| `onloaddelay liberty` | writes the libraries from existing tables |
+| `onloaddelay run` | the work of `make run` |
+| `onloaddelay gridstudy` | simulates every interval midpoint and cell centre and compares them with the bilinear lookup of the tables |
+| `make bench` | times the NLDM deck of each cell, one run at a time |
+
+`--cells` takes a comma-separated list or `sample`, and `--corners` a list or `all`. `--workers N` sets how many ngspice runs go at a time. Each run is one ngspice process on one thread, and the default is the number of cores the process may use. `--build DIR`, given before the subcommand, puts the run folders, tables and libraries under `DIR` instead of `build/`.
+
+Every name is checked before anything runs or is written. A corner for which no tables exist keeps its earlier library, and the command says so. A run whose deck, included model files, ngspice version and parser version are all unchanged is not simulated again, so you can rerun a build after a change to one cell. Ctrl-C cancels the queued runs, ends the running ngspice processes and leaves no values for an unfinished run.
+
+| exit status | meaning |
+|---|---|
+| 0 | done, and every cell is in its corner's library or is left out by a row of `signoff/pending` |
+| 1 | a cell was left out for another reason (each is printed with its reason), a characterisation failed, or the grid study found a point outside 5% or 2 ps |
+| 2 | the command stopped on an error named in one line: an unknown cell or corner, a garbled `cells/grids.toml`, a missing kit, or a usage error |
+| 130 | interrupted |
 
 ## Characterisation
 
-Each own cell is a plain SPICE subcircuit in `cells/`, generated with its Verilog model by `python -m onloaddelay.cells` from one table of kinds, flavours and sizes. A size is a multiple of the unit pair of sky130_fd_sc_hd__inv_1, written as one device with `m=N mult=N`, because the kit's subcircuits read `mult` only in the mismatch term. The anchors are simulated from the kit's own netlist.
+Each own cell is a plain SPICE subcircuit in `cells/`, generated with its Verilog model by `python -m onloaddelay.cells` from one table of kinds, flavours and sizes. A size is a multiple of the unit pair of sky130_fd_sc_hd__inv_1, written as one device with `m=N mult=N`, because the kit's subcircuits read `mult` only in the mismatch term. The anchors are simulated from the kit's own netlist, with the parallel fingers of each device merged into one line with `m=N mult=N` for nominal runs. Fingers merge only where model, gate, body, every parameter and the drain and source pair agree. A merged device draws one mismatch sample, so Monte Carlo must use the unmerged netlist.
 
 Device models are loaded from the named section of `libs.tech/combined/sky130.lib.spice`, expanded into the deck as `.param` and `.include` lines. The thresholds, slew derate and units are read from the header of `sky130_fd_sc_hd__tt_025C_1v80.lib` and written unchanged into every library.
 
@@ -48,58 +72,72 @@ Three decks are run for each cell and corner, each in its own folder under `buil
 | `pin_cap.sp` | input charge over the swing for a rising and a falling input |
 | `leakage.sp` | supply power in each static input state |
 
-A cell with several inputs gets one NLDM and one pin capacitance deck for each input, with the other inputs held at the level that lets the output follow (high for a nand2). The NLDM deck loads the models once and loops over the grid with `alter`. The input is a straight ramp whose 20% to 80% time is the table's transition. The window and maximum step of each point are taken from the transition measured at the neighbouring point, and a window is doubled, at most three times, until both edges settle within 1% of the rail. A measure that fails, an edge that does not settle or a log that is cut short fails the cell at that corner, and the cell is then left out of that corner's Liberty. Internal energy is the supply energy of an edge less the leakage of the state reached and, where the supply charges the load, the load's CV².
+A cell with several inputs gets one NLDM and one pin capacitance deck for each input, with the other inputs held at the level that lets the output follow (high for a nand2). The NLDM deck loads the models once and loops over the grid with `alter`. The input is a straight ramp whose 20% to 80% time is the table's transition. The window and maximum step of each point are taken from the slower and the faster edge measured at the neighbouring point, and a window is doubled, at most three times, until both edges settle within 1% of the rail. A measure that fails, an edge that does not settle or a log that is cut short fails the cell at that corner, and the cell is then left out of that corner's Liberty. The input source must deliver charge on the rising input and take it back on the falling one, and a pin charge of the other sign fails the cell. Internal energy is the supply energy of an edge less the leakage of the state reached and, where the supply charges the load, the load's CV².
 
-The index grids are per cell, in `cells/grids.toml`. Both axes are geometric, from 5 ps to 1.5 ns and from 0.5 fF to the load at which the output transition reaches about 1.5 ns, and gain points where the grid study finds a midpoint or cell centre outside 5% or 2 ps.
+The index grids are per cell, in `cells/grids.toml`. Both axes are geometric, from 5 ps to 1.5 ns and from 0.5 fF to the load at which the output transition reaches about 1.5 ns, and gain points where the grid study finds a midpoint or cell centre outside 5% or 2 ps. Every entry must be a finite positive number, and each axis must rise.
 
 After the build, `tests/cases/yosys/small.v` is mapped with `abc -liberty` onto every library written, and no cell may stay unmapped.
 
+## What is checked today
+
+`signoff run signoff/onloaddelay.toml` reads every library with OpenSTA and Yosys, simulates every arc again in ngspice on and between the grid points, compares pin capacitance, leakage and energy within a factor of 1.35, compares the anchors with the kit's shipped tables, and checks that the committed Liberty sample equals the CI build. The project's own tests compare one cell's pin capacitance, leakage and energy of each edge with ngspice runs of their own within 5%, for an inverter and a buffer, and map a design onto every library with Yosys.
+
+OpenSTA does not yet time anything that onloaddelay writes. `report_dcalc` on SPEF, the timed paths and the SDF reader come with the nets and the calculator.
+
 ## Measured figures
 
-The kit anchors against the kit's shipped tables, as signoff's reference check gives them in `signoff run signoff/onloaddelay.toml` on the CI build (median error of delays and transitions, plain netlists, bound 25%):
+The kit anchors against the kit's shipped tables, from signoff's reference check (`signoff run signoff/onloaddelay.toml` on the CI build of commit 99c58df, median error of delays and transitions, plain netlists, bound 25%):
 
 | corner | cells compared | median error |
 |---|---|---|
 | tt_025C_1v80 | buf_8, clkinv_4 | 14.4% |
 | ss_n40C_1v60 | clkinv_4 | 16.2% |
 
-At ss_n40C_1v60 sky130_fd_sc_hd__buf_8 alone is 28.0% below the kit's tables at the median (signoff's reference check on a library that holds it), so it is left out of that corner's Liberty and listed on the pending list. Our plain netlists lack the layout parasitics of the kit's characterisation, and every anchor table lies below the kit's.
+At ss_n40C_1v60 sky130_fd_sc_hd__buf_8 alone lies 28.0% below the kit's tables at the median (the same check on a library that holds it), so it is left out of that corner's Liberty and listed on the pending list. Layout parasitics explain only part of this. The study in `reports/anchor_gap.md` runs the project's NLDM deck on the plain netlist and on the netlist that `signoff extract` writes from the kit's layout, at nine points of the kit's own index:
 
-The cost of one grid point (both edges in one transient, the model load shared over the grid), from `make bench` at tt_025C_1v80 on one core of an 8-core Xeon at 2.0 GHz. For nand2_hvt_4 the deck of input A is timed, and input B has a deck of its own.
+| corner | cell | plain | extracted |
+|---|---|---|---|
+| tt_025C_1v80 | buf_8 | -18.1% | -9.6% |
+| tt_025C_1v80 | clkinv_4 | -11.3% | -4.5% |
+| ss_n40C_1v60 | buf_8 | -30.4% | -23.5% |
+| ss_n40C_1v60 | clkinv_4 | -18.1% | -11.2% |
 
-| cell | devices | points | NLDM deck | a point |
-|---|---|---|---|---|
-| sky130_fd_sc_hd__buf_8 | 22 | 224 | 111.6 s | 0.50 s |
-| sky130_fd_sc_hd__clkinv_4 | 10 | 224 | 28.3 s | 0.13 s |
-| onloaddelay__inv_lvt_4 | 2 | 224 | 13.1 s | 0.058 s |
-| onloaddelay__buf_hvt_16 | 4 | 224 | 25.2 s | 0.11 s |
-| onloaddelay__nand2_hvt_4 | 4 | 224 | 14.1 s | 0.063 s |
+Extraction closes about half of the gap at tt_025C_1v80 and a quarter to two fifths of it at ss_n40C_1v60, so most of the ss gap lies between the kit's ss tables and the combined ss models.
 
-The CI steps, from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone, limited to two cores of the same machine:
+The cost of one grid point (both edges in one transient, the model load shared over the grid), from `make bench` at tt_025C_1v80 on one core of an 8-core Xeon at 2.0 GHz, at commit f9a1b6a. For nand2_hvt_4 the deck of input A is timed, and input B has a deck of its own. The last column is the same bench at commit b1a4caf, before the anchors' fingers were merged.
 
-| step | wall time |
-|---|---|
-| install | 80 s |
-| pytest | 164 s |
-| characterise, 5 cells at 18 corners | 1836 s |
-| Yosys mapping onto 18 libraries | 8 s |
-| signoff run | 92 s |
-| total | 2180 s (36 min) |
+| cell | devices | points | NLDM deck | a point | unmerged kit netlist |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__buf_8 | 4 (22 fingers) | 224 | 23.5 s | 0.105 s | 0.50 s |
+| sky130_fd_sc_hd__clkinv_4 | 2 (10 fingers) | 224 | 9.0 s | 0.040 s | 0.13 s |
+| onloaddelay__inv_lvt_4 | 2 | 224 | 10.8 s | 0.048 s | |
+| onloaddelay__buf_hvt_16 | 4 | 224 | 20.2 s | 0.090 s | |
+| onloaddelay__nand2_hvt_4 | 4 | 224 | 17.4 s | 0.078 s | |
 
-On all eight cores the characterisation takes 460 s (`onloaddelay build --cells sample --corners all`).
+The merged and the unmerged anchor netlists print the same delays and transitions to six digits at the four points of the test (100 and 250 ps, 50 and 120 fF). Over the whole 224-point grid at tt_025C_1v80 they differ by at most 0.26 ps, 1.8% of the 5% or 2 ps bound.
 
-## Commands
+On all eight cores the characterisation of the five cells at eighteen corners took 266 s (`onloaddelay --build DIR build --cells sample --corners all` into an empty folder, commit f9a1b6a).
 
-| command | does |
-|---|---|
-| `onloaddelay build --cells sample --corners all` | characterises and writes `build/lib/onloaddelay__CORNER.lib` |
-| `onloaddelay characterise` | writes the tables in `build/tables/CORNER/` only |
-| `onloaddelay liberty` | writes the libraries from existing tables |
-| `onloaddelay run` | the work of `make run` |
-| `onloaddelay gridstudy` | simulates every interval midpoint and cell centre and compares them with the bilinear lookup of the tables |
-| `make bench` | times the NLDM deck of each cell, one run at a time |
+## Budget
 
-A run whose deck text is unchanged and whose values exist is not simulated again, so you can rerun a build after a change to one cell.
+The CI machine may have two cores, and CI must end within 60 minutes. The table gives each step of the plan's budget with its measured wall time on two cores, from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 99c58df with the specification beside it.
+
+| CI step | count | wall time, 2 cores | state |
+|---|---|---|---|
+| install | | 54 s | measured |
+| pytest | 189 tests | 84 s | measured |
+| NLDM, pin capacitance and leakage | 5 cells, 18 corners, 306 decks | 996 s | measured |
+| Yosys mapping | 18 libraries | 9 s | measured |
+| signoff run | | 105 s | measured |
+| driver stages | 7 stages x 18 corners x about 1 s | 1 min | planned |
+| LVF | 50 samples x 2 cells x 25 points x 0.12 s, 100 deck loads | 3 min | planned |
+| sensitivity | 6 devices x 2 signs x 25 points x 0.12 s | 0.5 min | planned |
+| driver-pin benches | 2 drivers x 18 corners x 12 nets x 2 slews x 0.5 s | 4 min | planned |
+| path benches | 2 paths x 18 corners x 1 s | 0.5 min | planned |
+| Elmore, S2P, OpenSTA and Yosys studies | | 1 min | planned |
+| signoff checks of the three faults | the k=1 fault reruns one bench row at 18 corners | 4 min | planned |
+
+The measured steps took 1248 s (21 minutes), against 2180 s before the anchors' fingers were merged. With the 25% margin of the plan, 45 minutes are available, which leaves 24 minutes for the planned steps, estimated at 14 minutes.
 
 ## Layout
 
@@ -110,4 +148,5 @@ A run whose deck text is unchanged and whose values exist is not simulated again
 | `lib/` | the committed Liberty sample, the CI build of tt_025C_1v80 |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with `tests/cases/` for inputs the project writes |
+| `reports/` | the grid study and the anchor gap study |
 | `doc/` | the design review table |
