@@ -2,15 +2,12 @@
 
 import io
 import os
-import signal
-import subprocess
 import sys
-import time
 
 import pytest
 
 from onloaddelay import characterise, cli, spec
-from test_jobs import STANDIN, alive
+from test_jobs import interrupt
 from test_liberty import synthetic
 
 CELL = "onloaddelay__inv_lvt_4"
@@ -157,36 +154,10 @@ def test_missing_kit_is_one_line(tmp_path, monkeypatch, capsys, root):
 
 def test_interrupt_stops_a_build(tmp_path):
     print("SIGINT to onloaddelay build with two workers on sleeping stand-in ngspice runs")
-    pids, build = tmp_path / "pids", tmp_path / "build"
-    pids.mkdir()
-    environment = dict(os.environ, PATH=f"{STANDIN}{os.pathsep}{os.environ['PATH']}", STANDIN_PIDS=str(pids))
+    build = tmp_path / "build"
     command = [sys.executable, "-m", "onloaddelay.cli", "--build", str(build), "build", "--cells", CELL,
                "--corners", f"{CORNER},ss_n40C_1v60", "--workers", "2"]
-    child = subprocess.Popen(command, env=environment, text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                             start_new_session=True)
-    try:
-        # wait for two stand-ins
-        for _ in range(600):
-            if len(list(pids.iterdir())) >= 2 or child.poll() is not None:
-                break
-            time.sleep(0.1)
-        started = [int(path.name) for path in pids.iterdir()]
-        assert len(started) == 2 and child.poll() is None, f"{len(started)} stand-ins running, exit code {child.poll()}"
-
-        os.kill(child.pid, signal.SIGINT)
-        try:
-            output, errors = child.communicate(timeout=60)
-        except subprocess.TimeoutExpired:
-            pytest.fail("onloaddelay build did not stop within 60 s of SIGINT")
-        print(errors.strip())
-        assert child.returncode == cli.INTERRUPTED and "interrupted" in errors and "Traceback" not in errors
-        assert sorted(int(path.name) for path in pids.iterdir()) == sorted(started)
-        assert not [pid for pid in started if alive(pid)]
-        assert not list(build.rglob("values.json")) and not list(build.rglob("*.lib")) and not list(build.rglob("*.csv"))
-    finally:
-        if child.poll() is None:
-            os.killpg(child.pid, signal.SIGKILL)
-            child.communicate()
-        for path in pids.iterdir():
-            if alive(int(path.name)):
-                os.kill(int(path.name), signal.SIGKILL)
+    found = interrupt(command, tmp_path)
+    assert found.status == cli.INTERRUPTED and "interrupted" in found.errors and "Traceback" not in found.errors
+    assert found.ever_started == found.started and not found.survivors
+    assert not list(build.rglob("values.json")) and not list(build.rglob("*.lib")) and not list(build.rglob("*.csv"))

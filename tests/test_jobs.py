@@ -6,6 +6,7 @@ import signal
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 
@@ -193,16 +194,26 @@ def alive(pid):
     return state != "Z"
 
 
-def test_interrupt_ends_running_and_queued_jobs(tmp_path):
-    print("SIGINT to run_all with two workers on four sleeping stand-in ngspice runs")
+@dataclass
+class Interrupted:
+    status: int
+    output: str
+    errors: str
+    started: list
+    ever_started: list
+    survivors: list
+
+
+def interrupt(command, folder):
+    """Run command with the sleeping stand-in ngspice, send SIGINT to it alone once two stand-ins run, and collect the result."""
     assert os.access(STANDIN / "ngspice", os.X_OK), f"{STANDIN / 'ngspice'} is not executable"
-    pids, runs = tmp_path / "pids", tmp_path / "runs"
+    pids = folder / "pids"
     pids.mkdir()
     environment = dict(os.environ, PATH=f"{STANDIN}{os.pathsep}{os.environ['PATH']}", STANDIN_PIDS=str(pids),
                        PYTHONPATH=str(Path(jobs.__file__).resolve().parent.parent))
     # Give the child its own session, so that the clean-up below can end all of it.
-    child = subprocess.Popen([sys.executable, "-c", INTERRUPTED, str(runs)], env=environment, text=True,
-                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, start_new_session=True)
+    child = subprocess.Popen(command, env=environment, text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                             start_new_session=True)
     try:
         # wait for two stand-ins
         for _ in range(600):
@@ -217,12 +228,10 @@ def test_interrupt_ends_running_and_queued_jobs(tmp_path):
         try:
             output, errors = child.communicate(timeout=60)
         except subprocess.TimeoutExpired:
-            pytest.fail("run_all did not return within 60 s of SIGINT")
-        print(f"exit code {child.returncode}: {output.strip().splitlines()[-1:]}")
-        assert child.returncode == 130 and "interrupted" in output, output + errors
-        assert sorted(int(path.name) for path in pids.iterdir()) == sorted(started)
-        assert not [pid for pid in started if alive(pid)]
-        assert not list(runs.rglob(jobs.VALUES))
+            pytest.fail(f"{command[:3]} did not return within 60 s of SIGINT")
+        print(f"exit code {child.returncode}: {(output + errors).strip().splitlines()[-1:]}")
+        ever = sorted(int(path.name) for path in pids.iterdir())
+        return Interrupted(child.returncode, output, errors, sorted(started), ever, [pid for pid in started if alive(pid)])
     finally:
         if child.poll() is None:
             os.killpg(child.pid, signal.SIGKILL)
@@ -230,3 +239,12 @@ def test_interrupt_ends_running_and_queued_jobs(tmp_path):
         for path in pids.iterdir():
             if alive(int(path.name)):
                 os.kill(int(path.name), signal.SIGKILL)
+
+
+def test_interrupt_ends_running_and_queued_jobs(tmp_path):
+    print("SIGINT to run_all with two workers on four sleeping stand-in ngspice runs")
+    runs = tmp_path / "runs"
+    found = interrupt([sys.executable, "-c", INTERRUPTED, str(runs)], tmp_path)
+    assert found.status == 130 and "interrupted" in found.output, found.output + found.errors
+    assert found.ever_started == found.started and not found.survivors
+    assert not list(runs.rglob(jobs.VALUES))
