@@ -30,6 +30,7 @@ mapping: install
 
 build: install
 	$(BIN)/onloaddelay build --cells sample --corners all
+	$(BIN)/onloaddelay nets
 
 signoff:
 	signoff run signoff/onloaddelay.toml

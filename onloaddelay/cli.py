@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, characterise, gridstudy, jobs, liberty, spec
+from . import cells, characterise, gridstudy, jobs, liberty, nets, spec
 from .errors import ProjectError
 
 BUILD = jobs.ROOT / "build"
@@ -106,6 +106,8 @@ def parser():
     command.add_argument("--corners", default="ss_n40C_1v60,ff_n40C_1v80")
     command.add_argument("--workers", type=int, default=None)
     command.add_argument("--report", default=None, help="Markdown file for the table")
+    command = commands.add_parser("nets")
+    command.add_argument("--folder", default=None, help="where to write the verification nets (default: BUILD/nets)")
     command = commands.add_parser("run")
     command.add_argument("--workers", type=int, default=None)
     return found
@@ -134,6 +136,13 @@ def command(arguments):
         if arguments.report:
             jobs.write_atomic(arguments.report, text)
         return LEFT_OUT if any(worst.over for worst in found) else DONE
+    if arguments.command == "nets":
+        target = Path(arguments.folder or folder / "nets")
+        files = nets.verification_files()
+        for name, text in files.items():
+            jobs.write_atomic(target / name, text)
+        print(f"wrote {len(files)} files of the verification nets to {target}")
+        return DONE
     if arguments.command == "run":
         names, corner = list(cells.SAMPLE), spec.NOMINAL_CORNER
         left_out = build(names, [corner], arguments.workers, folder)
