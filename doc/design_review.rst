@@ -15,7 +15,9 @@ was fixed. The slew findings O2, O3 and B2 agree with the DMP code of OpenSTA,
 which also takes the driver slew from the pi waveform, and the other findings
 were checked by reading and arithmetic. R1 to R5 come from a second review of
 the fixed plan. They were found by reading the plan against the specification,
-and nothing was simulated for them.
+and nothing was simulated for them. D1 to D5 and DM1 to DM2 come from the review of
+the changed plan, which replaced the pi by a three-section ladder and the
+Thevenin source by a model of the driver's stages.
 
 The characterisation path (cells, decks, Liberty writer and sign-off in CI) is
 built. It was then read and run with bad input of every kind, and the faults
@@ -119,11 +121,16 @@ these rows the covering test is the planned test of that part.
        into the pi (+7.7%), with the slew 20% short. The ngspice rerun gave
        44.8 and 48.3 ps, slews 50.8 and 40.6 ps.
      - serious
-     - The pi result is kept and reported. Where the pi R exceeds twice Rd, a
-       two-section ladder matched to y1 to y5 gives the arrival used, and the
-       bench prints both (the architecture, section Long nets).
-     - Reduction playback test (1% or 0.2 ps). Driver-pin bench.
-     - Fixed in the plan. Nets and Ceff not built yet, on the pending list.
+     - The pi result is kept and reported. The calculator times a three-section
+       ladder matched to y1 to y7 (the architecture, section Reduced
+       load), which the second review round measured at 0.26% on the
+       long lines.
+     - Reduction playback in ``tests/test_playback.py``: each CI driver into
+       each verification net, full tree against pi, two- and
+       three-section ladder, the three-section ladder held to 0.5% or
+       0.2 ps (``reports/reduction_playback.md``).
+     - Fixed for the reduction. The Ceff and driver-pin parts are on the
+       pending list.
    * - L2
      - Far end of 4 mm of met1 with a 9 fF sink. Elmore is 637 ps and the two
        S2P time constants sum to 547 ps, so one residue is negative and the
@@ -275,11 +282,15 @@ these rows the covering test is the planned test of that part.
        already. Both see about 343 fF and agree, so the 10% path row passes on
        the wrong load.
      - serious
-     - ``*CAP`` holds wire capacitance only and ``*CONN`` names the receiver.
-       ``calc`` and lumped-load decks add its Liberty capacitance once. Path
-       decks add only the real gates.
-     - ``calc`` test on a wire-only SPEF. Timed-path bench.
-     - Open, not built yet, and listed on the pending list.
+     - ``*CAP`` holds wire capacitance only and ``*CONN`` names each receiver's
+       cell and pin. The net model adds each receiver's Liberty pin
+       capacitance once, and the playback decks add it as a capacitor.
+       ``calc`` and the path decks, when built, follow the same rule.
+     - ``tests/test_nets.py``: a wire-only SPEF plus two receivers gives the
+       wire capacitance plus both pin capacitances, by hand and from a
+       Liberty file. ``tests/test_sta.py``: OpenSTA annotates every
+       written SPEF.
+     - Fixed in the nets. ``calc`` and the timed paths are on the pending list.
    * - R2
      - 2 mm line (C1 28 fF, C2 141 fF, R 857 ohm, Rd 630 ohm, TR 100 ps). A 10%
        rise of Rd moves the lumped delay at Ceff 73 fF by 3.0 ps, which is what
@@ -341,6 +352,74 @@ these rows the covering test is the planned test of that part.
      - LVF test at ss_n40C_1v60 in the full run. ``calc`` test at a corner
        without sigma tables.
      - Open, not built yet, and listed on the pending list.
+   * - D1
+     - The plan counted benches and stages for a nine-cell CI sample that CI
+       does not build, with 7 stages where the sample has 6 and the k=1
+       fault's reruns left out, about 59 min on two cores.
+     - serious
+     - The CI sample is the five cells CI builds, the benches hold its two own
+       drivers, and the budget is recounted.
+     - Two-core CI step times in the README, section Budget.
+     - Fixed in the plan. Measured without the benches, which are on the
+       pending list.
+   * - D2
+     - buf_hvt_16's x16 output stage presents about 37 fF of gate to the
+       internal node, of which the Miller table holds about 6 fF.
+       Without the rest the first stage runs about 2.5 times too fast.
+     - serious
+     - Each stage carries its full two-port capacitance, and the first stage of
+       a buffer is loaded by the second stage's input.
+     - The stage model against the transistor driver on the ladder.
+     - Open, the driver stages are not built yet, on the pending list.
+   * - D3
+     - The stage model had a 2.5% share where the probe measured 3.0%, and the
+       wire model 1% where the notes' 4 mm far end is 2.1% off.
+     - serious
+     - Shares from the measurements: time step 0.2%, ladder 0.5%, stage model
+       3.5%, wire model 2.5% of the wire delay.
+     - Time step: ``tests/test_characterise.py``. Ladder:
+       ``tests/test_playback.py``. Stage and wire model shares: their
+       tests when built.
+     - Time step and ladder shares checked. The other two are on the pending
+       list.
+   * - D4
+     - The gated Ceff delay comes from the ladder's iteration, so a k=1 patch
+       in the pi's solver alone leaves it unchanged and the fault
+       passes.
+     - serious
+     - One Ceff solver serves the pi and the ladder, the patch returns y1 for
+       both, and the fault is judged on the 4 mm met1 line.
+     - The k=1 ``[[fault]]`` on the driver-pin bench.
+     - Open, Ceff is not built yet, on the pending list.
+   * - D5
+     - On 4 mm of met1 driven by buf_hvt_16 the far end's sigma follows Rd
+       times the whole 341 fF and the pin's follows Rd times a Ceff
+       under 100 fF, so a patch that writes the pin sigma at every sink
+       passes a pin-only check.
+     - serious
+     - The Monte Carlo runs measure the far sink too, and the calculator's sink
+       sigma is held within a factor of 1.3.
+     - The per-point sigma test on one net.
+     - Open, per-point sigma is not built yet, on the pending list.
+   * - DM1
+     - Scaling the moments by abs(y2) / y1 divides by zero on a net with no
+       resistance.
+     - minor
+     - A net whose y2 is zero within rounding is recognised before the scaling
+       and reduced to one capacitor.
+     - ``tests/test_moments.py``: the lumped net, and one tiny resistor just
+       inside and just past the limit.
+     - Fixed.
+   * - DM2
+     - The ladder's response to a source through Rd has the poles of D(s) + Rd
+       s N(s), which move with Rd, not those of the Pade denominator
+       D(s).
+     - minor
+     - ``ladder.ladder_poles`` takes Rd and returns the roots of D(s) + Rd s
+       N(s).
+     - ``tests/test_ladder.py``: the poles are roots of D(s) + Rd s N(s), and
+       the dominant pole slows as Rd rises.
+     - Fixed.
    * - C1
      - Found while sizing the grids. An x16 hvt inverter (one nfet_01v8 and one
        pfet_01v8_hvt, ``m=16``) at ff_n40C_1v80 on a 12 x 18 geometric grid
