@@ -208,7 +208,7 @@ def leakage_deck(cell, corner, grid, header):
     return fill((DECKS / "leakage.sp").read_text(), mapping)
 
 
-def _numbers(words, count, line):
+def read_numbers(words, count, line):
     try:
         found = [float(word) for word in words]
     except ValueError:
@@ -218,7 +218,7 @@ def _numbers(words, count, line):
     return found
 
 
-def _finished(text):
+def check_finished(text):
     if not re.search(r"^finished\s*$", text, re.M):
         raise CharacteriseError("the run did not finish (output cut short)")
     if re.search(r"^unsettled", text, re.M):
@@ -230,12 +230,12 @@ def _finished(text):
 
 def parse_nldm(text, shape):
     """{(i, j): [first_delay, first_slew, second_delay, second_slew, first_charge, second_charge, middle, stop, tries]}."""
-    _finished(text)
+    check_finished(text)
     points = {}
     for line in text.splitlines():
         words = line.split()
         if words[:1] == ["point"]:
-            values = _numbers(words[1:], 11, line)
+            values = read_numbers(words[1:], 11, line)
             key = (int(values[0]), int(values[1]))
             if key in points:
                 raise CharacteriseError(f"point {key} twice")
@@ -248,20 +248,20 @@ def parse_nldm(text, shape):
 
 
 def parse_pin_cap(text):
-    _finished(text)
+    check_finished(text)
     lines = [line.split() for line in text.splitlines() if line.startswith("capacitance ")]
     if len(lines) != 1:
         raise CharacteriseError("no capacitance line")
-    rise, fall, first_end, second_end = _numbers(lines[0][1:], 4, " ".join(lines[0]))
+    rise, fall, first_end, second_end = read_numbers(lines[0][1:], 4, " ".join(lines[0]))
     return {"rise_charge": rise, "fall_charge": fall, "first_end": first_end, "second_end": second_end}
 
 
 def parse_leakage(text, count=2):
-    _finished(text)
+    check_finished(text)
     found = {}
     for line in text.splitlines():
         if line.startswith("leakage "):
-            state, power, output = _numbers(line.split()[1:], 3, line)
+            state, power, output = read_numbers(line.split()[1:], 3, line)
             found[str(int(state))] = {"power": power, "output": output}
     if set(found) != {str(state) for state in range(count)}:
         raise CharacteriseError("leakage states missing")

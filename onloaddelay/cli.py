@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, characterise, gridstudy, jobs, liberty, nets, spec
+from . import cells, characterise, gridstudy, jobs, liberty, nets, playback, spec
 from .errors import ProjectError
 
 BUILD = jobs.ROOT / "build"
@@ -108,6 +108,10 @@ def parser():
     command.add_argument("--report", default=None, help="Markdown file for the table")
     command = commands.add_parser("nets")
     command.add_argument("--folder", default=None, help="where to write the verification nets (default: BUILD/nets)")
+    command = commands.add_parser("playback")
+    command.add_argument("--corner", default=spec.NOMINAL_CORNER)
+    command.add_argument("--workers", type=int, default=None)
+    command.add_argument("--report", default=None, help="Markdown file for the report")
     command = commands.add_parser("run")
     command.add_argument("--workers", type=int, default=None)
     return found
@@ -143,6 +147,11 @@ def command(arguments):
             jobs.write_atomic(target / name, text)
         print(f"wrote {len(files)} files of the verification nets to {target}")
         return DONE
+    if arguments.command == "playback":
+        options = ["--corner", _corners(arguments.corner)[0], "--runs", str(folder / "runs")]
+        options += ["--workers", str(arguments.workers)] if arguments.workers else []
+        options += ["--report", arguments.report] if arguments.report else []
+        return playback.main(options)
     if arguments.command == "run":
         names, corner = list(cells.SAMPLE), spec.NOMINAL_CORNER
         left_out = build(names, [corner], arguments.workers, folder)

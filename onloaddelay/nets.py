@@ -39,7 +39,7 @@ SINKS = {"line": (1, 1), "branches": (2, 2), "tree": (2, 8), "comb": (3, 8)}
 SIBLING_SHARE = (0.05, 0.7)
 ARM_SHARE = 0.1
 
-# Rough drive resistances of the CI drivers, used only to keep the verification nets off the grid.
+# Rough drive resistances of the CI drivers: they keep the verification nets off the grid and size the playback windows.
 ROUGH_DRIVE_OHMS = {"onloaddelay__inv_lvt_4": 3000.0, "onloaddelay__buf_hvt_16": 600.0}
 GRID_MARGIN = 0.02
 
