@@ -148,7 +148,8 @@ def command(arguments):
         print(f"wrote {len(files)} files of the verification nets to {target}")
         return DONE
     if arguments.command == "playback":
-        options = ["--corner", _corners(arguments.corner)[0], "--runs", str(folder / "runs")]
+        options = ["--corner", _corners(arguments.corner)[0]]
+        options += ["--runs", str(folder / "runs")] if folder != BUILD else []
         options += ["--workers", str(arguments.workers)] if arguments.workers else []
         options += ["--report", arguments.report] if arguments.report else []
         return playback.main(options)
