@@ -2,7 +2,7 @@
 
 onloaddelay times a sky130 driver cell into a resistive RC net. You give it a driver netlist, and it characterises the driver with ngspice 45 into Liberty, so that OpenSTA and Yosys can read it. It is written for the output drivers of an SRAM-style macro whose integrators time it behind long routes. The nets, the effective-capacitance iteration, Elmore and S2P wire delay, and a one-sigma figure for every point follow in later releases.
 
-This release holds the characterisation path. Five cells are characterised at all eighteen corners of the sign-off configuration and written as one Liberty file a corner:
+This release holds the characterisation path and the net half of the calculator. Five cells are characterised at all eighteen corners of the sign-off configuration and written as one Liberty file a corner:
 
 | cell | kind | why |
 |---|---|---|
@@ -12,7 +12,7 @@ This release holds the characterisation path. Five cells are characterised at al
 | onloaddelay__buf_hvt_16 | buffer | own cell, two stages, the largest size |
 | onloaddelay__nand2_hvt_4 | nand2 | own cell, two arcs, the third cell class that Yosys's `abc -liberty` needs |
 
-Everything that is not built yet, and every measured miss, stands on the pending list `signoff/pending`, which CI prints.
+RC nets are generated from the kit's metal stack, written as SPEF and SPICE, and reduced to the pi model of the reference notes and to a three-section RC ladder. The driver stages, the Ceff iteration, S2P wire delay and per-point sigma are not built yet. Everything that is not built yet, and every measured miss, stands on the pending list `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -45,7 +45,9 @@ The `onloaddelay` command takes these subcommands:
 | `onloaddelay liberty` | writes the libraries from existing tables |
 | `onloaddelay run` | the work of `make run` |
 | `onloaddelay gridstudy` | simulates every interval midpoint and cell centre and compares them with the bilinear lookup of the tables |
-| `make bench` | times the NLDM deck of each cell, one run at a time |
+| `onloaddelay nets` | writes the verification nets as SPEF and SPICE into `build/nets/` |
+| `onloaddelay playback` | drives the full tree and its reductions with each CI driver in ngspice (`--report FILE` writes the report) |
+| `make bench` | times the NLDM deck of each cell, one run at a time, and the reduction of each verification net against its ngspice run |
 
 `--cells` takes a comma-separated list or `sample`, and `--corners` a list or `all`. `--workers N` sets how many ngspice runs go at a time. Each run is one ngspice process on one thread, and the default is the number of cores the process may use. `--build DIR`, given before the subcommand, puts the run folders, tables and libraries under `DIR` instead of `build/`.
 
@@ -78,11 +80,27 @@ The index grids are per cell, in `cells/grids.toml`. Both axes are geometric, fr
 
 After the build, `tests/cases/yosys/small.v` is mapped with `abc -liberty` onto every library written, and no cell may stay unmapped.
 
+## Nets
+
+The wire resistance and capacitance per micron come from the kit's nominal technology LEF (`sky130_fd_sc_hd__nom.tlef`) for met1 to met4 at minimum width: RPERSQ over the width, and CPERSQDIST times the width plus twice EDGECAPACITANCE. For met1 that is 0.893 ohm and 0.0847 fF a micron. `onloaddelay.nets` builds seeded RC trees in three classes, cut into pi segments of at most 10 um:
+
+| class | total length | shapes |
+|---|---|---|
+| short | 20 to 200 um | line, two branches |
+| medium | 200 to 1000 um | trees with 2 to 8 sinks on unequal branches |
+| long | 1 to 4 mm of met1 or met2 | lines, combs and trees |
+
+One tree is written both as SPEF (IEEE 1481) and as a SPICE subcircuit whose ports are the driver pin and the receiver pins. The SPEF holds wire capacitance only, and `*CONN` names each receiver's cell and pin, as an integrator's SPEF does. The net model adds each receiver's Liberty pin capacitance once. The twelve verification nets are committed in `tests/cases/nets/` with a manifest of the generator calls and seeds, and `python -m onloaddelay.nets` writes them again. Their totals and rough Ceff lie at least 2% away from every load index of both CI drivers, so they test the tables between their points.
+
+`onloaddelay.moments` computes y1 to y7 of the driving-point admittance by the leaf-to-root recursion of the reference notes (Static Timing Analysis, section Recursive Calculation of Moments of Y(s)) in scaled units, because the raw moments span about 70 decades. The pi model follows from y1 to y3, the transfer-function moments of every node from path tracing, and the Elmore delay from downstream-capacitance sums. `onloaddelay.ladder` realises the [3/3] Pade form of Y(s)/s as a ladder C1, R1, C2, R2, C3, R3, C4 by continued-fraction expansion, and falls back to fewer sections, with a flag, where an element would not be positive. On the 4 mm met1 line with a 2 fF receiver the ladder is C 12.18, 58.08, 96.35, 174.19 fF and R 379.0, 821.9, 1253.0 ohm.
+
 ## What is checked today
 
 `signoff run signoff/onloaddelay.toml` reads every library with OpenSTA and Yosys, simulates every arc again in ngspice on and between the grid points, compares pin capacitance, leakage and energy within a factor of 1.35, compares the anchors with the kit's shipped tables, and checks that the committed Liberty sample equals the CI build. The project's own tests compare one cell's pin capacitance, leakage and energy of each edge with ngspice runs of their own within 5%, for an inverter and a buffer, and map a design onto every library with Yosys.
 
-OpenSTA does not yet time anything that onloaddelay writes. `report_dcalc` on SPEF, the timed paths and the SDF reader come with the nets and the calculator.
+For the nets, OpenSTA reads every written SPEF with each corner's Liberty and a netlist of the driver and its receivers, with no warning, and annotates the net's driver. The y1 to y4, pi and Elmore figures are checked by hand on a two-segment line and a three-node tree, y1 to y7 and the ladder against 50-digit references, and the Elmore delay against ngspice's 50% time at every node of 50 seeded trees. The reduction playback drives each verification net, its pi and its two- and three-section ladders with both CI drivers in ngspice, and holds the three-section ladder to a tenth of the 5% or 2 ps bound.
+
+OpenSTA does not yet time anything that onloaddelay writes. `report_dcalc`, the timed paths and the SDF reader come with the calculator.
 
 ## Measured figures
 
@@ -118,6 +136,16 @@ The merged and the unmerged anchor netlists print the same delays and transition
 
 On all eight cores the characterisation of the five cells at eighteen corners took 266 s (`onloaddelay --build DIR build --cells sample --corners all` into an empty folder, commit f9a1b6a).
 
+The reductions against the full tree, from `python -m onloaddelay.playback --corner tt_025C_1v80 --report reports/reduction_playback.md` at commit 2c05eec (96 cases: two drivers, twelve nets, 40 and 250 ps inputs, both edges). The three-section ladder uses at most 0.50 of its share, on inv_lvt_4 into the 4 mm met1 line.
+
+| load | worst delay error | worst slew error | cases within 0.5% or 0.2 ps |
+|---|---|---|---|
+| pi | +20.99% | -20.98% | 64 delay, 57 slew |
+| two sections | -4.08% | -3.77% | 92 delay, 90 slew |
+| three sections | +0.25% | +0.07% | 96 delay, 96 slew |
+
+Over the 11,080 nodes of the 50 seeded trees of `tests/test_elmore.py`, the Elmore delay exceeds ngspice's 50% time by at least 22% of itself (receiver r2 of the second long tree, 60.15 ps against 46.89 ps). From `taskset -c 4 make bench` at commit 1395dec, run while a two-core CI run took two other cores, the reduction of a verification net (moments to order 7, pi, ladder and Elmore, averaged over 20 passes) takes 0.8 to 14 ms, 0.19% to 1.3% of one ngspice run of the same net with buf_hvt_16 (both edges, model load included).
+
 ## Budget
 
 The CI machine may have two cores, and CI must end within 60 minutes. The table gives each step of the plan's budget with its measured wall time on two cores, from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 99c58df with the specification beside it.
@@ -148,5 +176,5 @@ The measured steps took 1248 s (21 minutes), against 2180 s before the anchors' 
 | `lib/` | the committed Liberty sample, the CI build of tt_025C_1v80 |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with `tests/cases/` for inputs the project writes |
-| `reports/` | the grid study and the anchor gap study |
+| `reports/` | the grid study, the anchor gap study and the reduction playback |
 | `doc/` | the design review table |
