@@ -131,9 +131,9 @@ def test_unknown_cell_is_one_line(tmp_path, capsys):
 
 
 def test_unknown_corner_is_one_line(tmp_path, capsys):
-    status = cli.main(["--build", str(tmp_path / "build"), "build", "--cells", CELL, "--corners", "tt_nokit"])
+    status = cli.main(["--build", str(tmp_path / "build"), "build", "--cells", CELL, "--corners", "tt_150C_1v80"])
     error = capsys.readouterr().err
-    assert status == cli.STOPPED and "no corner tt_nokit" in error and str(spec.LIMITS_FILE) in error
+    assert status == cli.STOPPED and "no corner tt_150C_1v80" in error and str(spec.LIMITS_FILE) in error
 
 
 @pytest.mark.parametrize("root", [None, "missing"])

@@ -28,4 +28,4 @@ def test_eighteen_corners():
     assert len(names) == 18 == len(set(names))
     assert spec.corner("ss_n40C_1v60").vdd == 1.6 and spec.corner("ss_n40C_1v60").temp == -40
     with pytest.raises(KeyError):
-        spec.corner("tt_nokit")
+        spec.corner("tt_150C_1v80")
