@@ -32,7 +32,7 @@ You need Python 3.11 or later with its `venv` module, and `PDK_ROOT` pointing at
     make run     # creates .venv, characterises the five cells at tt_025C_1v80, writes their Liberty and prints their delays
     make test    # installs, runs pytest, builds the five cells at all corners, maps a design onto each library and runs signoff
 
-After the install, `make run` took 25 s on eight cores from an empty build folder (`onloaddelay --build DIR run`, commit f9a1b6a). `make test` took 21 minutes on two cores, including the install (section Budget).
+After the install, `make run` took 25 s on eight cores from an empty build folder (`onloaddelay --build DIR run`, commit f9a1b6a). `make test` took 25 minutes on two cores, including the install (section Budget).
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand on the pending list, a clean run ends with SIGNOFF OPEN.
 
@@ -148,24 +148,24 @@ Over the 11,080 nodes of the 50 seeded trees of `tests/test_elmore.py`, the Elmo
 
 ## Budget
 
-The CI machine may have two cores, and CI must end within 60 minutes. The table gives each step of the plan's budget with its measured wall time on two cores, from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 99c58df with the specification beside it.
+The CI machine may have two cores, and CI must end within 60 minutes. The table gives each step of the plan's budget with its measured wall time on two cores, from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 1395dec with the specification beside it, while other work ran on the remaining six cores.
 
 | CI step | count | wall time, 2 cores | state |
 |---|---|---|---|
-| install | | 54 s | measured |
-| pytest | 189 tests | 84 s | measured |
-| NLDM, pin capacitance and leakage | 5 cells, 18 corners, 306 decks | 996 s | measured |
-| Yosys mapping | 18 libraries | 9 s | measured |
-| signoff run | | 105 s | measured |
+| install | | 78 s | measured |
+| pytest | 461 tests, with the reduction playback and the Elmore bound | 160 s | measured |
+| NLDM, pin capacitance and leakage, and the nets | 5 cells, 18 corners, 306 decks | 1126 s | measured |
+| Yosys mapping and OpenSTA on the SPEF | 18 libraries, 12 nets each | 33 s | measured |
+| signoff run | | 117 s | measured |
 | driver stages | 7 stages x 18 corners x about 1 s | 1 min | planned |
 | LVF | 50 samples x 2 cells x 25 points x 0.12 s, 100 deck loads | 3 min | planned |
 | sensitivity | 6 devices x 2 signs x 25 points x 0.12 s | 0.5 min | planned |
 | driver-pin benches | 2 drivers x 18 corners x 12 nets x 2 slews x 0.5 s | 4 min | planned |
 | path benches | 2 paths x 18 corners x 1 s | 0.5 min | planned |
-| Elmore, S2P, OpenSTA and Yosys studies | | 1 min | planned |
+| S2P and OpenSTA studies | | 1 min | planned |
 | signoff checks of the three faults | the k=1 fault reruns one bench row at 18 corners | 4 min | planned |
 
-The measured steps took 1248 s (21 minutes), against 2180 s before the anchors' fingers were merged. With the 25% margin of the plan, 45 minutes are available, which leaves 24 minutes for the planned steps, estimated at 14 minutes.
+The measured steps took 1514 s (25 minutes). Before the anchors' fingers were merged, the characterisation alone took 1836 s and the whole run 2180 s (commit b1a4caf). With the 25% margin of the plan, 45 minutes are available, which leaves 20 minutes for the planned steps, estimated at 14 minutes.
 
 ## Layout
 
