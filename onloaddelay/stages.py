@@ -1,0 +1,332 @@
+"""Driver stage tables"""
+
+import json
+import math
+from dataclasses import dataclass
+from functools import partial
+from pathlib import Path
+
+import numpy as np
+
+from . import cells, characterise, jobs, kit, spec
+from .errors import ProjectError
+
+STUDY = "stages"
+RAILS = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
+DC_STEP = 0.025
+AC_STEP = 0.1
+FREQUENCY = 100e6
+QUANTITIES = ("current", "c_in_in", "c_in_out", "c_out_in", "c_out_out")
+CAPACITANCES = QUANTITIES[1:]
+SUFFIX = "_stages.json"
+
+# Sweep both voltages this far past each rail, because a fast input into a small load drives the output
+# past its rail through the Miller capacitance. Tables that stopped at the rails put inv_lvt_4 at 5 ps
+# into 0.5 fF 2.3 ps early, 1.14 times the 5% or 2 ps bound.
+MARGIN = 0.5
+
+# Raise this when a parser below changes what it returns, so finished runs are parsed again.
+PARSER_VERSION = 1
+
+
+class StageError(ProjectError):
+    pass
+
+
+@dataclass(frozen=True)
+class Stage:
+    """A channel-connected group of devices that drives one output node from one input node."""
+
+    name: str
+    input: str
+    output: str
+    devices: tuple
+
+
+@dataclass(frozen=True)
+class StageTable:
+    """One stage at one corner, indexed [input voltage, output voltage].
+
+    current is what the stage delivers into its output node (amperes), from the DC sweep on dc_volts. The
+    capacitances, on ac_volts, are Im(Y)/omega of the currents into the stage's terminals: c_in_out is the
+    input current per volt a second of the output, c_out_in the output current per volt a second of the input.
+    """
+
+    name: str
+    input: str
+    output: str
+    dc_volts: tuple
+    current: np.ndarray
+    ac_volts: tuple
+    c_in_in: np.ndarray
+    c_in_out: np.ndarray
+    c_out_in: np.ndarray
+    c_out_out: np.ndarray
+    frequency: float
+
+
+@dataclass(frozen=True)
+class StageTables:
+    """The stages of one cell at one corner, from the cell's input to its output."""
+
+    cell: str
+    corner: str
+    vdd: float
+    stages: tuple
+
+
+# Stages of a cell
+
+def find_stages(devices, inputs, output):
+    """Stages of a device list (drain, gate, source, body, device, fingers), ordered from an input to the output."""
+    devices = list(devices)
+
+    # join devices whose channels meet off the rails
+    groups = []
+    for at, device in enumerate(devices):
+        channel = {device[0], device[2]} - set(RAILS)
+        if not channel:
+            raise StageError(f"a {device[4].model} device connects only rails")
+        nodes, members = set(channel), [at]
+        for group in [group for group in groups if group[0] & channel]:
+            nodes |= group[0]
+            members += group[1]
+            groups.remove(group)
+        groups.append((nodes, members))
+
+    # name each group's input and output
+    gates = {device[1] for device in devices}
+    found = {}
+    for nodes, members in groups:
+        driven = sorted(node for node in nodes if node in gates or node == output)
+        controls = sorted({devices[at][1] for at in members})
+        if len(driven) != 1 or len(controls) != 1:
+            raise StageError(f"the devices on {', '.join(sorted(nodes))} drive {', '.join(driven) or 'nothing'} from "
+                             f"{', '.join(controls)}; a stage drives one node from one input")
+        found[controls[0]] = Stage(driven[0], controls[0], driven[0], tuple(devices[at] for at in sorted(members)))
+
+    # chain from the input to the output
+    chain, node = [], next((pin for pin in inputs if pin in found), None)
+    while node in found:
+        chain.append(found.pop(node))
+        node = chain[-1].output
+    if found or not chain or chain[-1].output != output:
+        raise StageError(f"the stages do not form one chain from {', '.join(inputs)} to {output}")
+    return tuple(chain)
+
+
+def stages(cell):
+    """The stages of an own single-input cell."""
+    if not cell.own:
+        raise StageError(f"{cell.name}: stages are found only from the device table of an own cell")
+    if len(cell.inputs) != 1:
+        raise StageError(f"{cell.name} has inputs {', '.join(cell.inputs)}; a stage chain has one")
+    return find_stages(cells.devices(cell.kind, cell.flavour, cell.size), cell.inputs, cell.output)
+
+
+def stage_netlist(stage):
+    """The stage's devices alone, input on node in and output on node out, with the cell's body and supply ties."""
+    nodes = RAILS | {stage.input: "in", stage.output: "out"}
+    lines = []
+    for at, (drain, gate, source, body, device, fingers) in enumerate(stage.devices):
+        named = [nodes.get(node, f"inner_{node.lower()}") for node in (drain, gate, source, body)]
+        lines.append(cells.device_line(f"X{at}", *named, device, fingers))
+    return "\n".join(lines)
+
+
+# Decks
+
+def volts(vdd, step, margin=MARGIN):
+    """Points at a fixed step from margin below ground to margin above the supply; both must be whole numbers of steps."""
+    for name, value in (("supply", vdd), ("margin", margin)):
+        if value < 0 or not math.isclose(round(value / step) * step, value, rel_tol=1e-9, abs_tol=1e-12):
+            raise StageError(f"the {name} of {value:g} V is not a whole number of {step:g} V steps")
+    below, count = round(margin / step), round((vdd + 2 * margin) / step)
+    return tuple(round((at - below) * step, 9) for at in range(count + 1))
+
+
+def _mapping(cell, corner, stage):
+    return {"cell": cell.name, "stage": stage.name, "corner": corner.name, "temp": f"{corner.temp:g}",
+            "vdd": f"{corner.vdd:g}", "models": "\n".join(kit.model_lines(corner.process)),
+            "options": characterise.OPTIONS, "devices": stage_netlist(stage)}
+
+
+def dc_deck(cell, corner, stage, step=DC_STEP):
+    axis = volts(corner.vdd, step)
+    mapping = _mapping(cell, corner, stage) | {"low": f"{axis[0]:g}", "high": f"{axis[-1]:g}", "step": f"{step:g}",
+                                               "count": len(axis)}
+    return characterise.fill((characterise.DECKS / "stage_dc.sp").read_text(), mapping)
+
+
+def ac_deck(cell, corner, stage, step=AC_STEP, frequency=FREQUENCY):
+    # Bracket each value, because compose reads "-0.5 -0.4" as one difference.
+    mapping = _mapping(cell, corner, stage) | {
+        "volts": " ".join(f"({value:g})" for value in volts(corner.vdd, step)),
+        "frequency": f"{frequency:.9g}", "omega": f"{2 * math.pi * frequency:.12g}"}
+    return characterise.fill((characterise.DECKS / "stage_ac.sp").read_text(), mapping)
+
+
+# Logs
+
+def parse_dc(text, axis):
+    """{"current": rows of the output current, one for each input voltage of the axis}; a gap raises."""
+    characterise.check_finished(text)
+    count, rows, found_axis = len(axis), {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["axis"]:
+            if found_axis is not None:
+                raise StageError("axis line twice")
+            found_axis = characterise.read_numbers(words[1:], count, line)
+        elif words[:1] == ["current"]:
+            values = characterise.read_numbers(words[1:], count + 2, line)
+            row = _index(values[0], count, line)
+            if row in rows:
+                raise StageError(f"current row {row} twice")
+            if abs(values[1] - axis[row]) > 1e-6:
+                raise StageError(f"current row {row} is at {values[1]:g} V where the axis has {axis[row]:g} V")
+            rows[row] = values[2:]
+    if found_axis is None:
+        raise StageError("no axis line")
+    if any(abs(found - expected) > 1e-6 for found, expected in zip(found_axis, axis)):
+        raise StageError(f"the output sweep {found_axis[:3]}... is not the axis {list(axis[:3])}...")
+    missing = sorted(set(range(count)) - set(rows))
+    if missing:
+        raise StageError(f"{len(missing)} current rows missing, first {missing[:3]}")
+    return {"current": [rows[row] for row in range(count)]}
+
+
+def parse_ac(text, count):
+    """{name: count x count rows} of the four capacitances; a gap raises."""
+    characterise.check_finished(text)
+    points = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["capacitance"]:
+            values = characterise.read_numbers(words[1:], 6, line)
+            key = (_index(values[0], count, line), _index(values[1], count, line))
+            if key in points:
+                raise StageError(f"capacitance point {key} twice")
+            points[key] = values[2:]
+    missing = sorted({(i, j) for i in range(count) for j in range(count)} - set(points))
+    if missing:
+        raise StageError(f"{len(missing)} capacitance points missing, first {missing[:3]}")
+
+    # the deck prints in_in, out_in, in_out, out_out
+    order = {"c_in_in": 0, "c_out_in": 1, "c_in_out": 2, "c_out_out": 3}
+    return {name: [[points[i, j][at] for j in range(count)] for i in range(count)] for name, at in order.items()}
+
+
+def _index(value, count, line):
+    if not value.is_integer() or not 0 <= value < count:
+        raise StageError(f"{value:g} is not an index below {count} in: {line.strip()}")
+    return int(value)
+
+
+# Tables
+
+def table(stage, dc_volts, ac_volts, dc, ac, frequency):
+    """A StageTable from parsed values, after checking every table for shape and finite values."""
+    arrays = {"current": np.array(dc["current"], dtype=float)} | {name: np.array(ac[name], dtype=float) for name in CAPACITANCES}
+    for name, array in arrays.items():
+        axis = dc_volts if name == "current" else ac_volts
+        if array.shape != (len(axis), len(axis)):
+            raise StageError(f"{stage.name}: {name} is {array.shape}, not {len(axis)} x {len(axis)}")
+        if not np.all(np.isfinite(array)):
+            raise StageError(f"{stage.name}: {name} holds a value that is not finite")
+    return StageTable(stage.name, stage.input, stage.output, tuple(dc_volts), arrays["current"], tuple(ac_volts),
+                      arrays["c_in_in"], arrays["c_in_out"], arrays["c_out_in"], arrays["c_out_out"], float(frequency))
+
+
+def make_jobs(cell, corner, frequency=FREQUENCY):
+    found = []
+    for stage in stages(cell):
+        found += [
+            jobs.Job(STUDY, cell.name, corner.name, f"{stage.name}_dc", dc_deck(cell, corner, stage),
+                     partial(parse_dc, axis=volts(corner.vdd, DC_STEP))),
+            jobs.Job(STUDY, cell.name, corner.name, f"{stage.name}_ac_{frequency / 1e6:g}MHz",
+                     ac_deck(cell, corner, stage, frequency=frequency),
+                     partial(parse_ac, count=len(volts(corner.vdd, AC_STEP)))),
+        ]
+    return found
+
+
+def assemble(cell, corner, values, frequency=FREQUENCY):
+    """StageTables of a cell from {job name: values}."""
+    found = []
+    for stage in stages(cell):
+        found.append(table(stage, volts(corner.vdd, DC_STEP), volts(corner.vdd, AC_STEP), values[f"{stage.name}_dc"],
+                           values[f"{stage.name}_ac_{frequency / 1e6:g}MHz"], frequency))
+    return StageTables(cell.name, corner.name, corner.vdd, tuple(found))
+
+
+def characterise_stages(names, corner_names, workers=None, tables=None, runs=None, frequency=FREQUENCY, stream=None):
+    """({(corner, cell): StageTables}, {corner: {cell: error}}); with tables given, each success is written under tables/CORNER."""
+    # plan every deck before any runs
+    plan = {}
+    for corner_name in corner_names:
+        corner = spec.corner(corner_name)
+        for name in names:
+            cell = cells.cell(name)
+            plan[corner_name, name] = (cell, corner, make_jobs(cell, corner, frequency))
+    outcomes = jobs.run_all([job for *_, found in plan.values() for job in found], workers, runs, stream)
+    by_job = {(outcome.job.corner, outcome.job.cell, outcome.job.name): outcome for outcome in outcomes}
+
+    # assemble each cell and corner, and write those whose decks all succeeded
+    found, failures = {}, {}
+    for (corner_name, name), (cell, corner, planned) in plan.items():
+        if tables is not None:
+            remove_stage_tables(Path(tables) / corner_name, name)
+        errors = [f"{job.name}: {by_job[corner_name, name, job.name].error}" for job in planned
+                  if by_job[corner_name, name, job.name].error]
+        if not errors:
+            try:
+                found[corner_name, name] = assemble(cell, corner, {job.name: by_job[corner_name, name, job.name].values
+                                                                   for job in planned}, frequency)
+                if tables is not None:
+                    write_stage_tables(Path(tables) / corner_name, found[corner_name, name])
+            except StageError as error:
+                errors.append(str(error))
+        if errors:
+            failures.setdefault(corner_name, {})[name] = "; ".join(errors)
+    return found, failures
+
+
+# Files
+
+def stage_path(folder, cell):
+    # Keep the name off CELL.*, which characterise clears before it writes the NLDM tables again.
+    return Path(folder) / f"{cell}{SUFFIX}"
+
+
+def write_stage_tables(folder, found):
+    data = {"cell": found.cell, "corner": found.corner, "vdd": found.vdd, "stages": [
+        {"name": stage.name, "input": stage.input, "output": stage.output, "frequency": stage.frequency,
+         "dc_volts": list(stage.dc_volts), "ac_volts": list(stage.ac_volts)}
+        | {name: getattr(stage, name).tolist() for name in QUANTITIES}
+        for stage in found.stages]}
+    jobs.write_atomic(stage_path(folder, found.cell), json.dumps(data))
+
+
+def read_stage_tables(folder, cell):
+    path = stage_path(folder, cell)
+    try:
+        data = json.loads(path.read_text())
+        found = []
+        for entry in data["stages"]:
+            stage = Stage(entry["name"], entry["input"], entry["output"], ())
+            dc = {"current": entry["current"]}
+            ac = {name: entry[name] for name in CAPACITANCES}
+            found.append(table(stage, entry["dc_volts"], entry["ac_volts"], dc, ac, entry["frequency"]))
+        tables = StageTables(data["cell"], data["corner"], float(data["vdd"]), tuple(found))
+    except OSError as error:
+        raise StageError(f"{path}: {error.strerror or error}") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise StageError(f"{path}: not a stage table file ({type(error).__name__}: {error})") from None
+    if tables.cell != cell or not tables.stages:
+        raise StageError(f"{path}: holds {tables.cell} with {len(tables.stages)} stages")
+    return tables
+
+
+def remove_stage_tables(folder, cell):
+    stage_path(folder, cell).unlink(missing_ok=True)
