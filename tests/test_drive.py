@@ -235,8 +235,8 @@ def monkeypatch_module():
         yield patch
 
 
-@pytest.mark.spice
-def test_stage_model_against_the_nldm_tables(models, nldm):
+def compare_with_nldm(models, nldm):
+    """Every row of both drivers' tables against the stage model into the same lumped load, printed as shares."""
     found = []
     for name in DRIVERS:
         for row in nldm[name]:
@@ -251,6 +251,28 @@ def test_stage_model_against_the_nldm_tables(models, nldm):
     worst = drive.worst(found)
     print(f"worst share of the 5% or 2 ps bound: {worst.share():.2f} ({worst.driver}, {worst.load}, "
           f"{worst.slew * 1e12:g} ps, {worst.edge})")
+    return found
+
+
+@pytest.mark.spice
+def test_stage_model_against_the_nldm_tables(models, nldm):
+    found = compare_with_nldm(models, nldm)
+    assert len(found) == 16
+    assert all(entry.share() <= 1 for entry in found)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner_name", ["ss_n40C_1v60", "ff_n40C_1v80"])
+def test_stage_model_against_the_nldm_tables_at_the_extreme_corners(tmp_path, monkeypatch, corner_name):
+    print(f"stages and a 2 x 2 table of both drivers at {corner_name}")
+    found, failures = stages.characterise_stages(list(DRIVERS), [corner_name], runs=tmp_path / "stage_runs")
+    assert not failures
+    models = {name: drive.Model(found[corner_name, name]) for name in DRIVERS}
+    monkeypatch.setattr(characterise, "grids", lambda: BETWEEN)
+    failures = characterise.characterise(list(DRIVERS), [corner_name], tables=tmp_path / "tables", runs=tmp_path / "runs")
+    assert not failures
+    nldm = {name: characterise.read_tables(tmp_path / "tables" / corner_name, name)[0]["A"] for name in DRIVERS}
+    found = compare_with_nldm(models, nldm)
     assert len(found) == 16
     assert all(entry.share() <= 1 for entry in found)
 
