@@ -369,8 +369,13 @@ these rows the covering test is the planned test of that part.
      - serious
      - Each stage carries its full two-port capacitance, and the first stage of
        a buffer is loaded by the second stage's input.
-     - The stage model against the transistor driver on the ladder.
-     - Open, the driver stages are not built yet, on the pending list.
+     - ``tests/test_drive.py``: the stage model against the transistor driver
+       into the three-section ladder on every verification net (at most
+       0.08 of the stage share at tt_025C_1v80). With the second stage's
+       input capacitance left off the internal node, 30 of 96 cases
+       missed, the worst at 4.74 of the share.
+     - Fixed in the model at tt_025C_1v80. The driver-pin bench at every corner
+       is on the pending list.
    * - D3
      - The stage model had a 2.5% share where the probe measured 3.0%, and the
        wire model 1% where the notes' 4 mm far end is 2.1% off.
@@ -378,10 +383,10 @@ these rows the covering test is the planned test of that part.
      - Shares from the measurements: time step 0.2%, ladder 0.5%, stage model
        3.5%, wire model 2.5% of the wire delay.
      - Time step: ``tests/test_characterise.py``. Ladder:
-       ``tests/test_playback.py``. Stage and wire model shares: their
-       tests when built.
-     - Time step and ladder shares checked. The other two are on the pending
-       list.
+       ``tests/test_playback.py``. Stage model: ``tests/test_drive.py``
+       at tt_025C_1v80. Wire model: the S2P study when built.
+     - Time step, ladder and stage shares checked. The wire model share is on
+       the pending list.
    * - D4
      - The gated Ceff delay comes from the ladder's iteration, so a k=1 patch
        in the pi's solver alone leaves it unchanged and the fault

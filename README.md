@@ -12,7 +12,7 @@ This release holds the characterisation path and the net half of the calculator.
 | onloaddelay__buf_hvt_16 | buffer | own cell, two stages, the largest size |
 | onloaddelay__nand2_hvt_4 | nand2 | own cell, two arcs, the third cell class that Yosys's `abc -liberty` needs |
 
-RC nets are generated from the kit's metal stack, written as SPEF and SPICE, and reduced to the pi model of the reference notes and to a three-section RC ladder. The driver stages, the Ceff iteration, S2P wire delay and per-point sigma are not built yet. Everything that is not built yet, and every measured miss, stands on the pending list `signoff/pending`, which CI prints.
+RC nets are generated from the kit's metal stack, written as SPEF and SPICE, and reduced to the pi model of the reference notes and to a three-section RC ladder. The driver stages of the own inverters and buffers are modelled and checked at three corners. The calculator command, the Ceff iteration, S2P wire delay and per-point sigma are not built yet. Everything that is not built yet, and every measured miss, stands on the pending list `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -93,6 +93,19 @@ The wire resistance and capacitance per micron come from the kit's nominal techn
 One tree is written both as SPEF (IEEE 1481) and as a SPICE subcircuit whose ports are the driver pin and the receiver pins. The SPEF holds wire capacitance only, and `*CONN` names each receiver's cell and pin, as an integrator's SPEF does. The net model adds each receiver's Liberty pin capacitance once. The twelve verification nets are committed in `tests/cases/nets/` with a manifest of the generator calls and seeds, and `python -m onloaddelay.nets` writes them again. Their totals and rough Ceff lie at least 2% away from every load index of both CI drivers, so they test the tables between their points.
 
 `onloaddelay.moments` computes y1 to y7 of the driving-point admittance by the leaf-to-root recursion of the reference notes (Static Timing Analysis, section Recursive Calculation of Moments of Y(s)) in scaled units, because the raw moments span about 70 decades. The pi model follows from y1 to y3, the transfer-function moments of every node from path tracing, and the Elmore delay from downstream-capacitance sums. `onloaddelay.ladder` realises the [3/3] Pade form of Y(s)/s as a ladder C1, R1, C2, R2, C3, R3, C4 by continued-fraction expansion, and falls back to fewer sections, with a flag, where an element would not be positive. On the 4 mm met1 line with a 2 fF receiver the ladder is C 12.18, 58.08, 96.35, 174.19 fF and R 379.0, 821.9, 1253.0 ohm.
+
+## Driver stages
+
+A linear Thevenin source misses the driver-pin slew on long nets, so the calculator takes the pin waveform from a current-source model of each stage of the driver. `onloaddelay.stages` characterises every stage of the own inverters and buffers alone, driven at its own input (the x16 stage of buf_hvt_16 at the internal node), with two decks a stage:
+
+| deck | measures |
+|---|---|
+| `stage_dc.sp` | output current I(Vin, Vout), one nested DC sweep in 25 mV steps |
+| `stage_ac.sp` | the two-port capacitance (input, output and both transcapacitances) from small-signal runs at 100 MHz on a 0.1 V grid |
+
+Both sweeps run 0.5 V past each rail, because a fast input into a small load pushes the output past its rail, and the capacitances hold their edge values beyond the table. `onloaddelay.drive` integrates the stages with a lumped load or a ladder from a straight input ramp, with second-order backward differences and Newton on the bilinear tables. A buffer's internal node carries the first stage's output capacitance and the second stage's input and transcapacitance. The step is halved until a halving moves the pin's 50% delay and 20% to 80% slew by less than a tenth of the 5% or 2 ps bound.
+
+The model is held, in `tests/test_drive.py`, against the cells' own NLDM tables between their grid indices at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v80 (at most 0.17 of the 5% or 2 ps bound), and against the transistor driver in ngspice into the same three-section ladder on every verification net at tt_025C_1v80 (at most 0.08 of the stage-model share of 3.5% or 1.4 ps, 96 cases). The nand2 cells and the kit anchors have no stage model yet.
 
 ## What is checked today
 
