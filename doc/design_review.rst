@@ -330,15 +330,16 @@ these rows the covering test is the planned test of that part.
        swing the true slew is 146 ps and the error 23%. Playback into the full
        net checks delay only.
      - serious
-     - Pin slew and sink waveforms come from a characterised driver current
-       that depends on the output voltage. The Thevenin and Ceff result is
-       still reported. The early playback checks slew as well.
-     - Thevenin playback into the full net with a slew figure. Slew figure of
-       the driver-pin bench.
-     - The first variant holds in an ideal-element ngspice run (163.5 ps
-       against 179.4 ps). The 60% variant does not reproduce 146 ps (124.8 ps
-       with the current continuous at the knee), so its error is larger than
-       stated. Open, not built yet, and listed on the pending list.
+     - The pin delay and slew come from a current-source model of each stage of
+       the driver, with its DC current and two-port capacitance
+       tabulated over both voltages (the architecture, section Driver
+       stages). The Thevenin and Ceff result will still be reported.
+     - ``tests/test_drive.py`` and the ``driver_pin_inv`` and
+       ``driver_pin_buf`` benches of the sign-off configuration, which
+       hold the pin delay and slew within 5% or 2 ps of the transistor
+       driver on the full tree at every corner.
+     - Fixed for the pin. The Thevenin playback into the full net waits for the
+       Ceff solver and is on the pending list.
    * - R5
      - CI and the full run sample only tt_025C_1v80, so 17 of the 18 Liberty
        files carry no ``ocv_sigma`` tables. OpenSTA applies no cell variation
@@ -359,9 +360,9 @@ these rows the covering test is the planned test of that part.
      - serious
      - The CI sample is the five cells CI builds, the benches hold its two own
        drivers, and the budget is recounted.
-     - Two-core CI step times in the README, section Budget.
-     - Fixed in the plan. Measured without the benches, which are on the
-       pending list.
+     - Two-core CI step times in the README, section Budget, with the
+       driver-pin benches.
+     - Fixed in the plan and measured.
    * - D2
      - buf_hvt_16's x16 output stage presents about 37 fF of gate to the
        internal node, of which the Miller table holds about 6 fF.
@@ -373,9 +374,9 @@ these rows the covering test is the planned test of that part.
        into the three-section ladder on every verification net (at most
        0.08 of the stage share at tt_025C_1v80). With the second stage's
        input capacitance left off the internal node, 30 of 96 cases
-       missed, the worst at 4.74 of the share.
-     - Fixed in the model at tt_025C_1v80. The driver-pin bench at every corner
-       is on the pending list.
+       missed, the worst at 4.74 of the share. The ``driver_pin_buf``
+       bench holds buf_hvt_16 at every corner.
+     - Fixed.
    * - D3
      - The stage model had a 2.5% share where the probe measured 3.0%, and the
        wire model 1% where the notes' 4 mm far end is 2.1% off.

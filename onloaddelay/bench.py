@@ -6,7 +6,7 @@ import shutil
 import sys
 import time
 
-from . import characterise, cells, jobs, kit, ladder, moments, nets, spec, spice
+from . import calculate, characterise, cells, jobs, kit, ladder, moments, nets, spec, spice, stages
 from .errors import ProjectError
 
 RUNS = jobs.ROOT / "build" / "bench"
@@ -54,14 +54,30 @@ def net_table(corner, header):
     cell = cells.cell(NET_DRIVER)
     ramp = NET_SLEW * characterise.ramp_per_slew(header)
     print(f"verification nets: reduction (order {ORDER}, pi, {SECTIONS}-section ladder, Elmore) averaged over "
-          f"{REPEATS} runs, against ngspice with {NET_DRIVER} at {corner.name}, {NET_SLEW * 1e12:g} ps input "
+          f"{REPEATS} runs, and onloaddelay calc on the driver pin, against ngspice with {NET_DRIVER} at {corner.name}, {NET_SLEW * 1e12:g} ps input "
           f"transition ({ramp * 1e12:.1f} ps ramp), both edges in one transient, model load included")
-    print(f"{'net':10} {'nodes':>5} {'sinks':>5} {'reduce us':>10} {'ngspice s':>10} {'ratio':>9} {'slowest sink ps':>16}")
+    # characterise the driver's stages for the calculator
+    tables = RUNS / "tables" / corner.name
+    failures, _ = stages.build_stage_tables([NET_DRIVER], [corner.name], 1, tables.parent, RUNS / "stages",
+                                            open("/dev/null", "w"))
+    if failures:
+        print(f"{NET_DRIVER}: stage tables failed: {failures}", file=sys.stderr)
+        return 1
+
+    print(f"{'net':10} {'nodes':>5} {'sinks':>5} {'reduce us':>10} {'calc ms':>8} {'ngspice s':>10} {'ratio':>9} "
+          f"{'calc ratio':>10} {'slowest sink ps':>16}")
     for path in sorted(nets.FOLDER.glob("*.spef")):
         tree = nets.read_spef(path.read_text())
         pins = nets.pin_capacitances(nets.SAMPLE_LIBRARY, tree)
         loaded = nets.loaded_capacitances(tree, pins)
         reduction = reduction_seconds(tree, loaded)
+
+        # time the calculator on the driver pin, both edges
+        driven = nets.Tree(tree.name, nets.Pin(tree.driver.node, tree.driver.instance, NET_DRIVER, cell.output), tree.nodes,
+                           tree.parents, tree.resistances, tree.capacitances, tree.receivers)
+        started = time.perf_counter()
+        calculate.calculate(nets.SAMPLE_LIBRARY, driven, NET_DRIVER, NET_SLEW, tables)
+        calculation = time.perf_counter() - started
 
         # time the transient alone
         deck = net_deck(tree, pins, loaded, cell, corner, header)
@@ -73,8 +89,8 @@ def net_table(corner, header):
             print(f"{tree.name}: {error}", file=sys.stderr)
             return 1
         seconds = time.perf_counter() - started
-        print(f"{tree.name:10} {len(tree.nodes):5d} {len(tree.receivers):5d} {reduction * 1e6:10.1f} {seconds:10.2f} "
-              f"{reduction / seconds:9.2e} {max(delays) * 1e12:16.1f}")
+        print(f"{tree.name:10} {len(tree.nodes):5d} {len(tree.receivers):5d} {reduction * 1e6:10.1f} {calculation * 1e3:8.0f} "
+              f"{seconds:10.2f} {reduction / seconds:9.2e} {calculation / seconds:10.2e} {max(delays) * 1e12:16.1f}")
     return 0
 
 

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, characterise, gridstudy, jobs, liberty, nets, playback, spec
+from . import calculate, cells, characterise, gridstudy, jobs, liberty, nets, playback, spec, stages
 from .errors import ProjectError
 
 BUILD = jobs.ROOT / "build"
@@ -42,10 +42,26 @@ def _cells(text):
 def build(names, corners, workers=None, folder=BUILD, stream=None):
     """Characterise, then write one library a corner. Returns {corner: {cell: why}} of the cells left out unlisted."""
     folder, stream = Path(folder), stream or sys.stdout
+    failures = characterise_all(names, corners, workers, folder, stream)
+    return write_libraries(names, corners, folder, failures, stream)
+
+
+def characterise_all(names, corners, workers=None, folder=BUILD, stream=None):
+    """NLDM tables and the stage tables of the cells the stage model covers. Returns {corner: {cell: error}}."""
+    folder, stream = Path(folder), stream or sys.stdout
     started = time.monotonic()
     failures = characterise.characterise(names, corners, workers, tables=folder / "tables", runs=folder / "runs")
     print(f"characterised {len(names)} cells at {len(corners)} corners in {time.monotonic() - started:.0f} s", file=stream, flush=True)
-    return write_libraries(names, corners, folder, failures, stream)
+
+    # stage tables of the cells the stage model covers
+    started = time.monotonic()
+    stage_failures, unmodelled = stages.build_stage_tables(names, corners, workers, folder / "tables", folder / "runs", stream)
+    stages.merge_failures(failures, stage_failures)
+    print(f"built the stage tables of {len(names) - len(unmodelled)} cells at {len(corners)} corners in "
+          f"{time.monotonic() - started:.0f} s", file=stream, flush=True)
+    for name, why in unmodelled.items():
+        print(f"no ccsn groups for {name}: {why}", file=stream, flush=True)
+    return failures
 
 
 def write_libraries(names, corners, folder=BUILD, failures=None, stream=None):
@@ -89,6 +105,22 @@ def delay_table(names, corner, stream=None, tables=None, grids=None):
               file=stream)
 
 
+def net_table(corner, folder=BUILD, slew=40e-12, stream=None):
+    """Time every example net of tests/cases/nets with its own driver, and print the driver pin's rows."""
+    folder, stream = Path(folder), stream or sys.stdout
+    library = folder / "lib" / f"{liberty.library_name(corner)}.lib"
+    print(f"{'net':10} {'driver':24} {'edge':5} {'delay ps':>9} {'slew ps':>9} {'calc ms':>8}  flags", file=stream)
+    for path in sorted(nets.FOLDER.glob("*.spef")):
+        tree = nets.read_spef(path.read_text())
+        started = time.monotonic()
+        result = calculate.calculate(library, tree, tree.driver.cell, slew, folder / "tables" / corner)
+        milliseconds = (time.monotonic() - started) * 1e3
+        for row in result.rows:
+            print(f"{tree.name:10} {tree.driver.cell:24} {row.edge:5} {row.driver_delay * 1e12:9.2f} {row.driver_slew * 1e12:9.2f} "
+                  f"{milliseconds:8.0f}  {', '.join(row.flags) or '-'}", file=stream)
+    print(f"input slew {slew * 1e12:g} ps; sink rows and the Ceff columns are not computed yet", file=stream, flush=True)
+
+
 def parser():
     found = argparse.ArgumentParser(prog="onloaddelay")
     found.add_argument("--build", default=str(BUILD), help="folder for runs, tables and libraries (default: build)")
@@ -112,6 +144,8 @@ def parser():
     command.add_argument("--corner", default=spec.NOMINAL_CORNER)
     command.add_argument("--workers", type=int, default=None)
     command.add_argument("--report", default=None, help="Markdown file for the report")
+    command = commands.add_parser("calc", help="delay and slew at the driver pin of one SPEF net")
+    calculate.add_arguments(command)
     command = commands.add_parser("run")
     command.add_argument("--workers", type=int, default=None)
     return found
@@ -121,7 +155,7 @@ def command(arguments):
     folder = Path(arguments.build)
     if arguments.command == "characterise":
         names, corners = _cells(arguments.cells), _corners(arguments.corners)
-        failures = characterise.characterise(names, corners, arguments.workers, tables=folder / "tables", runs=folder / "runs")
+        failures = characterise_all(names, corners, arguments.workers, folder)
         for corner, reasons in failures.items():
             for name, why in reasons.items():
                 print(f"failed: {name} at {corner}: {why}")
@@ -153,10 +187,13 @@ def command(arguments):
         options += ["--workers", str(arguments.workers)] if arguments.workers else []
         options += ["--report", arguments.report] if arguments.report else []
         return playback.main(options)
+    if arguments.command == "calc":
+        return calculate.command(arguments, folder / "tables")
     if arguments.command == "run":
         names, corner = list(cells.SAMPLE), spec.NOMINAL_CORNER
         left_out = build(names, [corner], arguments.workers, folder)
         delay_table(names, corner, tables=folder / "tables")
+        net_table(corner, folder)
         return LEFT_OUT if left_out else DONE
     return STOPPED
 

@@ -1,12 +1,13 @@
 """Liberty writer"""
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import cells, characterise, jobs, kit, spec
+from . import cells, characterise, jobs, kit, spec, stages
 from .errors import ProjectError
 
 ROOT = jobs.ROOT
@@ -14,6 +15,10 @@ LIBRARIES = Path("build") / "lib"
 PENDING = ROOT / "signoff" / "pending"
 PREFIX = "onloaddelay__"
 DIGITS = 7
+
+# Write dc_current on the 0.1 V grid of the capacitance tables, every fourth point of the 25 mV sweep,
+# with the 0.5 V margins past each rail kept: the kit's own CCS noise tables also run past the rails.
+DC_CURRENT_STEP = stages.AC_STEP
 
 
 class LibertyError(ProjectError):
@@ -51,6 +56,7 @@ class Units:
         self.voltage = _scale(header.voltage_unit, "V")
         self.energy = self.voltage * self.capacitance
         self.leakage = _scale(header.leakage_power_unit, "W")
+        self.current = _scale(header.current_unit, "A")
 
 
 def _scale(text, base):
@@ -109,7 +115,8 @@ def _tables(cell, grid, rows):
     return tables
 
 
-def cell_lines(cell, grid, arcs, scalars, units):
+def cell_lines(cell, grid, arcs, scalars, units, stage_tables=None):
+    """The templates and the cell group of one cell; with stage_tables, each arc also carries its CCS noise stages."""
     slews = np.array(grid.slews) / units.time
     loads = np.array(grid.loads) / units.capacitance
     if sorted(arcs) != sorted(cell.inputs) or sorted(scalars["capacitance"]) != sorted(cell.inputs):
@@ -131,6 +138,11 @@ def cell_lines(cell, grid, arcs, scalars, units):
         f'    index_1 ("{_row(slews)}");',
         f'    index_2 ("{_row(loads)}");',
         "  }",
+    ]
+    noise = stage_groups(cell, stage_tables, units) if stage_tables is not None else None
+    if noise:
+        lines += noise.template
+    lines += [
         f'  cell ("{cell.name}") {{',
         f"    area : {_number(area_of(cell))};",
         f"    cell_leakage_power : {_number(np.mean(list(leakage.values())) / units.leakage)};",
@@ -170,6 +182,8 @@ def cell_lines(cell, grid, arcs, scalars, units):
                   "        timing_type : combinational;"]
         for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             lines += _table(name, template, slews, loads, tables[pin][name] / units.time, 8)
+        if noise:
+            lines += noise.arc
         lines.append("      }")
     for pin in cell.inputs:
         lines += ["      internal_power () {", f'        related_pin : "{pin}";']
@@ -180,13 +194,119 @@ def cell_lines(cell, grid, arcs, scalars, units):
     return lines
 
 
-def library_text(corner, entries, header):
-    """The whole library of one corner. entries: [(cell, grid, {pin: rows}, scalars)]."""
-    units = Units(header)
+# CCS noise stages
+
+@dataclass(frozen=True)
+class NoiseGroups:
+    """The dc_current template of a cell and the ccsn groups that go into each of its arcs."""
+
+    template: list
+    arc: list
+
+
+def dc_current_points(table, step=DC_CURRENT_STEP):
+    """Indices of the DC sweep that lie on the step grid, from one end of the sweep to the other."""
+    axis = np.array(table.dc_volts)
+    kept = [at for at, value in enumerate(axis) if abs(value / step - round(value / step)) < 1e-6]
+    spacing = np.diff(axis[kept])
+    if not kept or kept[0] != 0 or kept[-1] != len(axis) - 1 or not np.allclose(spacing, step, rtol=0, atol=1e-9):
+        raise LibertyError(f"stage {table.name}: the DC sweep {axis[0]:g} to {axis[-1]:g} V does not hold a {step:g} V grid "
+                           "from end to end")
+    return kept
+
+
+def miller_caps(table, vdd):
+    """(miller_cap_rise, miller_cap_fall) of an inverting stage in farads."""
+    # Take the mean |C_out_in| over the capacitance grid inside the rails: for the input rising where the
+    # DC current pulls the output down, and for the input falling where it pulls the output up.
+    volts = np.array(table.ac_volts)
+    inside = [at for at, value in enumerate(volts) if -1e-9 <= value <= vdd + 1e-9]
+    dc_index = {round(value, 6): at for at, value in enumerate(table.dc_volts)}
+    try:
+        rows = [dc_index[round(volts[at], 6)] for at in inside]
+    except KeyError as error:
+        raise LibertyError(f"stage {table.name}: capacitance point {error} V is not on the DC sweep") from None
+    current = table.current[np.ix_(rows, rows)]
+    miller = np.abs(table.c_out_in[np.ix_(inside, inside)])
+    falling, rising = current < 0, current > 0
+    if not falling.any() or not rising.any():
+        raise LibertyError(f"stage {table.name}: the current does not both pull up and pull down inside the rails")
+    return float(miller[falling].mean()), float(miller[rising].mean())
+
+
+def _inverting(table, vdd):
+    """Whether the stage pulls its output up with the input at ground and down with it at the supply."""
+    dc_index = {round(value, 6): at for at, value in enumerate(table.dc_volts)}
+    ground, supply, middle = (dc_index.get(round(value, 6)) for value in (0.0, vdd, vdd / 2))
+    if None in (ground, supply, middle):
+        raise LibertyError(f"stage {table.name}: the DC sweep misses 0, {vdd / 2:g} or {vdd:g} V")
+    return table.current[ground, middle] > 0 > table.current[supply, middle]
+
+
+def _stage_lines(kind, table, template, vdd, units, indent):
+    pad = " " * indent
+    if not _inverting(table, vdd):
+        raise LibertyError(f"stage {table.name}: does not invert, and only inverting stages are written")
+    rise, fall = miller_caps(table, vdd)
+    kept = dc_current_points(table)
+    volts = np.array(table.dc_volts)[kept] / units.voltage
+
+    # Write the current the stage drives into its output node with its own sign, as the kit's CCS noise
+    # library at ff_n40C_1v95 does: sky130_fd_sc_hd__inv_1 holds +0.206 mA at 0 V in and vdd/2 out.
+    current = table.current[np.ix_(kept, kept)] / units.current
+    lines = [f"{pad}{kind} () {{", f"{pad}  is_needed : true;", f"{pad}  is_inverting : true;", f"{pad}  stage_type : both;",
+             f"{pad}  miller_cap_rise : {_number(rise / units.capacitance)};",
+             f"{pad}  miller_cap_fall : {_number(fall / units.capacitance)};"]
+    lines += _table("dc_current", template, volts, volts, current, indent + 2)
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def stage_groups(cell, stage_tables, units):
+    """NoiseGroups of a cell from its StageTables: ccsn_first_stage, and ccsn_last_stage where there are two stages or more."""
+    if not stages.modelled(cell):
+        raise LibertyError(f"{cell.name}: stage tables given for a cell the stage model does not cover")
+    found = stage_tables.stages
+    if stage_tables.cell != cell.name or not found:
+        raise LibertyError(f"{cell.name}: stage tables of {stage_tables.cell} with {len(found)} stages")
+    if found[0].input not in cell.inputs or found[-1].output != cell.output:
+        raise LibertyError(f"{cell.name}: stages run from {found[0].input} to {found[-1].output}, not from an input to "
+                           f"{cell.output}")
+    if any(tuple(table.dc_volts) != tuple(found[0].dc_volts) for table in found):
+        raise LibertyError(f"{cell.name}: the stages are swept over different voltages")
+
+    template = f"ccsn_dc_{cell.name}"
+    volts = np.array(found[0].dc_volts)[dc_current_points(found[0])] / units.voltage
+    template_lines = [
+        f'  lu_table_template ("{template}") {{',
+        "    variable_1 : input_voltage;",
+        "    variable_2 : output_voltage;",
+        f'    index_1 ("{_row(volts)}");',
+        f'    index_2 ("{_row(volts)}");',
+        "  }",
+    ]
+
+    # A one-stage arc carries ccsn_first_stage alone, as the kit's inverters do.
+    try:
+        arc = _stage_lines("ccsn_first_stage", found[0], template, stage_tables.vdd, units, 8)
+        if len(found) > 1:
+            arc += _stage_lines("ccsn_last_stage", found[-1], template, stage_tables.vdd, units, 8)
+    except LibertyError as error:
+        raise LibertyError(f"{cell.name}: {error}") from None
+    return NoiseGroups(template_lines, arc)
+
+
+def library_text(corner, entries, header, stage_tables=None):
+    """The whole library of one corner. entries: [(cell, grid, {pin: rows}, scalars)]; stage_tables: {cell: StageTables}."""
+    units, stage_tables = Units(header), stage_tables or {}
+    for name, found in stage_tables.items():
+        if (found.cell, found.corner) != (name, corner.name) or not math.isclose(found.vdd, corner.vdd):
+            raise LibertyError(f"{name}: stage tables of {found.cell} at {found.corner}, {found.vdd:g} V, "
+                               f"not of {name} at {corner.name}, {corner.vdd:g} V")
     lines = [f"/* {library_name(corner.name)}: generated by onloaddelay.liberty from the project's ngspice runs */"]
     lines += header_lines(corner, header)
     for cell, grid, arcs, scalars in entries:
-        lines += cell_lines(cell, grid, arcs, scalars, units)
+        lines += cell_lines(cell, grid, arcs, scalars, units, stage_tables.get(cell.name))
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -215,12 +335,15 @@ class Written:
 
 
 def write_library(corner_name, names, tables=None, folder=None, pending=PENDING):
-    """Write one corner's library from the tables that exist. A corner with no tables keeps its earlier library."""
+    """Write one corner's library from the tables that exist. A corner with no tables keeps its earlier library.
+
+    A cell the stage model covers needs its stage tables as well, and is left out without them.
+    """
     tables = Path(tables or ROOT / characterise.TABLES) / corner_name
     folder = Path(folder or ROOT / LIBRARIES)
     corner, header, grids = spec.corner(corner_name), kit.read_header(), characterise.grids()
-    misses = listed_misses(pending)
-    entries, left_out, listed = [], {}, {}
+    misses, units = listed_misses(pending), Units(header)
+    entries, stage_tables, left_out, listed = [], {}, {}, {}
     for name in names:
         if (name, corner_name) in misses:
             listed[name] = misses[name, corner_name]
@@ -228,9 +351,23 @@ def write_library(corner_name, names, tables=None, folder=None, pending=PENDING)
         if not (tables / f"{name}.json").is_file():
             left_out[name] = "no tables (its characterisation failed or was not run)"
             continue
+        cell = cells.cell(name)
+
+        # read and check the stage tables of a modelled cell
+        if stages.modelled(cell):
+            try:
+                found = stages.read_stage_tables(tables, name)
+                if found.corner != corner_name or not math.isclose(found.vdd, corner.vdd):
+                    raise LibertyError(f"{stages.stage_path(tables, name)}: holds {found.corner} at {found.vdd:g} V")
+                stage_groups(cell, found, units)
+            except (stages.StageError, LibertyError) as error:
+                left_out[name] = f"no usable stage tables: {error}"
+                continue
+            stage_tables[name] = found
+
         arcs, scalars = characterise.read_tables(tables, name)
-        entries.append((cells.cell(name), grids[name], arcs, scalars))
+        entries.append((cell, grids[name], arcs, scalars))
     path = folder / f"{library_name(corner_name)}.lib"
     if entries:
-        jobs.write_atomic(path, library_text(corner, entries, header))
+        jobs.write_atomic(path, library_text(corner, entries, header, stage_tables))
     return Written(path, bool(entries), left_out, listed)

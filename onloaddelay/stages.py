@@ -19,6 +19,8 @@ FREQUENCY = 100e6
 QUANTITIES = ("current", "c_in_in", "c_in_out", "c_out_in", "c_out_out")
 CAPACITANCES = QUANTITIES[1:]
 SUFFIX = "_stages.json"
+MODELLED_KINDS = ("inv", "buf")
+NOT_MODELLED = "not modelled: the stage model covers the own inverters and buffers only"
 
 # Sweep both voltages this far past each rail, because a fast input into a small load drives the output
 # past its rail through the Miller capacitance. Tables that stopped at the rails put inv_lvt_4 at 5 ps
@@ -290,6 +292,36 @@ def characterise_stages(names, corner_names, workers=None, tables=None, runs=Non
         if errors:
             failures.setdefault(corner_name, {})[name] = "; ".join(errors)
     return found, failures
+
+
+# Build
+
+def modelled(cell):
+    """Whether the stage model covers the cell: the own inverters and buffers, one inverting stage after another."""
+    return cell.own and cell.kind in MODELLED_KINDS
+
+
+def build_stage_tables(names, corner_names, workers=None, tables=None, runs=None, stream=None):
+    """({corner: {cell: error}}, {cell: why}) of the stage tables of a build, written under tables/CORNER.
+
+    Cells the model does not cover yet are not run and come back in the second map, not as failures.
+    """
+    found = [cells.cell(name) for name in names]
+    unmodelled = {cell.name: NOT_MODELLED for cell in found if not modelled(cell)}
+    chosen = [cell.name for cell in found if modelled(cell)]
+    if not chosen:
+        return {}, unmodelled
+    _, failures = characterise_stages(chosen, corner_names, workers, tables, runs, stream=stream)
+    return failures, unmodelled
+
+
+def merge_failures(failures, stage_failures):
+    """Add stage failures to {corner: {cell: error}} of the characterisation, in place, and return it."""
+    for corner_name, reasons in stage_failures.items():
+        for name, why in reasons.items():
+            earlier = failures.setdefault(corner_name, {}).get(name)
+            failures[corner_name][name] = f"{earlier}; stage tables: {why}" if earlier else f"stage tables: {why}"
+    return failures
 
 
 # Files

@@ -6,7 +6,8 @@ import sys
 
 import pytest
 
-from onloaddelay import characterise, cli, spec
+from onloaddelay import characterise, cli, spec, stages
+from test_ccsn import synthetic_stage_tables
 from test_jobs import interrupt
 from test_liberty import synthetic
 
@@ -60,6 +61,7 @@ def one_corner_of_tables(tmp_path, monkeypatch):
     """Synthetic tables of one cell at one corner, and the grid they were made on."""
     cell, grid, arcs, scalars = synthetic(CELL)
     characterise.write_tables(tmp_path / "build" / "tables" / CORNER, CELL, arcs, scalars)
+    stages.write_stage_tables(tmp_path / "build" / "tables" / CORNER, synthetic_stage_tables(cell))
     monkeypatch.setattr(characterise, "grids", lambda path=None: {CELL: grid})
     return tmp_path / "build"
 
@@ -161,3 +163,24 @@ def test_interrupt_stops_a_build(tmp_path):
     assert found.status == cli.INTERRUPTED and "interrupted" in found.errors and "Traceback" not in found.errors
     assert found.ever_started == found.started and not found.survivors
     assert not list(build.rglob("values.json")) and not list(build.rglob("*.lib")) and not list(build.rglob("*.csv"))
+
+
+# driver-pin table of make run
+
+@pytest.mark.spice
+def test_net_table_prints_both_edges_of_every_example_net(tmp_path):
+    print("the driver-pin table that make run prints, with the Liberty sample and stage tables of both drivers")
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / f"onloaddelay__{CORNER}.lib").write_text((cli.jobs.ROOT / "lib" / f"onloaddelay__{CORNER}.lib").read_text())
+    failures, _ = stages.build_stage_tables(["onloaddelay__inv_lvt_4", "onloaddelay__buf_hvt_16"], [CORNER], None,
+                                            tmp_path / "tables", tmp_path / "runs")
+    assert not failures
+    stream = io.StringIO()
+    cli.net_table(CORNER, tmp_path, stream=stream)
+    lines = stream.getvalue().splitlines()
+    print("\n".join(lines[:4]))
+    rows = [line.split() for line in lines[1:-1]]
+    assert len(rows) == 2 * len(list(cli.nets.FOLDER.glob("*.spef")))
+    assert {row[2] for row in rows} == {"rise", "fall"}
+    assert all(float(row[3]) > 0 and float(row[4]) > 0 for row in rows)
+    assert lines[-1].endswith("sink rows and the Ceff columns are not computed yet")

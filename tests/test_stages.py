@@ -75,6 +75,16 @@ def test_devices_that_do_not_chain_fail():
         stages.find_stages([("VPWR", "A", "VGND", "VNB", nfet, 1)], ("A",), "X")
 
 
+def test_modelled_cells_are_the_own_inverters_and_buffers():
+    print("the cells whose stages the model covers, and their stage chains")
+    found = [cell for cell in cells.all_cells() if stages.modelled(cell)]
+    assert sorted(cell.name for cell in found) == sorted(cell.name for cell in cells.own_cells() if cell.kind in ("inv", "buf"))
+    assert not any(stages.modelled(cell) for cell in cells.anchor_cells())
+    for cell in found:
+        assert stages.stages(cell)[-1].output == cell.output
+    assert not stages.modelled(cells.cell("onloaddelay__nand2_hvt_4"))
+
+
 def test_kit_anchor_is_not_taken_from_the_device_table():
     with pytest.raises(stages.StageError, match="own cell"):
         stages.stages(cells.cell("sky130_fd_sc_hd__clkinv_4"))

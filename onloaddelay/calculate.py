@@ -1,0 +1,290 @@
+"""Driver-pin delay and slew into an RC net"""
+
+import argparse
+import csv
+import io
+import math
+import re
+import sys
+from dataclasses import dataclass, fields
+from functools import lru_cache
+from pathlib import Path
+
+from liberty.parser import LibertyParserError, parse_liberty
+
+from . import characterise, drive, jobs, kit, ladder, liberty, moments, nets, stages
+from .errors import ProjectError
+
+COMMAND = "onloaddelay calc"
+TABLES = jobs.ROOT / characterise.TABLES
+ORDER = 7
+SECTIONS = 3
+LOWER_ORDER = "lower-order ladder"
+COLUMNS = ("node", "edge", "driver_delay_ps", "driver_slew_ps", "flags")
+NOT_COMPUTED = ("ceff_pi_ff", "ceff_ladder_ff", "ceff_delay_ps", "ceff_slew_ps", "elmore_ps", "s2p_ps", "arrival_ps",
+                "slew_ps", "sigma_ps")
+SLEW_UNITS = {"ps": 1e-12, "ns": 1e-9}
+SLEW = re.compile(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([a-zA-Z]*)\s*")
+
+
+class CalculateError(ProjectError):
+    pass
+
+
+@dataclass(frozen=True)
+class Library:
+    """What the calculator reads of a Liberty file: its corner, supply, thresholds and each cell's pin directions."""
+
+    path: Path
+    corner: str
+    vdd: float
+    header: kit.Header
+    cells: dict
+
+
+@dataclass(frozen=True)
+class Row:
+    """The driver pin for one input edge (seconds)."""
+
+    node: str
+    edge: str
+    input_edge: str
+    driver_delay: float
+    driver_slew: float
+    flags: tuple
+
+
+@dataclass(frozen=True)
+class Result:
+    net: str
+    driver: str
+    corner: str
+    slew: float
+    load: ladder.Ladder
+    rows: tuple
+
+
+# Input slew
+
+def parse_slew(text):
+    """Seconds of a slew written with its unit, such as 40ps or 0.04ns."""
+    found = SLEW.fullmatch(str(text))
+    if not found:
+        raise CalculateError(f"slew '{text}' is not a number with a unit such as 40ps or 0.04ns")
+    number, unit = found.groups()
+    if not unit:
+        raise CalculateError(f"slew '{text}' has no unit; write it as {number}ps or in ns")
+    if unit.lower() not in SLEW_UNITS:
+        raise CalculateError(f"slew '{text}': unit {unit} is not one of {', '.join(SLEW_UNITS)}")
+    value = float(number) * SLEW_UNITS[unit.lower()]
+    if not (math.isfinite(value) and value > 0):
+        raise CalculateError(f"slew '{text}' is not a positive time")
+    return value
+
+
+# Liberty
+
+def read_library(path):
+    """The Library of a Liberty file, read once for each version of it."""
+    path = Path(path)
+    if not path.is_file():
+        raise CalculateError(f"{path} is missing")
+    status = path.stat()
+    return _library(str(path.resolve()), status.st_mtime_ns, status.st_size)
+
+
+@lru_cache(maxsize=8)
+def _library(path, mtime_ns, size):
+    try:
+        group = parse_liberty(Path(path).read_text())
+    except LibertyParserError as error:
+        raise CalculateError(f"cannot parse {path}: {error}") from None
+
+    # take the corner from the operating conditions or the library name
+    name = _text(group.args[0]) if group.args else ""
+    named = name.removeprefix(liberty.PREFIX) if name.startswith(liberty.PREFIX) else None
+    default = group.get("default_operating_conditions")
+    corner = _text(default) if default is not None else named
+    if not corner:
+        raise CalculateError(f"{path}: no default_operating_conditions, and the library name {name or '(none)'} "
+                             f"is not {liberty.PREFIX}CORNER")
+    if named is not None and named != corner:
+        raise CalculateError(f"{path}: default_operating_conditions {corner} differs from the library name {name}")
+
+    # read the supply and each cell's pins
+    vdd = group.get("nom_voltage")
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not vdd > 0:
+        raise CalculateError(f"{path}: nom_voltage is {vdd}, not a positive number")
+
+    found = {}
+    for cell in group.get_groups("cell"):
+        found[_text(cell.args[0])] = {_text(pin.args[0]): _text(pin.get("direction")) for pin in cell.get_groups("pin")}
+    return Library(Path(path), corner, float(vdd), _header(path, group), found)
+
+
+def _header(path, group):
+    """The thresholds and units of the library, as the kit's header holds them."""
+    values, missing = {"path": Path(path)}, []
+    for field in fields(kit.Header):
+        if field.name == "path":
+            continue
+        value = group.get(field.name)
+        if value is None:
+            missing.append(field.name)
+        elif field.type is float:
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise CalculateError(f"{path}: {field.name} is {value}, not a number")
+            values[field.name] = float(value)
+        elif field.type is str:
+            values[field.name] = _text(value)
+        elif isinstance(value, list) and len(value) == 2 and isinstance(value[0], (int, float)):
+            values[field.name] = (float(value[0]), _text(value[1]))
+        else:
+            raise CalculateError(f"{path}: {field.name} is {value}, not a number and a unit")
+    if missing:
+        raise CalculateError(f"{path}: the header lacks {', '.join(missing)}")
+    try:
+        return kit.Header(**values)
+    except kit.KitError as error:
+        raise CalculateError(str(error)) from None
+
+
+def _text(value):
+    return str(getattr(value, "value", value)).strip('"')
+
+
+# Calculation
+
+def stage_folder(library, folder=None):
+    """The folder of the corner's stage tables: folder if given, else the build's tables of the library's corner."""
+    return Path(folder) if folder is not None else TABLES / library.corner
+
+
+def driver_model(library, cell, folder=None):
+    """The stage model of the driver, its tables checked against the library's corner and supply."""
+    folder = stage_folder(library, folder)
+    found = stages.read_stage_tables(folder, cell)
+    path = stages.stage_path(folder, cell)
+    if found.corner != library.corner:
+        raise CalculateError(f"{path} holds corner {found.corner}, but {library.path} is {library.corner}")
+    if not math.isclose(found.vdd, library.vdd, rel_tol=1e-9, abs_tol=0.0):
+        raise CalculateError(f"{path} is at {found.vdd:g} V, but {library.path} is at {library.vdd:g} V")
+    return drive.Model(found)
+
+
+def check_driver(library, tree, cell):
+    if cell not in library.cells:
+        raise CalculateError(f"{library.path}: no cell {cell} (the driver)")
+    if tree.driver.cell != cell:
+        raise CalculateError(f"{tree.name}: *CONN names driver cell {tree.driver.cell} on {tree.driver.node}, "
+                             f"not the driver {cell} that was asked for")
+    direction = library.cells[cell].get(tree.driver.pin)
+    if direction is None:
+        raise CalculateError(f"{library.path}: {cell} has no pin {tree.driver.pin} (the driver pin {tree.driver.node})")
+    if direction != "output":
+        raise CalculateError(f"{library.path}: {cell} pin {tree.driver.pin} is not an output")
+
+
+def reduce(tree, pin_capacitance):
+    """The three-section ladder of the wire with every receiver's pin capacitance added once."""
+    loaded = nets.loaded_capacitances(tree, pin_capacitance)
+    admittance = moments.admittance(tree.parents, tree.resistances, loaded, order=ORDER)
+    return ladder.ladder(admittance, sections=SECTIONS)
+
+
+def calculate(liberty_path, spef, driver_cell, slew, tables=None):
+    """The Result of the driver pin for a rising and a falling input.
+
+    spef is a SPEF text of one net or a nets.Tree; tables is the folder of the driver's stage tables.
+    """
+    library = read_library(liberty_path)
+    tree = spef if isinstance(spef, nets.Tree) else nets.read_spef(spef)
+    check_driver(library, tree, driver_cell)
+    pin_capacitance = nets.pin_capacitances(library.path, tree)
+    model = driver_model(library, driver_cell, tables)
+
+    # reduce, then drive the ladder from the stages
+    load = reduce(tree, pin_capacitance)
+    flags = (LOWER_ORDER,) if load.flagged else ()
+    rows = [Row(tree.driver.node, found.edge, input_edge, found.delay, found.slew, flags)
+            for input_edge, found in drive.both_edges(model, load, slew, library.header).items()]
+    rows.sort(key=lambda row: drive.EDGES.index(row.edge))
+    return Result(tree.name, driver_cell, library.corner, slew, load, tuple(rows))
+
+
+# Output
+
+def cells_of(row):
+    return {"node": row.node, "edge": row.edge, "driver_delay_ps": f"{row.driver_delay * 1e12:.3f}",
+            "driver_slew_ps": f"{row.driver_slew * 1e12:.3f}", "flags": "; ".join(row.flags)}
+
+
+def table(result):
+    """The printed table of a Result, with what it leaves out named."""
+    lines = [f"net {result.net}, driver {result.driver}, corner {result.corner}, input slew {result.slew * 1e12:g} ps, "
+             f"timed on a ladder of {result.load.sections} sections",
+             f"{'node':24} {'edge':5} {'driver_delay_ps':>16} {'driver_slew_ps':>15}  flags"]
+    for row in result.rows:
+        found = cells_of(row)
+        lines.append(f"{found['node']:24} {found['edge']:5} {found['driver_delay_ps']:>16} {found['driver_slew_ps']:>15}  "
+                     f"{found['flags']}".rstrip())
+    lines.append("Not computed in this release, so left out rather than written as zero: the sink rows and the columns "
+                 + ", ".join(NOT_COMPUTED) + ".")
+    return "\n".join(lines) + "\n"
+
+
+def csv_text(result):
+    buffer = io.StringIO()
+    writer = csv.DictWriter(buffer, fieldnames=COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(cells_of(row) for row in result.rows)
+    return buffer.getvalue()
+
+
+# Command
+
+def add_arguments(parser):
+    parser.add_argument("--lib", required=True, help="Liberty file of the corner")
+    parser.add_argument("--spef", required=True, help="SPEF file of one net, wire capacitance only")
+    parser.add_argument("--driver", required=True, help="driver cell, as *CONN names it")
+    parser.add_argument("--slew", required=True, help="input slew with its unit, such as 40ps or 0.04ns")
+    parser.add_argument("--csv", default=None, help="CSV file for the rows")
+    parser.add_argument("--tables", default=None,
+                        help="folder holding CELL_stages.json of the corner (default: build/tables/CORNER)")
+
+
+def command(arguments, tables_root=TABLES, stream=None):
+    """Run one calculation from parsed arguments and print it; without --tables, the stage tables are tables_root/CORNER.
+
+    A named error raises.
+    """
+    stream = stream or sys.stdout
+    slew = parse_slew(arguments.slew)
+    library = read_library(arguments.lib)
+    path = Path(arguments.spef)
+    if not path.is_file():
+        raise CalculateError(f"{path} is missing")
+    tables = arguments.tables if arguments.tables is not None else Path(tables_root) / library.corner
+    result = calculate(library.path, path.read_text(), arguments.driver, slew, tables)
+
+    # print the table and write the CSV
+    print(table(result), end="", file=stream)
+    if arguments.csv:
+        jobs.write_atomic(arguments.csv, csv_text(result))
+        print(f"wrote {arguments.csv}", file=stream)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Delay and slew at the driver pin of an RC net.")
+    add_arguments(parser)
+    arguments = parser.parse_args(argv)
+    try:
+        return command(arguments)
+    except ProjectError as error:
+        print(f"{COMMAND}: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,425 @@
+"""CCS noise stages in the Liberty"""
+
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from onloaddelay import cells, characterise, jobs, kit, liberty, mapping, spec, sta, stages
+from test_liberty import synthetic
+from test_stages import share_runs
+
+CORNER = spec.corner(spec.NOMINAL_CORNER)
+INVERTER = cells.cell("onloaddelay__inv_lvt_4")
+BUFFER = cells.cell("onloaddelay__buf_hvt_16")
+NAND = cells.cell("onloaddelay__nand2_hvt_4")
+SAMPLE = list(cells.SAMPLE)
+DESIGN = jobs.ROOT / "tests" / "cases" / "yosys" / "small.v"
+
+# library units of the kit header: 1 mA, 1 V, 1 pF
+MILLIAMP, VOLT, PICOFARAD = 1e-3, 1.0, 1e-12
+
+# the kit's CCS noise library and the inverter read from it for the sign
+KIT_NOISE_LIBRARY = "sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib"
+KIT_INVERTER = "sky130_fd_sc_hd__inv_1"
+
+
+def dc_index(volts):
+    """The index of a voltage on the 25 mV sweep that starts 0.5 V below ground."""
+    return round((volts + stages.MARGIN) / stages.DC_STEP)
+
+
+def synthetic_current(level_in, level_out, vdd=CORNER.vdd):
+    """An inverting stage whose current differs at every point, so a swapped index shows."""
+    return 1e-3 * (1 - level_in / vdd - 0.7 * level_out / vdd) + 1e-6 * level_in * level_out
+
+
+def synthetic_stage(stage, scale=1.0):
+    dc_axis = stages.volts(CORNER.vdd, stages.DC_STEP)
+    ac_axis = stages.volts(CORNER.vdd, stages.AC_STEP)
+    dc = {"current": [[scale * synthetic_current(vin, vout) for vout in dc_axis] for vin in dc_axis]}
+    count = len(ac_axis)
+    ac = {"c_in_in": [[2e-15 * scale] * count for _ in range(count)],
+          "c_in_out": [[-1e-15 * scale] * count for _ in range(count)],
+          "c_out_in": [[-scale * (1e-15 + 1e-16 * i + 1e-17 * j) for j in range(count)] for i in range(count)],
+          "c_out_out": [[3e-15 * scale] * count for _ in range(count)]}
+    return stages.table(stage, dc_axis, ac_axis, dc, ac, stages.FREQUENCY)
+
+
+def synthetic_stage_tables(cell, corner=CORNER):
+    found = stages.stages(cell)
+    return stages.StageTables(cell.name, corner.name, corner.vdd,
+                              tuple(synthetic_stage(stage, 4.0 if at else 1.0) for at, stage in enumerate(found)))
+
+
+def read(text):
+    library = parse_liberty(text)
+    return library, {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
+
+
+def arc_of(cell_group, output):
+    pin = [pin for pin in cell_group.get_groups("pin") if str(pin.args[0]).strip('"') == output][0]
+    return pin.get_groups("timing")[0]
+
+
+def numbers(attribute):
+    """The numbers of a quoted list, or of a complex attribute holding one."""
+    text = attribute[0] if isinstance(attribute, list) else attribute
+    return [float(value) for value in str(text).strip('"').split(",")]
+
+
+def table_values(group):
+    return np.array([numbers(row) for row in group["values"]])
+
+
+def value_at(group, level_in, level_out):
+    """The dc_current value at one input and one output voltage."""
+    return table_values(group)[numbers(group["index_1"]).index(level_in), numbers(group["index_2"]).index(level_out)]
+
+
+def stage_group(arc, kind):
+    found = arc.get_groups(kind)
+    assert len(found) == 1, f"{len(found)} {kind} groups"
+    return found[0]
+
+
+def expected_miller(table, vdd=CORNER.vdd):
+    """(rise, fall) by plain loops: mean |C_out_in| inside the rails where the output is pulled down, and up."""
+    pulled_down, pulled_up = [], []
+    for i, level_in in enumerate(table.ac_volts):
+        for j, level_out in enumerate(table.ac_volts):
+            if not (-1e-9 <= level_in <= vdd + 1e-9 and -1e-9 <= level_out <= vdd + 1e-9):
+                continue
+            current = table.current[dc_index(level_in), dc_index(level_out)]
+            if current < 0:
+                pulled_down.append(abs(table.c_out_in[i, j]))
+            elif current > 0:
+                pulled_up.append(abs(table.c_out_in[i, j]))
+    return sum(pulled_down) / len(pulled_down), sum(pulled_up) / len(pulled_up)
+
+
+# groups written from synthetic stage tables
+
+@pytest.fixture(scope="module")
+def written():
+    print("writing a library of the five sample cells, with stage tables for the inverter and the buffer")
+    entries = [synthetic(name) for name in SAMPLE]
+    found = {cell.name: synthetic_stage_tables(cell) for cell in (INVERTER, BUFFER)}
+    return found, read(liberty.library_text(CORNER, entries, kit.read_header(), found))
+
+
+def test_inverter_arc_carries_the_first_stage_alone(written):
+    _, (_, groups) = written
+    arc = arc_of(groups[INVERTER.name], "Y")
+    print("inv_lvt_4: ccsn_first_stage only, as the kit's one-stage inverters")
+    assert len(arc.get_groups("ccsn_first_stage")) == 1
+    assert not arc.get_groups("ccsn_last_stage")
+
+
+def test_buffer_arc_carries_both_stages(written):
+    found, (_, groups) = written
+    arc = arc_of(groups[BUFFER.name], "X")
+    print("buf_hvt_16: ccsn_first_stage from the x4 stage, ccsn_last_stage from the x16 stage")
+    first, last = stage_group(arc, "ccsn_first_stage"), stage_group(arc, "ccsn_last_stage")
+    mid, pin = found[BUFFER.name].stages
+    assert (mid.output, pin.output) == ("mid", "X")
+    point = dc_index(0.0), dc_index(0.9)
+    assert value_at(first.get_groups("dc_current")[0], 0.0, 0.9) == pytest.approx(mid.current[point] / MILLIAMP, rel=1e-6, abs=0)
+    assert value_at(last.get_groups("dc_current")[0], 0.0, 0.9) == pytest.approx(pin.current[point] / MILLIAMP, rel=1e-6, abs=0)
+    assert mid.current[point] != pin.current[point]
+
+
+def test_stage_attributes(written):
+    found, (_, groups) = written
+    for cell, output in ((INVERTER, "Y"), (BUFFER, "X")):
+        arc = arc_of(groups[cell.name], output)
+        for kind, table in (("ccsn_first_stage", found[cell.name].stages[0]), ("ccsn_last_stage", found[cell.name].stages[-1])):
+            if kind == "ccsn_last_stage" and len(found[cell.name].stages) == 1:
+                continue
+            group = stage_group(arc, kind)
+            rise, fall = expected_miller(table)
+            print(f"{cell.name} {kind}: miller_cap_rise {rise * 1e15:.4f} fF, miller_cap_fall {fall * 1e15:.4f} fF")
+            assert (str(group["is_needed"]), str(group["is_inverting"]), str(group["stage_type"])) == ("true", "true", "both")
+            assert float(group["miller_cap_rise"]) == pytest.approx(rise / PICOFARAD, rel=1e-6, abs=0)
+            assert float(group["miller_cap_fall"]) == pytest.approx(fall / PICOFARAD, rel=1e-6, abs=0)
+            assert rise != fall
+
+
+def test_every_dc_current_value_reads_back(written):
+    found, (library, groups) = written
+    table = found[INVERTER.name].stages[0]
+    group = stage_group(arc_of(groups[INVERTER.name], "Y"), "ccsn_first_stage").get_groups("dc_current")[0]
+    index_1, index_2, values = numbers(group["index_1"]), numbers(group["index_2"]), table_values(group)
+    print(f"inv_lvt_4 dc_current: {len(index_1)} x {len(index_2)} points from {index_1[0]:g} to {index_1[-1]:g} V")
+
+    # the 0.1 V grid with both margins, in volts
+    expected_axis = [round(-stages.MARGIN + 0.1 * at, 9) for at in range(round((CORNER.vdd + 2 * stages.MARGIN) / 0.1) + 1)]
+    assert index_1 == pytest.approx(expected_axis, rel=0, abs=1e-9) and index_2 == index_1
+    assert values.shape == (len(index_1), len(index_2))
+
+    # every value against the stage table, in mA
+    for a, level_in in enumerate(index_1):
+        for b, level_out in enumerate(index_2):
+            assert values[a, b] == pytest.approx(table.current[dc_index(level_in), dc_index(level_out)] / MILLIAMP,
+                                                 rel=1e-6, abs=0), (level_in, level_out)
+
+    # the template the table names
+    template = [group for group in library.get_groups("lu_table_template")
+                if str(group.args[0]).strip('"') == f"ccsn_dc_{INVERTER.name}"][0]
+    assert (str(template["variable_1"]), str(template["variable_2"])) == ("input_voltage", "output_voltage")
+    assert numbers(template["index_1"]) == index_1
+
+
+def test_one_point_by_hand(written):
+    _, (_, groups) = written
+    group = stage_group(arc_of(groups[INVERTER.name], "Y"), "ccsn_first_stage").get_groups("dc_current")[0]
+    value = value_at(group, 0.0, 0.9)
+
+    # 1 mA x (1 - 0/1.8 - 0.7 x 0.9/1.8) + 1 uA x 0 x 0.9 = 0.65 mA, sourced into the output node
+    print(f"dc_current at an input of 0 V and an output of 0.9 V: {value} mA")
+    assert value == pytest.approx(0.65, rel=1e-6, abs=0)
+    assert value > 0
+
+
+def test_cells_without_stage_tables_have_no_groups(written):
+    _, (_, groups) = written
+    for name in set(SAMPLE) - {INVERTER.name, BUFFER.name}:
+        text = str(groups[name])
+        print(f"{name}: no ccsn group")
+        assert "ccsn" not in text and "dc_current" not in text
+
+
+def test_stage_tables_of_an_unmodelled_cell_fail():
+    print("stage tables handed in for the nand2")
+    tables = synthetic_stage_tables(INVERTER)
+    forged = stages.StageTables(NAND.name, CORNER.name, CORNER.vdd, tables.stages)
+    with pytest.raises(liberty.LibertyError, match=NAND.name):
+        liberty.library_text(CORNER, [synthetic(NAND.name)], kit.read_header(), {NAND.name: forged})
+
+
+def test_stage_tables_of_another_corner_fail():
+    other = spec.corner("ss_n40C_1v60")
+    print(f"stage tables of {other.name} in the {CORNER.name} library")
+    with pytest.raises(liberty.LibertyError, match=f"{INVERTER.name}: stage tables of .* at {other.name}"):
+        liberty.library_text(CORNER, [synthetic(INVERTER.name)], kit.read_header(),
+                             {INVERTER.name: synthetic_stage_tables(INVERTER, other)})
+
+
+def test_stage_that_does_not_invert_fails():
+    print("a stage whose current has the wrong sign everywhere")
+    found = synthetic_stage_tables(INVERTER)
+    table = found.stages[0]
+    flipped = stages.StageTable(table.name, table.input, table.output, table.dc_volts, -table.current, table.ac_volts,
+                                table.c_in_in, table.c_in_out, table.c_out_in, table.c_out_out, table.frequency)
+    with pytest.raises(liberty.LibertyError, match=f"{INVERTER.name}: stage Y: does not invert"):
+        liberty.library_text(CORNER, [synthetic(INVERTER.name)], kit.read_header(),
+                             {INVERTER.name: stages.StageTables(found.cell, found.corner, found.vdd, (flipped,))})
+
+
+# sign against the kit
+
+def kit_dc_current(cell_name, path):
+    """(index_1, index_2, values) of the first dc_current of a cell in a kit library, read line by line."""
+    lines, inside = [], False
+    with open(path) as text:
+        for line in text:
+            if not inside and re.match(rf'\s*cell\s*\(\s*"{cell_name}"\s*\)', line):
+                inside = True
+            elif inside and (lines or "dc_current" in line):
+                lines.append(line)
+                if line.strip() == "}":
+                    break
+    assert lines, f"no dc_current of {cell_name} in {path}"
+    block = "".join(lines)
+    index_1 = [float(value) for value in re.search(r'index_1\s*\(\s*"([^"]*)"', block)[1].split(",")]
+    index_2 = [float(value) for value in re.search(r'index_2\s*\(\s*"([^"]*)"', block)[1].split(",")]
+    rows = re.findall(r'"([^"]*)"', re.search(r"values\s*\((.*?)\)\s*;", block, re.S)[1])
+    return index_1, index_2, np.array([[float(value) for value in row.split(",")] for row in rows])
+
+
+def test_sign_matches_the_kit():
+    path = kit.kit_folder() / "libs.ref" / kit.LIBRARY / "lib" / KIT_NOISE_LIBRARY
+    print(f"reading the dc_current of {KIT_INVERTER} from {path.name}")
+    assert path.is_file(), f"{path} is missing"
+    index_1, index_2, values = kit_dc_current(KIT_INVERTER, path)
+    vdd = 1.95
+    middle = min(range(len(index_2)), key=lambda at: abs(index_2[at] - vdd / 2))
+    low, high = index_1.index(0.0), min(range(len(index_1)), key=lambda at: abs(index_1[at] - vdd))
+    print(f"kit inv_1: {values[low, middle]:+.4f} mA at 0 V in, {values[high, middle]:+.4f} mA at {index_1[high]:g} V in, "
+          f"{index_2[middle]:g} V out")
+
+    # the kit's inverter sources current at a low input and sinks it at a high one, and so does ours
+    assert values[low, middle] > 0 > values[high, middle]
+    table = synthetic_stage_tables(INVERTER).stages[0]
+    assert table.current[dc_index(0.0), dc_index(0.9)] > 0 > table.current[dc_index(CORNER.vdd), dc_index(0.9)]
+
+
+# write_library and the tables folder
+
+@pytest.fixture
+def tables_folder(tmp_path, monkeypatch):
+    """Synthetic NLDM tables of the five sample cells and stage tables of the inverter and the buffer at one corner."""
+    folder = tmp_path / "tables"
+    grids = {}
+    for name in SAMPLE:
+        cell, grid, arcs, scalars = synthetic(name)
+        characterise.write_tables(folder / CORNER.name, name, arcs, scalars)
+        grids[name] = grid
+    for cell in (INVERTER, BUFFER):
+        stages.write_stage_tables(folder / CORNER.name, synthetic_stage_tables(cell))
+    monkeypatch.setattr(characterise, "grids", lambda path=None: grids)
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing listed\n")
+    return folder, pending
+
+
+def write(tmp_path, tables_folder):
+    folder, pending = tables_folder
+    written = liberty.write_library(CORNER.name, SAMPLE, folder, tmp_path / "lib", pending)
+    _, groups = read(written.path.read_text()) if written.wrote else (None, {})
+    return written, groups
+
+
+def test_write_library_takes_the_stage_files(tmp_path, tables_folder):
+    written, groups = write(tmp_path, tables_folder)
+    print(f"wrote {sorted(groups)}, left out {written.left_out}")
+    assert not written.left_out and sorted(groups) == sorted(SAMPLE)
+    assert arc_of(groups[INVERTER.name], "Y").get_groups("ccsn_first_stage")
+    assert arc_of(groups[BUFFER.name], "X").get_groups("ccsn_last_stage")
+    assert not arc_of(groups[NAND.name], "Y").get_groups("ccsn_first_stage")
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "other corner"])
+def test_bad_stage_file_leaves_the_cell_out(tmp_path, tables_folder, damage):
+    folder, _ = tables_folder
+    path = stages.stage_path(folder / CORNER.name, INVERTER.name)
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text(path.read_text()[:200])
+    else:
+        stages.write_stage_tables(folder / CORNER.name, synthetic_stage_tables(INVERTER, spec.corner("ss_n40C_1v60")))
+    written, groups = write(tmp_path, tables_folder)
+    print(f"stage file {damage}: left out {written.left_out}")
+    assert list(written.left_out) == [INVERTER.name]
+    assert f"{INVERTER.name}_stages.json" in written.left_out[INVERTER.name]
+    assert INVERTER.name not in groups and sorted(groups) == sorted(set(SAMPLE) - {INVERTER.name})
+
+
+def test_stage_file_of_an_unmodelled_cell_is_not_read(tmp_path, tables_folder):
+    folder, _ = tables_folder
+    print("a stray stage file beside the nand2's tables")
+    stages.stage_path(folder / CORNER.name, NAND.name).write_text("{")
+    written, groups = write(tmp_path, tables_folder)
+    assert not written.left_out and "ccsn" not in str(groups[NAND.name])
+
+
+# stage tables of the build
+
+def test_build_skips_the_unmodelled_cells(tmp_path, monkeypatch):
+    print("build_stage_tables on the sample runs only the inverter and the buffer")
+    asked = []
+
+    def recorded(names, corner_names, workers=None, tables=None, runs=None, frequency=stages.FREQUENCY, stream=None):
+        asked.append(list(names))
+        return {}, {corner_names[0]: {names[0]: "a stand-in failure"}}
+
+    monkeypatch.setattr(stages, "characterise_stages", recorded)
+    failures, unmodelled = stages.build_stage_tables(SAMPLE, [CORNER.name], 1, tmp_path / "tables", tmp_path / "runs")
+    print(failures, unmodelled)
+    assert asked == [[INVERTER.name, BUFFER.name]]
+    assert sorted(unmodelled) == sorted(set(SAMPLE) - {INVERTER.name, BUFFER.name})
+    assert failures == {CORNER.name: {INVERTER.name: "a stand-in failure"}}
+
+
+def test_stage_failures_merge_into_the_characterisation():
+    failures = {CORNER.name: {NAND.name: "nldm: measure failed", INVERTER.name: "pin_cap: wrong sign"}}
+    stages.merge_failures(failures, {CORNER.name: {INVERTER.name: "Y_dc: exit 1"}, "ss_n40C_1v60": {BUFFER.name: "X_ac: cut"}})
+    print(failures)
+    assert failures[CORNER.name][INVERTER.name] == "pin_cap: wrong sign; stage tables: Y_dc: exit 1"
+    assert failures[CORNER.name][NAND.name] == "nldm: measure failed"
+    assert failures["ss_n40C_1v60"] == {BUFFER.name: "stage tables: X_ac: cut"}
+
+
+# real stage tables, OpenSTA and Yosys
+
+@pytest.fixture(scope="module")
+def real_library(tmp_path_factory):
+    print("characterising the stages of inv_lvt_4 and buf_hvt_16 at tt and writing them with synthetic NLDM tables")
+    folder = tmp_path_factory.mktemp("ccsn_real")
+    found, failures = stages.characterise_stages([INVERTER.name, BUFFER.name], [CORNER.name], tables=folder / "tables",
+                                                 runs=share_runs(tmp_path_factory))
+    assert not failures
+    grids = {}
+    for name in SAMPLE:
+        _, grid, arcs, scalars = synthetic(name)
+        characterise.write_tables(folder / "tables" / CORNER.name, name, arcs, scalars)
+        grids[name] = grid
+    pending = folder / "pending"
+    pending.write_text("# nothing listed\n")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterise, "grids", lambda path=None: grids)
+        written = liberty.write_library(CORNER.name, SAMPLE, folder / "tables", folder / "lib", pending)
+    assert written.wrote and not written.left_out
+    return found, written.path
+
+
+def run_tool(command, folder):
+    for tool in ("sta", "yosys"):
+        assert shutil.which(tool), f"{tool} is not on the PATH"
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    text = done.stdout + done.stderr
+    print(text.strip()[-600:])
+    problems = [line for line in text.splitlines() if sta.PROBLEM.search(line)]
+    assert done.returncode == 0 and not problems, problems or f"exit code {done.returncode}"
+    return text
+
+
+@pytest.mark.spice
+def test_real_dc_current_reads_back(real_library):
+    found, path = real_library
+    _, groups = read(path.read_text())
+    table = found[CORNER.name, BUFFER.name].stages[-1]
+    group = stage_group(arc_of(groups[BUFFER.name], "X"), "ccsn_last_stage").get_groups("dc_current")[0]
+    index_1, index_2, values = numbers(group["index_1"]), numbers(group["index_2"]), table_values(group)
+    print(f"buf_hvt_16 x16 stage: {values.size} values, {value_at(group, 0.0, 0.9):.6g} mA at 0 V in, 0.9 V out")
+    for a, level_in in enumerate(index_1):
+        for b, level_out in enumerate(index_2):
+            assert values[a, b] == pytest.approx(table.current[dc_index(level_in), dc_index(level_out)] / MILLIAMP,
+                                                 rel=1e-6, abs=0)
+
+    # the inverter at 0 V in and 0.9 V out, by hand: amperes from the table, over 1 mA
+    inverter = found[CORNER.name, INVERTER.name].stages[0]
+    amperes = inverter.current[dc_index(0.0), dc_index(0.9)]
+    group = stage_group(arc_of(groups[INVERTER.name], "Y"), "ccsn_first_stage").get_groups("dc_current")[0]
+    value = value_at(group, 0.0, 0.9)
+    print(f"inv_lvt_4: {amperes * 1e3:.6g} mA sourced at 0 V in, 0.9 V out; written {value}")
+    assert amperes > 0 and value == pytest.approx(amperes * 1e3, rel=1e-6, abs=0)
+
+
+@pytest.mark.spice
+def test_opensta_reads_the_groups_without_a_warning(real_library, tmp_path):
+    _, path = real_library
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      f"puts \"cell [get_full_name [get_lib_cells {liberty.library_name(CORNER.name)}/{BUFFER.name}]]\"\n")
+    text = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
+    assert f"cell {liberty.library_name(CORNER.name)}/{BUFFER.name}" in text
+
+
+@pytest.mark.spice
+def test_yosys_reads_the_groups_without_a_warning(real_library, tmp_path):
+    _, path = real_library
+    text = run_tool(["yosys", "-p", f"read_liberty -lib {path}"], tmp_path)
+    assert f"Imported {len(SAMPLE)} cell types from liberty file." in text
+
+
+@pytest.mark.spice
+def test_abc_maps_onto_the_library_with_the_groups(real_library, tmp_path):
+    _, path = real_library
+    counts = mapping.map_design(path, DESIGN, "small", tmp_path / "map")
+    print(f"mapped: {counts}")
+    assert counts.get(NAND.name, 0) > 0

@@ -12,7 +12,7 @@ This release holds the characterisation path and the net half of the calculator.
 | onloaddelay__buf_hvt_16 | buffer | own cell, two stages, the largest size |
 | onloaddelay__nand2_hvt_4 | nand2 | own cell, two arcs, the third cell class that Yosys's `abc -liberty` needs |
 
-RC nets are generated from the kit's metal stack, written as SPEF and SPICE, and reduced to the pi model of the reference notes and to a three-section RC ladder. The driver stages of the own inverters and buffers are modelled and checked at three corners. The calculator command, the Ceff iteration, S2P wire delay and per-point sigma are not built yet. Everything that is not built yet, and every measured miss, stands on the pending list `signoff/pending`, which CI prints.
+RC nets are generated from the kit's metal stack, written as SPEF and SPICE, and reduced to the pi model of the reference notes and to a three-section RC ladder. The driver stages of the own inverters and buffers are modelled at every corner, written into Liberty as CCS noise groups, and `onloaddelay calc` gives the driver pin's delay and slew on a SPEF net. The Ceff iteration, S2P wire delay, sink rows and per-point sigma are not built yet. Everything that is not built yet, and every measured miss, stands on the pending list `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -25,14 +25,14 @@ You need Python 3.11 or later with its `venv` module, and `PDK_ROOT` pointing at
 | Yosys | `make test`, for the mapping test and through `signoff` |
 | `signoff` | `make test`, the project's sign-off command |
 
-`make run` needs only ngspice and `PDK_ROOT`. The Python packages are numpy, scipy, pandas, matplotlib, liberty-parser and pytest, all from PyPI, and every one of them was served.
+`make run` needs only ngspice and `PDK_ROOT`. The Python packages are numpy, scipy, pandas, matplotlib and liberty-parser, with pytest and mpmath (a 50-digit reference in the tests) for testing, all from PyPI, and every one of them was served.
 
 ## Running
 
     make run     # creates .venv, characterises the five cells at tt_025C_1v80, writes their Liberty and prints their delays
     make test    # installs, runs pytest, builds the five cells at all corners, maps a design onto each library and runs signoff
 
-After the install, `make run` took 25 s on eight cores from an empty build folder (`onloaddelay --build DIR run`, commit f9a1b6a). `make test` took 25 minutes on two cores, including the install (section Budget).
+After the install, `make run` also times the example nets of `tests/cases/nets/` with the calculator and prints their driver-pin table. Before the stage tables were added, `make run` took 25 s on eight cores from an empty build folder (`onloaddelay --build DIR run`, commit f9a1b6a). `make test` took 25 minutes on two cores, including the install (section Budget).
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand on the pending list, a clean run ends with SIGNOFF OPEN.
 
@@ -47,6 +47,7 @@ The `onloaddelay` command takes these subcommands:
 | `onloaddelay gridstudy` | simulates every interval midpoint and cell centre and compares them with the bilinear lookup of the tables |
 | `onloaddelay nets` | writes the verification nets as SPEF and SPICE into `build/nets/` |
 | `onloaddelay playback` | drives the full tree and its reductions with each CI driver in ngspice (`--report FILE` writes the report) |
+| `onloaddelay calc --lib LIB --spef SPEF --driver CELL --slew 40ps [--csv FILE]` | the driver pin's delay and slew for a rising and a falling input |
 | `make bench` | times the NLDM deck of each cell, one run at a time, and the reduction of each verification net against its ngspice run |
 
 `--cells` takes a comma-separated list or `sample`, and `--corners` a list or `all`. `--workers N` sets how many ngspice runs go at a time. Each run is one ngspice process on one thread, and the default is the number of cores the process may use. `--build DIR`, given before the subcommand, puts the run folders, tables and libraries under `DIR` instead of `build/`.
@@ -105,7 +106,25 @@ A linear Thevenin source misses the driver-pin slew on long nets, so the calcula
 
 Both sweeps run 0.5 V past each rail, because a fast input into a small load pushes the output past its rail, and the capacitances hold their edge values beyond the table. `onloaddelay.drive` integrates the stages with a lumped load or a ladder from a straight input ramp, with second-order backward differences and Newton on the bilinear tables. A buffer's internal node carries the first stage's output capacitance and the second stage's input and transcapacitance. The step is halved until a halving moves the pin's 50% delay and 20% to 80% slew by less than a tenth of the 5% or 2 ps bound.
 
+`onloaddelay build` characterises the stage tables of the own inverters and buffers at every corner beside their NLDM tables, and a cell whose stage decks fail is left out of that corner's Liberty. The Liberty writer puts them into each timing arc as `ccsn_first_stage` (and `ccsn_last_stage` for a buffer's second stage), with `dc_current` on a 0.1 V grid and the Miller capacitance of each input edge, which OpenSTA and Yosys read with no warning.
+
 The model is held, in `tests/test_drive.py`, against the cells' own NLDM tables between their grid indices at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v80 (at most 0.17 of the 5% or 2 ps bound), and against the transistor driver in ngspice into the same three-section ladder on every verification net at tt_025C_1v80 (at most 0.08 of the stage-model share of 3.5% or 1.4 ps, 96 cases). The nand2 cells and the kit anchors have no stage model yet.
+
+## Calculator
+
+`onloaddelay calc` adds each receiver's Liberty pin capacitance once to the wire-only SPEF, reduces the net to the three-section ladder, and drives the ladder from the driver's stage model with a straight input ramp. The stage tables are read from `build/tables/CORNER/`, where CORNER is the Liberty's operating condition, and tables of another corner or supply fail by name, as do a driver or receiver cell that the Liberty lacks. The table and the CSV hold one row for each edge of the driver pin:
+
+| column | unit | meaning |
+|---|---|---|
+| node | | the driver pin's node in the SPEF |
+| edge | | rise or fall at the driver pin |
+| driver_delay_ps | ps | input 50% to driver pin 50% |
+| driver_slew_ps | ps | driver pin 20% to 80% |
+| flags | | `lower-order ladder` where the three-section ladder was not positive |
+
+Sink rows, the Ceff columns, wire delay, arrival and sigma are not computed yet, and the command says so rather than printing zeros.
+
+The driver-pin benches of the sign-off configuration (`driver_pin_inv` and `driver_pin_buf`) run, at every corner, the transistor driver on the full tree of every verification net in ngspice with signoff's models and netlist, at 30 and 200 ps inputs, and `onloaddelay calc` on the same nets with that corner's Liberty. Each prints its worst delay and slew error as a share of the 5% or 2 ps bound, and the spec rows hold each at most 1.
 
 ## What is checked today
 
