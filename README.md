@@ -32,7 +32,7 @@ You need Python 3.11 or later with its `venv` module, and `PDK_ROOT` pointing at
     make run     # creates .venv, characterises the five cells at tt_025C_1v80, writes their Liberty and prints their delays
     make test    # installs, runs pytest, builds the five cells at all corners, maps a design onto each library and runs signoff
 
-After the install, `make run` also times the example nets of `tests/cases/nets/` with the calculator and prints their driver-pin table. Before the stage tables were added, `make run` took 25 s on eight cores from an empty build folder (`onloaddelay --build DIR run`, commit f9a1b6a). `make test` took 25 minutes on two cores, including the install (section Budget).
+`make run` also times the example nets of `tests/cases/nets/` with the calculator and prints their driver-pin table. After the install it took 36 s on eight cores from an empty build folder (`onloaddelay --build DIR run`, commit f7d8f80). `make test` took 25 minutes on two cores, including the install (section Budget).
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand on the pending list, a clean run ends with SIGNOFF OPEN.
 
@@ -177,6 +177,31 @@ The reductions against the full tree, from `python -m onloaddelay.playback --cor
 | three sections | +0.25% | +0.07% | 96 delay, 96 slew |
 
 Over the 11,080 nodes of the 50 seeded trees of `tests/test_elmore.py`, the Elmore delay exceeds ngspice's 50% time by at least 22% of itself (receiver r2 of the second long tree, 60.15 ps against 46.89 ps). From `taskset -c 4 make bench` at commit 1395dec, run while a two-core CI run took two other cores, the reduction of a verification net (moments to order 7, pi, ladder and Elmore, averaged over 20 passes) takes 0.8 to 14 ms, 0.19% to 1.3% of one ngspice run of the same net with buf_hvt_16 (both edges, model load included).
+
+The driver pin against the transistor driver on the full tree, from the driver-pin benches of `signoff run signoff/onloaddelay.toml` on the build of commit f7d8f80 (twelve nets, 30 and 200 ps inputs, both edges). Each figure is the worst error as a share of the 5% or 2 ps bound, and the spec rows hold each at most 1.
+
+| corner | inv_lvt_4 delay | inv_lvt_4 slew | buf_hvt_16 delay | buf_hvt_16 slew |
+|---|---|---|---|---|
+| tt_n40C_1v80 | 0.030 | 0.034 | 0.045 | 0.042 |
+| tt_025C_1v80 | 0.048 | 0.030 | 0.056 | 0.035 |
+| tt_125C_1v80 | 0.039 | 0.027 | 0.067 | 0.046 |
+| tt_n40C_1v60 | 0.081 | 0.040 | 0.060 | 0.056 |
+| tt_025C_1v60 | 0.074 | 0.043 | 0.119 | 0.044 |
+| tt_125C_1v60 | 0.059 | 0.036 | 0.066 | 0.043 |
+| ss_n40C_1v80 | 0.055 | 0.038 | 0.076 | 0.041 |
+| ss_025C_1v80 | 0.046 | 0.030 | 0.106 | 0.028 |
+| ss_125C_1v80 | 0.053 | 0.039 | 0.053 | 0.041 |
+| ss_n40C_1v60 | 0.067 | 0.083 | 0.058 | 0.061 |
+| ss_025C_1v60 | 0.056 | 0.041 | 0.061 | 0.053 |
+| ss_125C_1v60 | 0.071 | 0.034 | 0.083 | 0.043 |
+| ff_n40C_1v80 | 0.125 | 0.054 | 0.037 | 0.032 |
+| ff_025C_1v80 | 0.041 | 0.035 | 0.065 | 0.038 |
+| ff_125C_1v80 | 0.051 | 0.029 | 0.039 | 0.052 |
+| ff_n40C_1v60 | 0.069 | 0.035 | 0.082 | 0.061 |
+| ff_025C_1v60 | 0.049 | 0.041 | 0.046 | 0.047 |
+| ff_125C_1v60 | 0.059 | 0.026 | 0.046 | 0.036 |
+
+The calculator takes 0.13 to 0.56 s a net on one core, most of it in the stage integration, which is 0.2 to 1.3 times one ngspice run of the same net with the transistor driver (`make bench` at commit f7d8f80, run while a signoff run took the other cores, so the times are rough). It is not yet faster than ngspice on these nets.
 
 ## Budget
 
