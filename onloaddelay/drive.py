@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from . import characterise, ladder, spec
+from . import characterise, ladder, moments, spec
 from .errors import ProjectError
 
 POINTS = 40
@@ -158,13 +158,16 @@ class Model:
 # Loads
 
 def elements(load):
-    """(capacitances, resistances) from the pin outwards of a capacitor in farads or a Ladder."""
+    """(capacitances, resistances) from the pin outwards of a capacitor in farads, a Pi or a Ladder."""
     if isinstance(load, ladder.Ladder):
         capacitances, resistances = tuple(map(float, load.capacitances)), tuple(map(float, load.resistances))
+    elif isinstance(load, moments.Pi):
+        capacitances = (load.c1,) if load.lumped else (load.c1, load.c2)
+        resistances = () if load.lumped else (load.r,)
     elif isinstance(load, (int, float)) and not isinstance(load, bool):
         capacitances, resistances = (float(load),), ()
     else:
-        raise DriveError(f"a load is a capacitance or a Ladder, not {type(load).__name__}")
+        raise DriveError(f"a load is a capacitance, a Pi or a Ladder, not {type(load).__name__}")
     if len(capacitances) != len(resistances) + 1:
         raise DriveError(f"{len(capacitances)} capacitances for {len(resistances)} resistances")
     if not all(math.isfinite(value) and value >= 0 for value in capacitances):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import anchors, cells, characterise, jobs, kit, ladder, liberty, moments, nets, spec
+from . import anchors, cells, characterise, drive, jobs, kit, ladder, liberty, moments, nets, spec
 from .errors import ProjectError
 
 ROOT = jobs.ROOT
@@ -70,19 +70,12 @@ def tree_load(tree, pin_capacitance):
 
 def reduced_load(kind, name, reduction):
     """A Pi or a Ladder as a subcircuit with the pin as its only port; C1 sits at the pin."""
-    if isinstance(reduction, moments.Pi):
-        capacitances = (reduction.c1,) if reduction.lumped else (reduction.c1, reduction.c2)
-        resistances = () if reduction.lumped else (reduction.r,)
-    elif isinstance(reduction, ladder.Ladder):
-        capacitances, resistances = tuple(reduction.capacitances), tuple(reduction.resistances)
-    else:
+    if not isinstance(reduction, (moments.Pi, ladder.Ladder)):
         raise PlaybackError(f"{name}: {type(reduction).__name__} is neither a Pi nor a Ladder")
-    if len(capacitances) != len(resistances) + 1:
-        raise PlaybackError(f"{name}: {len(capacitances)} capacitances for {len(resistances)} resistances")
-    if not all(math.isfinite(value) and value >= 0 for value in capacitances):
-        raise PlaybackError(f"{name}: capacitances {capacitances} are not all finite and zero or more")
-    if not all(math.isfinite(value) and value > 0 for value in resistances):
-        raise PlaybackError(f"{name}: resistances {resistances} are not all finite and positive")
+    try:
+        capacitances, resistances = drive.elements(reduction)
+    except drive.DriveError as error:
+        raise PlaybackError(f"{name}: {error}") from None
 
     # chain from the pin outwards
     nodes = [PIN, *(f"n{at}" for at in range(1, len(capacitances)))]
