@@ -116,7 +116,8 @@ def _tables(cell, grid, rows):
 
 
 def cell_lines(cell, grid, arcs, scalars, units, stage_tables=None):
-    """The templates and the cell group of one cell; with stage_tables, each arc also carries its CCS noise stages."""
+    """The templates and the cell group of one cell; with stage_tables ({input pin: StageTables}), each arc also
+    carries its CCS noise stages."""
     slews = np.array(grid.slews) / units.time
     loads = np.array(grid.loads) / units.capacitance
     if sorted(arcs) != sorted(cell.inputs) or sorted(scalars["capacitance"]) != sorted(cell.inputs):
@@ -183,7 +184,7 @@ def cell_lines(cell, grid, arcs, scalars, units, stage_tables=None):
         for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             lines += _table(name, template, slews, loads, tables[pin][name] / units.time, 8)
         if noise:
-            lines += noise.arc
+            lines += noise.arcs[pin]
         lines.append("      }")
     for pin in cell.inputs:
         lines += ["      internal_power () {", f'        related_pin : "{pin}";']
@@ -198,10 +199,10 @@ def cell_lines(cell, grid, arcs, scalars, units, stage_tables=None):
 
 @dataclass(frozen=True)
 class NoiseGroups:
-    """The dc_current template of a cell and the ccsn groups that go into each of its arcs."""
+    """The dc_current template of a cell and {input pin: ccsn group lines} of its arcs."""
 
     template: list
-    arc: list
+    arcs: dict
 
 
 def dc_current_points(table, step=DC_CURRENT_STEP):
@@ -263,20 +264,25 @@ def _stage_lines(kind, table, template, vdd, units, indent):
 
 
 def stage_groups(cell, stage_tables, units):
-    """NoiseGroups of a cell from its StageTables: ccsn_first_stage, and ccsn_last_stage where there are two stages or more."""
+    """NoiseGroups of a cell from {input pin: StageTables}: in each arc ccsn_first_stage, and ccsn_last_stage where
+    the arc has two stages or more."""
     if not stages.modelled(cell):
         raise LibertyError(f"{cell.name}: stage tables given for a cell the stage model does not cover")
-    found = stage_tables.stages
-    if stage_tables.cell != cell.name or not found:
-        raise LibertyError(f"{cell.name}: stage tables of {stage_tables.cell} with {len(found)} stages")
-    if found[0].input not in cell.inputs or found[-1].output != cell.output:
-        raise LibertyError(f"{cell.name}: stages run from {found[0].input} to {found[-1].output}, not from an input to "
-                           f"{cell.output}")
-    if any(tuple(table.dc_volts) != tuple(found[0].dc_volts) for table in found):
+    if sorted(stage_tables) != sorted(cell.inputs):
+        raise LibertyError(f"{cell.name}: stage tables of the arcs from {', '.join(sorted(stage_tables)) or 'no input'}, "
+                           f"not from {', '.join(cell.inputs)}")
+    every = [table for found in stage_tables.values() for table in found.stages]
+    for pin, found in stage_tables.items():
+        if found.cell != cell.name or not found.stages:
+            raise LibertyError(f"{cell.name}: stage tables of {found.cell} with {len(found.stages)} stages")
+        if found.stages[0].input != pin or found.stages[-1].output != cell.output:
+            raise LibertyError(f"{cell.name}: stages of the arc from {pin} run from {found.stages[0].input} to "
+                               f"{found.stages[-1].output}, not from {pin} to {cell.output}")
+    if any(tuple(table.dc_volts) != tuple(every[0].dc_volts) for table in every):
         raise LibertyError(f"{cell.name}: the stages are swept over different voltages")
 
     template = f"ccsn_dc_{cell.name}"
-    volts = np.array(found[0].dc_volts)[dc_current_points(found[0])] / units.voltage
+    volts = np.array(every[0].dc_volts)[dc_current_points(every[0])] / units.voltage
     template_lines = [
         f'  lu_table_template ("{template}") {{',
         "    variable_1 : input_voltage;",
@@ -287,22 +293,26 @@ def stage_groups(cell, stage_tables, units):
     ]
 
     # A one-stage arc carries ccsn_first_stage alone, as the kit's inverters do.
-    try:
-        arc = _stage_lines("ccsn_first_stage", found[0], template, stage_tables.vdd, units, 8)
-        if len(found) > 1:
-            arc += _stage_lines("ccsn_last_stage", found[-1], template, stage_tables.vdd, units, 8)
-    except LibertyError as error:
-        raise LibertyError(f"{cell.name}: {error}") from None
-    return NoiseGroups(template_lines, arc)
+    arcs = {}
+    for pin, found in stage_tables.items():
+        try:
+            arcs[pin] = _stage_lines("ccsn_first_stage", found.stages[0], template, found.vdd, units, 8)
+            if len(found.stages) > 1:
+                arcs[pin] += _stage_lines("ccsn_last_stage", found.stages[-1], template, found.vdd, units, 8)
+        except LibertyError as error:
+            raise LibertyError(f"{cell.name}: {error}") from None
+    return NoiseGroups(template_lines, arcs)
 
 
 def library_text(corner, entries, header, stage_tables=None):
-    """The whole library of one corner. entries: [(cell, grid, {pin: rows}, scalars)]; stage_tables: {cell: StageTables}."""
+    """The whole library of one corner. entries: [(cell, grid, {pin: rows}, scalars)];
+    stage_tables: {cell: {input pin: StageTables}}."""
     units, stage_tables = Units(header), stage_tables or {}
-    for name, found in stage_tables.items():
-        if (found.cell, found.corner) != (name, corner.name) or not math.isclose(found.vdd, corner.vdd):
-            raise LibertyError(f"{name}: stage tables of {found.cell} at {found.corner}, {found.vdd:g} V, "
-                               f"not of {name} at {corner.name}, {corner.vdd:g} V")
+    for name, arcs in stage_tables.items():
+        for found in arcs.values():
+            if (found.cell, found.corner) != (name, corner.name) or not math.isclose(found.vdd, corner.vdd):
+                raise LibertyError(f"{name}: stage tables of {found.cell} at {found.corner}, {found.vdd:g} V, "
+                                   f"not of {name} at {corner.name}, {corner.vdd:g} V")
     lines = [f"/* {library_name(corner.name)}: generated by onloaddelay.liberty from the project's ngspice runs */"]
     lines += header_lines(corner, header)
     for cell, grid, arcs, scalars in entries:
@@ -356,9 +366,10 @@ def write_library(corner_name, names, tables=None, folder=None, pending=PENDING)
         # read and check the stage tables of a modelled cell
         if stages.modelled(cell):
             try:
-                found = stages.read_stage_tables(tables, name)
-                if found.corner != corner_name or not math.isclose(found.vdd, corner.vdd):
-                    raise LibertyError(f"{stages.stage_path(tables, name)}: holds {found.corner} at {found.vdd:g} V")
+                found = stages.read_arcs(tables, name)
+                for arc in found.values():
+                    if arc.corner != corner_name or not math.isclose(arc.vdd, corner.vdd):
+                        raise LibertyError(f"{stages.stage_path(tables, name)}: holds {arc.corner} at {arc.vdd:g} V")
                 stage_groups(cell, found, units)
             except (stages.StageError, LibertyError) as error:
                 left_out[name] = f"no usable stage tables: {error}"

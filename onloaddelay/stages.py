@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
@@ -20,7 +21,9 @@ QUANTITIES = ("current", "c_in_in", "c_in_out", "c_out_in", "c_out_out")
 CAPACITANCES = QUANTITIES[1:]
 SUFFIX = "_stages.json"
 MODELLED_KINDS = ("inv", "buf")
-NOT_MODELLED = "not modelled: the stage model covers the own inverters and buffers only"
+NOT_MODELLED = ("not modelled: the stage model covers the inverters and buffers only; the nand2's arc from B missed "
+                "its NLDM tables")
+MULTIPLIERS = ("m", "mult")
 
 # Sweep both voltages this far past each rail, because a fast input into a small load drives the output
 # past its rail through the Miller capacitance. Tables that stopped at the rails put inv_lvt_4 at 5 ps
@@ -43,6 +46,15 @@ class Stage:
     input: str
     output: str
     devices: tuple
+    held: tuple = ()
+
+
+@dataclass(frozen=True)
+class KitDevice:
+    """A device of a kit netlist: its model and parameters as written, without the multipliers."""
+
+    model: str
+    parameters: tuple
 
 
 @dataclass(frozen=True)
@@ -52,6 +64,7 @@ class StageTable:
     current is what the stage delivers into its output node (amperes), from the DC sweep on dc_volts. The
     capacitances, on ac_volts, are Im(Y)/omega of the currents into the stage's terminals: c_in_out is the
     input current per volt a second of the output, c_out_in the output current per volt a second of the input.
+    held holds (pin, logic level) of the other inputs of the channel-connected group, fixed during the sweeps.
     """
 
     name: str
@@ -65,23 +78,31 @@ class StageTable:
     c_out_in: np.ndarray
     c_out_out: np.ndarray
     frequency: float
+    held: tuple = ()
 
 
 @dataclass(frozen=True)
 class StageTables:
-    """The stages of one cell at one corner, from the cell's input to its output."""
+    """The stages of one arc of a cell at one corner, from the arc's input to the cell's output."""
 
     cell: str
     corner: str
     vdd: float
     stages: tuple
 
+    @property
+    def pin(self):
+        return self.stages[0].input if self.stages else None
+
 
 # Stages of a cell
 
-def find_stages(devices, inputs, output):
-    """Stages of a device list (drain, gate, source, body, device, fingers), ordered from an input to the output."""
-    devices = list(devices)
+def find_stages(devices, inputs, output, held=None):
+    """Stages of a device list (drain, gate, source, body, device, fingers), ordered from an input to the output.
+
+    held maps the inputs that stay at a logic level to that level; they are no stage's input.
+    """
+    devices, held = list(devices), dict(held or {})
 
     # join devices whose channels meet off the rails
     groups = []
@@ -96,16 +117,17 @@ def find_stages(devices, inputs, output):
             groups.remove(group)
         groups.append((nodes, members))
 
-    # name each group's input and output
-    gates = {device[1] for device in devices}
+    # name each group's input, output and held inputs
+    gates = {device[1] for device in devices} - set(held)
     found = {}
     for nodes, members in groups:
         driven = sorted(node for node in nodes if node in gates or node == output)
-        controls = sorted({devices[at][1] for at in members})
+        controls = sorted({devices[at][1] for at in members} - set(held))
         if len(driven) != 1 or len(controls) != 1:
             raise StageError(f"the devices on {', '.join(sorted(nodes))} drive {', '.join(driven) or 'nothing'} from "
-                             f"{', '.join(controls)}; a stage drives one node from one input")
-        found[controls[0]] = Stage(driven[0], controls[0], driven[0], tuple(devices[at] for at in sorted(members)))
+                             f"{', '.join(controls) or 'held inputs only'}; a stage drives one node from one input")
+        fixed = tuple(sorted((pin, held[pin]) for pin in {devices[at][1] for at in members} if pin in held))
+        found[controls[0]] = Stage(driven[0], controls[0], driven[0], tuple(devices[at] for at in sorted(members)), fixed)
 
     # chain from the input to the output
     chain, node = [], next((pin for pin in inputs if pin in found), None)
@@ -117,23 +139,88 @@ def find_stages(devices, inputs, output):
     return tuple(chain)
 
 
-def stages(cell):
-    """The stages of an own single-input cell."""
-    if not cell.own:
-        raise StageError(f"{cell.name}: stages are found only from the device table of an own cell")
-    if len(cell.inputs) != 1:
-        raise StageError(f"{cell.name} has inputs {', '.join(cell.inputs)}; a stage chain has one")
-    return find_stages(cells.devices(cell.kind, cell.flavour, cell.size), cell.inputs, cell.output)
+def kit_devices(text):
+    """Device tuples of a kit subcircuit, one for each X line: (drain, gate, source, body, KitDevice, fingers)."""
+    found = []
+    for line in text.splitlines():
+        if line[:1].lower() != "x":
+            continue
+        words = line.split()
+        if len(words) < 6 or any("=" in word for word in words[:6]) or not all("=" in word for word in words[6:]):
+            raise StageError(f"not a four-terminal device line: {line.strip()}")
+
+        # take m and mult apart from the other parameters
+        multipliers, parameters = {}, []
+        for word in words[6:]:
+            name, _, value = word.partition("=")
+            if name.lower() in MULTIPLIERS:
+                multipliers[name.lower()] = value
+            else:
+                parameters.append(word)
+
+        # Require m and mult to agree, because the stage netlist writes both from one finger count.
+        counts = {multipliers.get(name, "1") for name in MULTIPLIERS}
+        count = counts.pop() if len(counts) == 1 else ""
+        if not count.isdigit() or int(count) < 1:
+            raise StageError(f"m and mult are not one whole count in: {line.strip()}")
+        drain, gate, source, body, model = words[1:6]
+        found.append((drain, gate, source, body, KitDevice(model, tuple(parameters)), int(count)))
+    if not found:
+        raise StageError("no device line in the subcircuit")
+    return found
+
+
+def cell_devices(cell):
+    """The device tuples of a cell: from the device table of an own cell, from the merged kit netlist of an anchor."""
+    if cell.own:
+        return cells.devices(cell.kind, cell.flavour, cell.size)
+
+    # Take the netlist the nominal NLDM runs use, with the parallel fingers merged.
+    return kit_devices(characterise.netlist(cell))
+
+
+def stages(cell, pin=None):
+    """The stages of one arc of a cell, from pin (the only input where not given) to the output.
+
+    Every other input is held at the level that lets the output follow pin.
+    """
+    if pin is None:
+        if len(cell.inputs) != 1:
+            raise StageError(f"{cell.name} has inputs {', '.join(cell.inputs)}; name the input of the arc")
+        pin = cell.inputs[0]
+    if pin not in cell.inputs:
+        raise StageError(f"{cell.name} has no input {pin}")
+    return find_stages(cell_devices(cell), (pin,), cell.output, characterise.side_levels(cell, pin))
+
+
+def arcs(cell):
+    """{input pin: stages} of every arc of a cell."""
+    return {pin: stages(cell, pin) for pin in cell.inputs}
 
 
 def stage_netlist(stage):
-    """The stage's devices alone, input on node in and output on node out, with the cell's body and supply ties."""
-    nodes = RAILS | {stage.input: "in", stage.output: "out"}
+    """The stage's devices alone, input on node in and output on node out, with the cell's body and supply ties.
+
+    A held input sits on node held_PIN, which held_sources ties to its level.
+    """
+    nodes = RAILS | {stage.input: "in", stage.output: "out"} | {pin: held_node(pin) for pin, _ in stage.held}
     lines = []
     for at, (drain, gate, source, body, device, fingers) in enumerate(stage.devices):
         named = [nodes.get(node, f"inner_{node.lower()}") for node in (drain, gate, source, body)]
-        lines.append(cells.device_line(f"X{at}", *named, device, fingers))
+        if isinstance(device, KitDevice):
+            lines.append(" ".join([f"X{at}", *named, device.model, *device.parameters, f"m={fingers}", f"mult={fingers}"]))
+        else:
+            lines.append(cells.device_line(f"X{at}", *named, device, fingers))
     return "\n".join(lines)
+
+
+def held_node(pin):
+    return f"held_{pin.lower()}"
+
+
+def held_sources(stage, vdd):
+    """One DC source for each held input of the stage, at its logic level."""
+    return "\n".join(f"v{held_node(pin)} {held_node(pin)} 0 {vdd * level:g}" for pin, level in stage.held)
 
 
 # Decks
@@ -150,7 +237,8 @@ def volts(vdd, step, margin=MARGIN):
 def _mapping(cell, corner, stage):
     return {"cell": cell.name, "stage": stage.name, "corner": corner.name, "temp": f"{corner.temp:g}",
             "vdd": f"{corner.vdd:g}", "models": "\n".join(kit.model_lines(corner.process)),
-            "options": characterise.OPTIONS, "devices": stage_netlist(stage)}
+            "options": characterise.OPTIONS, "devices": "\n".join(filter(None, (held_sources(stage, corner.vdd),
+                                                                                  stage_netlist(stage))))}
 
 
 def dc_deck(cell, corner, stage, step=DC_STEP):
@@ -237,33 +325,49 @@ def table(stage, dc_volts, ac_volts, dc, ac, frequency):
         if not np.all(np.isfinite(array)):
             raise StageError(f"{stage.name}: {name} holds a value that is not finite")
     return StageTable(stage.name, stage.input, stage.output, tuple(dc_volts), arrays["current"], tuple(ac_volts),
-                      arrays["c_in_in"], arrays["c_in_out"], arrays["c_out_in"], arrays["c_out_out"], float(frequency))
+                      arrays["c_in_in"], arrays["c_in_out"], arrays["c_out_in"], arrays["c_out_out"], float(frequency),
+                      tuple(stage.held))
+
+
+def job_name(cell, pin, stage, run):
+    """The run's name: the stage's output node, after the arc's input on a cell of several inputs."""
+    # Keep to word characters, because kit node names such as a_27_47# become folder and deck names.
+    name = f"{pin}_{stage.name}_{run}" if len(cell.inputs) > 1 else f"{stage.name}_{run}"
+    return re.sub(r"\W", "_", name)
+
+
+def ac_run(frequency):
+    return f"ac_{frequency / 1e6:g}MHz"
 
 
 def make_jobs(cell, corner, frequency=FREQUENCY):
     found = []
-    for stage in stages(cell):
-        found += [
-            jobs.Job(STUDY, cell.name, corner.name, f"{stage.name}_dc", dc_deck(cell, corner, stage),
-                     partial(parse_dc, axis=volts(corner.vdd, DC_STEP))),
-            jobs.Job(STUDY, cell.name, corner.name, f"{stage.name}_ac_{frequency / 1e6:g}MHz",
-                     ac_deck(cell, corner, stage, frequency=frequency),
-                     partial(parse_ac, count=len(volts(corner.vdd, AC_STEP)))),
-        ]
+    for pin, chain in arcs(cell).items():
+        for stage in chain:
+            found += [
+                jobs.Job(STUDY, cell.name, corner.name, job_name(cell, pin, stage, "dc"), dc_deck(cell, corner, stage),
+                         partial(parse_dc, axis=volts(corner.vdd, DC_STEP))),
+                jobs.Job(STUDY, cell.name, corner.name, job_name(cell, pin, stage, ac_run(frequency)),
+                         ac_deck(cell, corner, stage, frequency=frequency),
+                         partial(parse_ac, count=len(volts(corner.vdd, AC_STEP)))),
+            ]
     return found
 
 
 def assemble(cell, corner, values, frequency=FREQUENCY):
-    """StageTables of a cell from {job name: values}."""
-    found = []
-    for stage in stages(cell):
-        found.append(table(stage, volts(corner.vdd, DC_STEP), volts(corner.vdd, AC_STEP), values[f"{stage.name}_dc"],
-                           values[f"{stage.name}_ac_{frequency / 1e6:g}MHz"], frequency))
-    return StageTables(cell.name, corner.name, corner.vdd, tuple(found))
+    """{input pin: StageTables} of a cell from {job name: values}."""
+    found = {}
+    for pin, chain in arcs(cell).items():
+        tables = [table(stage, volts(corner.vdd, DC_STEP), volts(corner.vdd, AC_STEP),
+                        values[job_name(cell, pin, stage, "dc")], values[job_name(cell, pin, stage, ac_run(frequency))],
+                        frequency) for stage in chain]
+        found[pin] = StageTables(cell.name, corner.name, corner.vdd, tuple(tables))
+    return found
 
 
 def characterise_stages(names, corner_names, workers=None, tables=None, runs=None, frequency=FREQUENCY, stream=None):
-    """({(corner, cell): StageTables}, {corner: {cell: error}}); with tables given, each success is written under tables/CORNER."""
+    """({(corner, cell): {input pin: StageTables}}, {corner: {cell: error}}); with tables given, each success is
+    written under tables/CORNER."""
     # plan every deck before any runs
     plan = {}
     for corner_name in corner_names:
@@ -286,7 +390,7 @@ def characterise_stages(names, corner_names, workers=None, tables=None, runs=Non
                 found[corner_name, name] = assemble(cell, corner, {job.name: by_job[corner_name, name, job.name].values
                                                                    for job in planned}, frequency)
                 if tables is not None:
-                    write_stage_tables(Path(tables) / corner_name, found[corner_name, name])
+                    write_stage_tables(Path(tables) / corner_name, *found[corner_name, name].values())
             except StageError as error:
                 errors.append(str(error))
         if errors:
@@ -297,8 +401,15 @@ def characterise_stages(names, corner_names, workers=None, tables=None, runs=Non
 # Build
 
 def modelled(cell):
-    """Whether the stage model covers the cell: the own inverters and buffers, one inverting stage after another."""
-    return cell.own and cell.kind in MODELLED_KINDS
+    """Whether the stage model covers the cell: the inverters and buffers, own cells and kit anchors alike.
+
+    The nand2's arcs are found and characterised as stages, but the build leaves the nand2 out. Its arc from B
+    missed the NLDM tables by up to 2.7 times the 5% or 2 ps bound at tt_025C_1v80 (250 ps into 3 fF, output
+    falling), with finer DC and capacitance steps and at 10 MHz to 10 GHz alike. The stack node floats while both
+    nfets are nearly off, and the rising B gate lifts it through the lower nfet's overlap capacitance to 1.58 V
+    where the DC sweep holds it at 1.0 V; a table over the input and output voltages alone cannot carry that charge.
+    """
+    return cell.kind in MODELLED_KINDS
 
 
 def build_stage_tables(names, corner_names, workers=None, tables=None, runs=None, stream=None):
@@ -331,33 +442,69 @@ def stage_path(folder, cell):
     return Path(folder) / f"{cell}{SUFFIX}"
 
 
-def write_stage_tables(folder, found):
-    data = {"cell": found.cell, "corner": found.corner, "vdd": found.vdd, "stages": [
-        {"name": stage.name, "input": stage.input, "output": stage.output, "frequency": stage.frequency,
-         "dc_volts": list(stage.dc_volts), "ac_volts": list(stage.ac_volts)}
-        | {name: getattr(stage, name).tolist() for name in QUANTITIES}
-        for stage in found.stages]}
-    jobs.write_atomic(stage_path(folder, found.cell), json.dumps(data))
+def write_stage_tables(folder, *arcs):
+    """Write every arc of one cell and corner, one StageTables each, into the cell's stage file."""
+    if not arcs or len({(found.cell, found.corner, found.vdd) for found in arcs}) != 1:
+        raise StageError("stage tables of one cell and corner are written together")
+    pins = [found.pin for found in arcs]
+    if None in pins or len(set(pins)) != len(pins):
+        raise StageError(f"{arcs[0].cell}: arcs from inputs {pins}; each arc has stages and an input of its own")
+    data = {"cell": arcs[0].cell, "corner": arcs[0].corner, "vdd": arcs[0].vdd, "arcs": {
+        found.pin: [{"name": stage.name, "input": stage.input, "output": stage.output, "frequency": stage.frequency,
+                     "held": [list(pair) for pair in stage.held], "dc_volts": list(stage.dc_volts),
+                     "ac_volts": list(stage.ac_volts)}
+                    | {name: getattr(stage, name).tolist() for name in QUANTITIES}
+                    for stage in found.stages]
+        for found in arcs}}
+    jobs.write_atomic(stage_path(folder, arcs[0].cell), json.dumps(data))
 
 
-def read_stage_tables(folder, cell):
+def read_arcs(folder, cell):
+    """{input pin: StageTables} of a cell's stage file.
+
+    A file written before the arcs were kept apart holds one list of stages, which is read as the arc of its first input.
+    """
     path = stage_path(folder, cell)
     try:
         data = json.loads(path.read_text())
-        found = []
-        for entry in data["stages"]:
-            stage = Stage(entry["name"], entry["input"], entry["output"], ())
-            dc = {"current": entry["current"]}
-            ac = {name: entry[name] for name in CAPACITANCES}
-            found.append(table(stage, entry["dc_volts"], entry["ac_volts"], dc, ac, entry["frequency"]))
-        tables = StageTables(data["cell"], data["corner"], float(data["vdd"]), tuple(found))
+        entries = data["arcs"] if "arcs" in data else {None: data["stages"]}
+        found = {}
+        for pin, listed in entries.items():
+            tables = []
+            for entry in listed:
+                stage = Stage(entry["name"], entry["input"], entry["output"], (),
+                              tuple((held, int(level)) for held, level in entry.get("held", ())))
+                dc = {"current": entry["current"]}
+                ac = {name: entry[name] for name in CAPACITANCES}
+                tables.append(table(stage, entry["dc_volts"], entry["ac_volts"], dc, ac, entry["frequency"]))
+            arc = StageTables(data["cell"], data["corner"], float(data["vdd"]), tuple(tables))
+            found[pin if pin is not None else arc.pin] = arc
     except OSError as error:
         raise StageError(f"{path}: {error.strerror or error}") from None
-    except (ValueError, KeyError, TypeError) as error:
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise StageError(f"{path}: not a stage table file ({type(error).__name__}: {error})") from None
-    if tables.cell != cell or not tables.stages:
-        raise StageError(f"{path}: holds {tables.cell} with {len(tables.stages)} stages")
-    return tables
+
+    # check each arc runs from its own input
+    if not found:
+        raise StageError(f"{path}: holds no arc")
+    for pin, arc in found.items():
+        if arc.cell != cell or not arc.stages:
+            raise StageError(f"{path}: holds {arc.cell} with {len(arc.stages)} stages")
+        if arc.pin != pin:
+            raise StageError(f"{path}: the arc of {pin} starts at {arc.pin}")
+    return found
+
+
+def read_stage_tables(folder, cell, pin=None):
+    """The StageTables of one arc of a cell: of pin, or of the only arc where pin is not given."""
+    found = read_arcs(folder, cell)
+    if pin is None:
+        if len(found) != 1:
+            raise StageError(f"{stage_path(folder, cell)}: holds the arcs of {', '.join(found)}; name the input")
+        return next(iter(found.values()))
+    if pin not in found:
+        raise StageError(f"{stage_path(folder, cell)}: no arc from {pin}")
+    return found[pin]
 
 
 def remove_stage_tables(folder, cell):

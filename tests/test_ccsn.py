@@ -16,7 +16,10 @@ CORNER = spec.corner(spec.NOMINAL_CORNER)
 INVERTER = cells.cell("onloaddelay__inv_lvt_4")
 BUFFER = cells.cell("onloaddelay__buf_hvt_16")
 NAND = cells.cell("onloaddelay__nand2_hvt_4")
+ANCHOR_BUFFER = cells.cell("sky130_fd_sc_hd__buf_8")
+ANCHOR_INVERTER = cells.cell("sky130_fd_sc_hd__clkinv_4")
 SAMPLE = list(cells.SAMPLE)
+MODELLED = [name for name in SAMPLE if stages.modelled(cells.cell(name))]
 DESIGN = jobs.ROOT / "tests" / "cases" / "yosys" / "small.v"
 
 # library units of the kit header: 1 mA, 1 V, 1 pF
@@ -49,10 +52,15 @@ def synthetic_stage(stage, scale=1.0):
     return stages.table(stage, dc_axis, ac_axis, dc, ac, stages.FREQUENCY)
 
 
-def synthetic_stage_tables(cell, corner=CORNER):
-    found = stages.stages(cell)
+def synthetic_stage_tables(cell, corner=CORNER, pin=None, scale=1.0):
+    found = stages.stages(cell, pin)
     return stages.StageTables(cell.name, corner.name, corner.vdd,
-                              tuple(synthetic_stage(stage, 4.0 if at else 1.0) for at, stage in enumerate(found)))
+                              tuple(synthetic_stage(stage, scale * (4.0 if at else 1.0)) for at, stage in enumerate(found)))
+
+
+def synthetic_arcs(cell, corner=CORNER):
+    """{input pin: StageTables}, each arc's current scaled by its place among the inputs so the arcs differ."""
+    return {pin: synthetic_stage_tables(cell, corner, pin, at + 1.0) for at, pin in enumerate(cell.inputs)}
 
 
 def read(text):
@@ -105,9 +113,9 @@ def expected_miller(table, vdd=CORNER.vdd):
 
 @pytest.fixture(scope="module")
 def written():
-    print("writing a library of the five sample cells, with stage tables for the inverter and the buffer")
+    print(f"writing a library of the five sample cells, with stage tables for {', '.join(MODELLED)}")
     entries = [synthetic(name) for name in SAMPLE]
-    found = {cell.name: synthetic_stage_tables(cell) for cell in (INVERTER, BUFFER)}
+    found = {name: synthetic_arcs(cells.cell(name)) for name in MODELLED}
     return found, read(liberty.library_text(CORNER, entries, kit.read_header(), found))
 
 
@@ -124,7 +132,7 @@ def test_buffer_arc_carries_both_stages(written):
     arc = arc_of(groups[BUFFER.name], "X")
     print("buf_hvt_16: ccsn_first_stage from the x4 stage, ccsn_last_stage from the x16 stage")
     first, last = stage_group(arc, "ccsn_first_stage"), stage_group(arc, "ccsn_last_stage")
-    mid, pin = found[BUFFER.name].stages
+    mid, pin = found[BUFFER.name]["A"].stages
     assert (mid.output, pin.output) == ("mid", "X")
     point = dc_index(0.0), dc_index(0.9)
     assert value_at(first.get_groups("dc_current")[0], 0.0, 0.9) == pytest.approx(mid.current[point] / MILLIAMP, rel=1e-6, abs=0)
@@ -134,10 +142,11 @@ def test_buffer_arc_carries_both_stages(written):
 
 def test_stage_attributes(written):
     found, (_, groups) = written
-    for cell, output in ((INVERTER, "Y"), (BUFFER, "X")):
+    for cell, output in ((INVERTER, "Y"), (BUFFER, "X"), (ANCHOR_INVERTER, "Y"), (ANCHOR_BUFFER, "X")):
         arc = arc_of(groups[cell.name], output)
-        for kind, table in (("ccsn_first_stage", found[cell.name].stages[0]), ("ccsn_last_stage", found[cell.name].stages[-1])):
-            if kind == "ccsn_last_stage" and len(found[cell.name].stages) == 1:
+        chain = found[cell.name]["A"].stages
+        for kind, table in (("ccsn_first_stage", chain[0]), ("ccsn_last_stage", chain[-1])):
+            if kind == "ccsn_last_stage" and len(chain) == 1:
                 continue
             group = stage_group(arc, kind)
             rise, fall = expected_miller(table)
@@ -150,7 +159,7 @@ def test_stage_attributes(written):
 
 def test_every_dc_current_value_reads_back(written):
     found, (library, groups) = written
-    table = found[INVERTER.name].stages[0]
+    table = found[INVERTER.name]["A"].stages[0]
     group = stage_group(arc_of(groups[INVERTER.name], "Y"), "ccsn_first_stage").get_groups("dc_current")[0]
     index_1, index_2, values = numbers(group["index_1"]), numbers(group["index_2"]), table_values(group)
     print(f"inv_lvt_4 dc_current: {len(index_1)} x {len(index_2)} points from {index_1[0]:g} to {index_1[-1]:g} V")
@@ -184,9 +193,19 @@ def test_one_point_by_hand(written):
     assert value > 0
 
 
+def test_anchors_carry_the_groups_of_their_kit_stages(written):
+    _, (_, groups) = written
+    print("buf_8: both stages; clkinv_4: the first alone")
+    assert stage_group(arc_of(groups[ANCHOR_BUFFER.name], "X"), "ccsn_first_stage")
+    assert stage_group(arc_of(groups[ANCHOR_BUFFER.name], "X"), "ccsn_last_stage")
+    assert stage_group(arc_of(groups[ANCHOR_INVERTER.name], "Y"), "ccsn_first_stage")
+    assert not arc_of(groups[ANCHOR_INVERTER.name], "Y").get_groups("ccsn_last_stage")
+
+
 def test_cells_without_stage_tables_have_no_groups(written):
     _, (_, groups) = written
-    for name in set(SAMPLE) - {INVERTER.name, BUFFER.name}:
+    assert set(SAMPLE) - set(MODELLED) == {NAND.name}
+    for name in set(SAMPLE) - set(MODELLED):
         text = str(groups[name])
         print(f"{name}: no ccsn group")
         assert "ccsn" not in text and "dc_current" not in text
@@ -194,10 +213,44 @@ def test_cells_without_stage_tables_have_no_groups(written):
 
 def test_stage_tables_of_an_unmodelled_cell_fail():
     print("stage tables handed in for the nand2")
-    tables = synthetic_stage_tables(INVERTER)
-    forged = stages.StageTables(NAND.name, CORNER.name, CORNER.vdd, tables.stages)
-    with pytest.raises(liberty.LibertyError, match=NAND.name):
-        liberty.library_text(CORNER, [synthetic(NAND.name)], kit.read_header(), {NAND.name: forged})
+    with pytest.raises(liberty.LibertyError, match=f"{NAND.name}: stage tables given for a cell the stage model does not"):
+        liberty.library_text(CORNER, [synthetic(NAND.name)], kit.read_header(), {NAND.name: synthetic_arcs(NAND)})
+
+
+def nand2_arcs(monkeypatch):
+    """The nand2 written with a synthetic stage of each arc, the build's choice to leave it out set aside."""
+    monkeypatch.setattr(stages, "modelled", lambda cell: True)
+    found = synthetic_arcs(NAND)
+    _, groups = read(liberty.library_text(CORNER, [synthetic(NAND.name)], kit.read_header(), {NAND.name: found}))
+    pin = [pin for pin in groups[NAND.name].get_groups("pin") if str(pin.args[0]).strip('"') == "Y"][0]
+    return found, {str(arc["related_pin"]).strip('"'): arc for arc in pin.get_groups("timing")}
+
+
+def test_nand2_arcs_carry_their_own_first_stage(monkeypatch):
+    found, arcs = nand2_arcs(monkeypatch)
+    assert sorted(arcs) == ["A", "B"]
+    values = {}
+    for pin, arc in arcs.items():
+        assert not arc.get_groups("ccsn_last_stage")
+        group = stage_group(arc, "ccsn_first_stage").get_groups("dc_current")[0]
+        table = found[pin].stages[0]
+        values[pin] = table_values(group)
+        print(f"nand2 arc from {pin}, other input held at {table.held}: {value_at(group, 0.0, 0.9):.6g} mA at 0 V in, 0.9 V out")
+        for a, level_in in enumerate(numbers(group["index_1"])):
+            for b, level_out in enumerate(numbers(group["index_2"])):
+                assert values[pin][a, b] == pytest.approx(table.current[dc_index(level_in), dc_index(level_out)] / MILLIAMP,
+                                                          rel=1e-6, abs=0)
+    assert not np.allclose(values["A"], values["B"], rtol=1e-3, atol=0)
+
+
+@pytest.mark.parametrize("pins, message", [(("A",), "arcs from A, not from A, B"), (("B", "B"), "run from B to Y, not from A")])
+def test_nand2_arcs_that_do_not_match_the_inputs_fail(monkeypatch, pins, message):
+    print(f"nand2 stage tables for the arcs {pins}")
+    monkeypatch.setattr(stages, "modelled", lambda cell: True)
+    found = synthetic_arcs(NAND)
+    given = {"A": found[pins[0]], "B": found[pins[1]]} if len(pins) == 2 else {"A": found["A"]}
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.library_text(CORNER, [synthetic(NAND.name)], kit.read_header(), {NAND.name: given})
 
 
 def test_stage_tables_of_another_corner_fail():
@@ -205,7 +258,7 @@ def test_stage_tables_of_another_corner_fail():
     print(f"stage tables of {other.name} in the {CORNER.name} library")
     with pytest.raises(liberty.LibertyError, match=f"{INVERTER.name}: stage tables of .* at {other.name}"):
         liberty.library_text(CORNER, [synthetic(INVERTER.name)], kit.read_header(),
-                             {INVERTER.name: synthetic_stage_tables(INVERTER, other)})
+                             {INVERTER.name: {"A": synthetic_stage_tables(INVERTER, other)}})
 
 
 def test_stage_that_does_not_invert_fails():
@@ -216,7 +269,7 @@ def test_stage_that_does_not_invert_fails():
                                 table.c_in_in, table.c_in_out, table.c_out_in, table.c_out_out, table.frequency)
     with pytest.raises(liberty.LibertyError, match=f"{INVERTER.name}: stage Y: does not invert"):
         liberty.library_text(CORNER, [synthetic(INVERTER.name)], kit.read_header(),
-                             {INVERTER.name: stages.StageTables(found.cell, found.corner, found.vdd, (flipped,))})
+                             {INVERTER.name: {"A": stages.StageTables(found.cell, found.corner, found.vdd, (flipped,))}})
 
 
 # sign against the kit
@@ -261,15 +314,15 @@ def test_sign_matches_the_kit():
 
 @pytest.fixture
 def tables_folder(tmp_path, monkeypatch):
-    """Synthetic NLDM tables of the five sample cells and stage tables of the inverter and the buffer at one corner."""
+    """Synthetic NLDM tables of the five sample cells and stage tables of the modelled ones at one corner."""
     folder = tmp_path / "tables"
     grids = {}
     for name in SAMPLE:
         cell, grid, arcs, scalars = synthetic(name)
         characterise.write_tables(folder / CORNER.name, name, arcs, scalars)
         grids[name] = grid
-    for cell in (INVERTER, BUFFER):
-        stages.write_stage_tables(folder / CORNER.name, synthetic_stage_tables(cell))
+    for name in MODELLED:
+        stages.write_stage_tables(folder / CORNER.name, *synthetic_arcs(cells.cell(name)).values())
     monkeypatch.setattr(characterise, "grids", lambda path=None: grids)
     pending = tmp_path / "pending"
     pending.write_text("# nothing listed\n")
@@ -289,6 +342,8 @@ def test_write_library_takes_the_stage_files(tmp_path, tables_folder):
     assert not written.left_out and sorted(groups) == sorted(SAMPLE)
     assert arc_of(groups[INVERTER.name], "Y").get_groups("ccsn_first_stage")
     assert arc_of(groups[BUFFER.name], "X").get_groups("ccsn_last_stage")
+    assert arc_of(groups[ANCHOR_BUFFER.name], "X").get_groups("ccsn_last_stage")
+    assert arc_of(groups[ANCHOR_INVERTER.name], "Y").get_groups("ccsn_first_stage")
     assert not arc_of(groups[NAND.name], "Y").get_groups("ccsn_first_stage")
 
 
@@ -320,7 +375,7 @@ def test_stage_file_of_an_unmodelled_cell_is_not_read(tmp_path, tables_folder):
 # stage tables of the build
 
 def test_build_skips_the_unmodelled_cells(tmp_path, monkeypatch):
-    print("build_stage_tables on the sample runs only the inverter and the buffer")
+    print("build_stage_tables on the sample runs the inverters and buffers, own and anchors")
     asked = []
 
     def recorded(names, corner_names, workers=None, tables=None, runs=None, frequency=stages.FREQUENCY, stream=None):
@@ -330,9 +385,9 @@ def test_build_skips_the_unmodelled_cells(tmp_path, monkeypatch):
     monkeypatch.setattr(stages, "characterise_stages", recorded)
     failures, unmodelled = stages.build_stage_tables(SAMPLE, [CORNER.name], 1, tmp_path / "tables", tmp_path / "runs")
     print(failures, unmodelled)
-    assert asked == [[INVERTER.name, BUFFER.name]]
-    assert sorted(unmodelled) == sorted(set(SAMPLE) - {INVERTER.name, BUFFER.name})
-    assert failures == {CORNER.name: {INVERTER.name: "a stand-in failure"}}
+    assert asked == [[ANCHOR_BUFFER.name, ANCHOR_INVERTER.name, INVERTER.name, BUFFER.name]]
+    assert list(unmodelled) == [NAND.name]
+    assert failures == {CORNER.name: {ANCHOR_BUFFER.name: "a stand-in failure"}}
 
 
 def test_stage_failures_merge_into_the_characterisation():
@@ -348,9 +403,10 @@ def test_stage_failures_merge_into_the_characterisation():
 
 @pytest.fixture(scope="module")
 def real_library(tmp_path_factory):
-    print("characterising the stages of inv_lvt_4 and buf_hvt_16 at tt and writing them with synthetic NLDM tables")
+    print("characterising the stages of the five sample cells at tt and writing them with synthetic NLDM tables, "
+          "the nand2's arcs included")
     folder = tmp_path_factory.mktemp("ccsn_real")
-    found, failures = stages.characterise_stages([INVERTER.name, BUFFER.name], [CORNER.name], tables=folder / "tables",
+    found, failures = stages.characterise_stages(SAMPLE, [CORNER.name], tables=folder / "tables",
                                                  runs=share_runs(tmp_path_factory))
     assert not failures
     grids = {}
@@ -360,8 +416,11 @@ def real_library(tmp_path_factory):
         grids[name] = grid
     pending = folder / "pending"
     pending.write_text("# nothing listed\n")
+
+    # Write the nand2's groups too, although the build leaves it out, so the tools read every kind of arc.
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(characterise, "grids", lambda path=None: grids)
+        patch.setattr(stages, "modelled", lambda cell: True)
         written = liberty.write_library(CORNER.name, SAMPLE, folder / "tables", folder / "lib", pending)
     assert written.wrote and not written.left_out
     return found, written.path
@@ -382,7 +441,7 @@ def run_tool(command, folder):
 def test_real_dc_current_reads_back(real_library):
     found, path = real_library
     _, groups = read(path.read_text())
-    table = found[CORNER.name, BUFFER.name].stages[-1]
+    table = found[CORNER.name, BUFFER.name]["A"].stages[-1]
     group = stage_group(arc_of(groups[BUFFER.name], "X"), "ccsn_last_stage").get_groups("dc_current")[0]
     index_1, index_2, values = numbers(group["index_1"]), numbers(group["index_2"]), table_values(group)
     print(f"buf_hvt_16 x16 stage: {values.size} values, {value_at(group, 0.0, 0.9):.6g} mA at 0 V in, 0.9 V out")
@@ -392,7 +451,7 @@ def test_real_dc_current_reads_back(real_library):
                                                  rel=1e-6, abs=0)
 
     # the inverter at 0 V in and 0.9 V out, by hand: amperes from the table, over 1 mA
-    inverter = found[CORNER.name, INVERTER.name].stages[0]
+    inverter = found[CORNER.name, INVERTER.name]["A"].stages[0]
     amperes = inverter.current[dc_index(0.0), dc_index(0.9)]
     group = stage_group(arc_of(groups[INVERTER.name], "Y"), "ccsn_first_stage").get_groups("dc_current")[0]
     value = value_at(group, 0.0, 0.9)
@@ -401,13 +460,36 @@ def test_real_dc_current_reads_back(real_library):
 
 
 @pytest.mark.spice
+def test_real_nand2_arcs_differ(real_library):
+    found, path = real_library
+    _, groups = read(path.read_text())
+    pin = [pin for pin in groups[NAND.name].get_groups("pin") if str(pin.args[0]).strip('"') == "Y"][0]
+    arcs = {str(arc["related_pin"]).strip('"'): arc for arc in pin.get_groups("timing")}
+    values = {}
+    for name, arc in sorted(arcs.items()):
+        table = found[CORNER.name, NAND.name][name].stages[0]
+        group = stage_group(arc, "ccsn_first_stage").get_groups("dc_current")[0]
+        values[name] = table_values(group)
+        print(f"nand2_hvt_4 arc from {name}, {table.held} held: {value_at(group, 0.9, 0.9):.6g} mA at 0.9 V in and out")
+        assert value_at(group, 0.9, 0.9) == pytest.approx(table.current[dc_index(0.9), dc_index(0.9)] / MILLIAMP, rel=1e-6, abs=0)
+    gap = np.max(np.abs(values["A"] - values["B"]))
+    print(f"largest gap between the arcs' dc_current: {gap:.4g} mA")
+    assert gap > 0.01 * np.max(np.abs(values["A"]))
+
+
+@pytest.mark.spice
 def test_opensta_reads_the_groups_without_a_warning(real_library, tmp_path):
     _, path = real_library
+    text = path.read_text()
+    for name in SAMPLE:
+        block = text[text.index(f'cell ("{name}")'):]
+        assert "ccsn_first_stage" in block[:block.index("internal_power")], f"{name} has no ccsn group"
     script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\n"
-                      f"puts \"cell [get_full_name [get_lib_cells {liberty.library_name(CORNER.name)}/{BUFFER.name}]]\"\n")
+    script.write_text(f"read_liberty {path}\n" + "".join(
+        f"puts \"cell [get_full_name [get_lib_cells {liberty.library_name(CORNER.name)}/{name}]]\"\n" for name in SAMPLE))
     text = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
-    assert f"cell {liberty.library_name(CORNER.name)}/{BUFFER.name}" in text
+    for name in SAMPLE:
+        assert f"cell {liberty.library_name(CORNER.name)}/{name}" in text
 
 
 @pytest.mark.spice

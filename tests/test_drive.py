@@ -16,6 +16,8 @@ DRIVERS = playback.DRIVERS
 # A 2 x 2 grid of each driver, every value between two indices of its grid in cells/grids.toml.
 BETWEEN = {"onloaddelay__inv_lvt_4": characterise.Grid((30e-12, 250e-12), (3e-15, 50e-15)),
            "onloaddelay__buf_hvt_16": characterise.Grid((30e-12, 250e-12), (6e-15, 120e-15))}
+ANCHORS_BETWEEN = {"sky130_fd_sc_hd__buf_8": characterise.Grid((30e-12, 250e-12), (6e-15, 120e-15)),
+                   "sky130_fd_sc_hd__clkinv_4": characterise.Grid((30e-12, 250e-12), (3e-15, 50e-15))}
 
 
 def share_runs(factory):
@@ -212,33 +214,33 @@ def models(tmp_path_factory):
     print("characterising the stages of both drivers")
     found, failures = stages.characterise_stages(list(DRIVERS), [CORNER.name], runs=share_runs(tmp_path_factory))
     assert not failures
-    return {name: drive.Model(found[CORNER.name, name]) for name in DRIVERS}
+    return {name: drive.Model(found[CORNER.name, name]["A"]) for name in DRIVERS}
 
 
-@pytest.fixture(scope="module")
-def nldm(tmp_path_factory, monkeypatch_module):
-    print("characterising both drivers on a 2 x 2 grid between their grid indices")
-    for name, grid in BETWEEN.items():
+def between_tables(folder, between, corner_name):
+    """{cell: {pin: rows}} of a 2 x 2 characterisation on grids whose values all lie between the indices of cells/grids.toml."""
+    for name, grid in between.items():
         full = characterise.grids()[name]
         for values, axis in ((grid.slews, full.slews), (grid.loads, full.loads)):
             assert all(min(abs(value - index) for index in axis) > 0.05 * value for value in values)
-    folder = tmp_path_factory.mktemp("nldm")
-    monkeypatch_module.setattr(characterise, "grids", lambda: BETWEEN)
-    failures = characterise.characterise(list(DRIVERS), [CORNER.name], tables=folder / "tables", runs=folder / "runs")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterise, "grids", lambda: between)
+        failures = characterise.characterise(list(between), [corner_name], tables=folder / "tables", runs=folder / "runs")
     assert not failures
-    return {name: characterise.read_tables(folder / "tables" / CORNER.name, name)[0]["A"] for name in DRIVERS}
+    return {name: characterise.read_tables(folder / "tables" / corner_name, name)[0] for name in between}
 
 
 @pytest.fixture(scope="module")
-def monkeypatch_module():
-    with pytest.MonkeyPatch.context() as patch:
-        yield patch
+def nldm(tmp_path_factory):
+    print("characterising both drivers on a 2 x 2 grid between their grid indices")
+    found = between_tables(tmp_path_factory.mktemp("nldm"), BETWEEN, CORNER.name)
+    return {name: arcs["A"] for name, arcs in found.items()}
 
 
 def compare_with_nldm(models, nldm):
-    """Every row of both drivers' tables against the stage model into the same lumped load, printed as shares."""
+    """Every row of the drivers' tables against the stage model into the same lumped load, printed as shares."""
     found = []
-    for name in DRIVERS:
+    for name in models:
         for row in nldm[name]:
             for input_edge, edge in drive.both_edges(models[name], row["load"], row["slew"], HEADER).items():
                 found.append(drive.Case(name, f"{row['load'] * 1e15:g} fF", row["slew"], edge.edge, edge.delay, edge.slew,
@@ -263,15 +265,26 @@ def test_stage_model_against_the_nldm_tables(models, nldm):
 
 @pytest.mark.spice
 @pytest.mark.parametrize("corner_name", ["ss_n40C_1v60", "ff_n40C_1v80"])
-def test_stage_model_against_the_nldm_tables_at_the_extreme_corners(tmp_path, monkeypatch, corner_name):
+def test_stage_model_against_the_nldm_tables_at_the_extreme_corners(tmp_path, corner_name):
     print(f"stages and a 2 x 2 table of both drivers at {corner_name}")
     found, failures = stages.characterise_stages(list(DRIVERS), [corner_name], runs=tmp_path / "stage_runs")
     assert not failures
-    models = {name: drive.Model(found[corner_name, name]) for name in DRIVERS}
-    monkeypatch.setattr(characterise, "grids", lambda: BETWEEN)
-    failures = characterise.characterise(list(DRIVERS), [corner_name], tables=tmp_path / "tables", runs=tmp_path / "runs")
+    models = {name: drive.Model(found[corner_name, name]["A"]) for name in DRIVERS}
+    nldm = {name: arcs["A"] for name, arcs in between_tables(tmp_path, BETWEEN, corner_name).items()}
+    found = compare_with_nldm(models, nldm)
+    assert len(found) == 16
+    assert all(entry.share() <= 1 for entry in found)
+
+
+@pytest.mark.spice
+def test_anchor_stage_model_against_the_nldm_tables(tmp_path_factory):
+    print(f"stages of the kit anchors from their merged netlists and a 2 x 2 table of each at {CORNER.name}")
+    found, failures = stages.characterise_stages(list(ANCHORS_BETWEEN), [CORNER.name], runs=share_runs(tmp_path_factory))
     assert not failures
-    nldm = {name: characterise.read_tables(tmp_path / "tables" / corner_name, name)[0]["A"] for name in DRIVERS}
+    models = {name: drive.Model(found[CORNER.name, name]["A"]) for name in ANCHORS_BETWEEN}
+    assert [len(model.stages) for model in models.values()] == [2, 1]
+    nldm = {name: arcs["A"] for name, arcs in between_tables(tmp_path_factory.mktemp("anchor_nldm"), ANCHORS_BETWEEN,
+                                                             CORNER.name).items()}
     found = compare_with_nldm(models, nldm)
     assert len(found) == 16
     assert all(entry.share() <= 1 for entry in found)

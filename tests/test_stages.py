@@ -11,6 +11,9 @@ from onloaddelay import cells, characterise, spec, stages
 CORNER = spec.corner(spec.NOMINAL_CORNER)
 INVERTER = cells.cell("onloaddelay__inv_lvt_4")
 BUFFER = cells.cell("onloaddelay__buf_hvt_16")
+NAND = cells.cell("onloaddelay__nand2_hvt_4")
+KIT_BUFFER = cells.cell("sky130_fd_sc_hd__buf_8")
+KIT_INVERTER = cells.cell("sky130_fd_sc_hd__clkinv_4")
 DC_AXIS = stages.volts(CORNER.vdd, stages.DC_STEP)
 AC_COUNT = len(stages.volts(CORNER.vdd, stages.AC_STEP))
 GROUND, SUPPLY = DC_AXIS.index(0.0), DC_AXIS.index(CORNER.vdd)
@@ -56,11 +59,29 @@ def test_second_stage_is_driven_alone_at_its_input():
 
 
 def test_two_input_group_is_not_a_stage():
-    print("the nand2's pull-down stack has two inputs")
+    print("the nand2's pull-down stack has two inputs unless one is held")
     with pytest.raises(stages.StageError, match="inputs A, B"):
-        stages.stages(cells.cell("onloaddelay__nand2_hvt_4"))
+        stages.stages(NAND)
     with pytest.raises(stages.StageError, match="drive Y from A, B"):
         stages.find_stages(cells.devices("nand2", "hvt", 4), ("A",), "Y")
+    with pytest.raises(stages.StageError, match="no input C"):
+        stages.stages(NAND, "C")
+
+
+@pytest.mark.parametrize("pin, other", [("A", "B"), ("B", "A")])
+def test_nand2_arc_is_one_stage_with_the_other_input_held(pin, other):
+    found = stages.stages(NAND, pin)
+    print(f"nand2_hvt_4 arc from {pin}: {[(stage.input, stage.output, stage.held) for stage in found]}")
+    assert [(stage.input, stage.output, len(stage.devices)) for stage in found] == [(pin, "Y", 4)]
+    assert found[0].held == ((other, characterise.side_levels(NAND, pin)[other]),) == ((other, 1),)
+
+    # the held input is tied to the supply, and the stack node stays inside the stage
+    text = stages.dc_deck(NAND, CORNER, found[0])
+    assert f"vheld_{other.lower()} held_{other.lower()} 0 1.8" in text
+    lines = stages.stage_netlist(found[0]).splitlines()
+    assert sum("inner_stack" in line for line in lines) == 2
+    assert sum(line.split()[2] == "in" for line in lines) == 2 and sum(line.split()[2] == f"held_{other.lower()}" for line in lines) == 2
+    assert {name for name in stages.arcs(NAND)} == {"A", "B"}
 
 
 def test_devices_that_do_not_chain_fail():
@@ -73,21 +94,68 @@ def test_devices_that_do_not_chain_fail():
         stages.find_stages([("mid", "A", "VGND", "VNB", nfet, 1)], ("A",), "X")
     with pytest.raises(stages.StageError, match="only rails"):
         stages.find_stages([("VPWR", "A", "VGND", "VNB", nfet, 1)], ("A",), "X")
+    print("a group whose every gate is held")
+    with pytest.raises(stages.StageError, match="held inputs only"):
+        stages.find_stages([("Y", "B", "VGND", "VNB", nfet, 1)], ("A",), "Y", {"B": 1})
 
 
-def test_modelled_cells_are_the_own_inverters_and_buffers():
+def test_modelled_cells_are_the_inverters_and_buffers():
     print("the cells whose stages the model covers, and their stage chains")
     found = [cell for cell in cells.all_cells() if stages.modelled(cell)]
-    assert sorted(cell.name for cell in found) == sorted(cell.name for cell in cells.own_cells() if cell.kind in ("inv", "buf"))
-    assert not any(stages.modelled(cell) for cell in cells.anchor_cells())
+    assert sorted(cell.name for cell in found) == sorted(cell.name for cell in cells.all_cells() if cell.kind in ("inv", "buf"))
+    assert all(stages.modelled(cell) for cell in cells.anchor_cells())
     for cell in found:
         assert stages.stages(cell)[-1].output == cell.output
-    assert not stages.modelled(cells.cell("onloaddelay__nand2_hvt_4"))
+    assert not stages.modelled(NAND)
 
 
-def test_kit_anchor_is_not_taken_from_the_device_table():
-    with pytest.raises(stages.StageError, match="own cell"):
-        stages.stages(cells.cell("sky130_fd_sc_hd__clkinv_4"))
+def test_kit_buffer_is_two_stages_through_its_inner_node():
+    print("stages of sky130_fd_sc_hd__buf_8 from the merged kit netlist")
+    found = stages.stages(KIT_BUFFER)
+    assert [(stage.input, stage.output) for stage in found] == [("A", "a_27_47#"), ("a_27_47#", "X")]
+    assert [sorted(device[5] for device in stage.devices) for stage in found] == [[3, 3], [8, 8]]
+    assert [sorted(device[4].model for device in stage.devices) for stage in found] == [
+        ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]] * 2
+    assert all(stage.held == () for stage in found)
+
+
+def test_kit_inverter_is_one_stage():
+    print("stages of sky130_fd_sc_hd__clkinv_4 from the merged kit netlist")
+    found = stages.stages(KIT_INVERTER)
+    assert [(stage.input, stage.output) for stage in found] == [("A", "Y")]
+    assert sorted((device[4].model, device[5]) for device in found[0].devices) == [
+        ("sky130_fd_pr__nfet_01v8", 4), ("sky130_fd_pr__pfet_01v8_hvt", 6)]
+
+
+def test_kit_stage_netlist_keeps_the_kit_parameters():
+    text = stages.stage_netlist(stages.stages(KIT_BUFFER)[1])
+    print(text)
+    lines = text.splitlines()
+    assert [line.split()[1:6] for line in lines] == [["out", "in", "0", "0", "sky130_fd_pr__nfet_01v8"],
+                                                     ["out", "in", "vpwr", "vpwr", "sky130_fd_pr__pfet_01v8_hvt"]]
+    assert lines[0].split()[6:] == ["w=650000u", "l=150000u", "m=8", "mult=8"]
+    assert "ad=" not in text and "as=" not in text
+
+
+def test_kit_fingers_either_way_round_make_one_stage():
+    print("two fingers of one nfet, the second with drain and source swapped, and an inverter after them")
+    text = "\n".join([".subckt two A VGND VNB VPB VPWR Y", "X0 mid A VGND VNB nfet w=1 l=0.15",
+                      "X1 VGND A mid VNB nfet w=1 l=0.15 m=2 mult=2", "X2 mid A VPWR VPB pfet w=1 l=0.15",
+                      "X3 VGND mid Y VNB nfet w=1 l=0.15", "X4 Y mid VPWR VPB pfet w=1 l=0.15", ".ends"])
+    devices = stages.kit_devices(text)
+    assert [device[5] for device in devices] == [1, 2, 1, 1, 1]
+    found = stages.find_stages(devices, ("A",), "Y")
+    assert [(stage.input, stage.output, len(stage.devices)) for stage in found] == [("A", "mid", 3), ("mid", "Y", 2)]
+
+
+@pytest.mark.parametrize("line, message", [("X0 Y A VGND VNB nfet w=1 m=2 mult=3", "one whole count"),
+                                           ("X0 Y A VGND VNB nfet w=1 m=1.5 mult=1.5", "one whole count"),
+                                           ("X0 Y A VGND nfet w=1", "four-terminal"),
+                                           (".ends", "no device line")])
+def test_kit_line_that_cannot_be_read_fails(line, message):
+    print(line)
+    with pytest.raises(stages.StageError, match=message):
+        stages.kit_devices(line)
 
 
 def test_axis_runs_past_both_rails():
@@ -260,6 +328,60 @@ def test_stage_tables_survive_an_nldm_rewrite(tmp_path):
     assert stages.read_stage_tables(tmp_path, INVERTER.name).stages[0].name == "Y"
 
 
+def test_two_arcs_round_trip(tmp_path):
+    print("writing and reading the two arcs of a synthetic nand2, each with its own current")
+    dc, ac = synthetic_values()
+    written = {}
+    for scale, pin in enumerate(NAND.inputs, start=1):
+        scaled = {"current": [[scale * value for value in row] for row in dc["current"]]}
+        table = stages.table(stages.stages(NAND, pin)[0], DC_AXIS, stages.volts(CORNER.vdd, stages.AC_STEP), scaled, ac,
+                             stages.FREQUENCY)
+        written[pin] = stages.StageTables(NAND.name, CORNER.name, CORNER.vdd, (table,))
+    stages.write_stage_tables(tmp_path, *written.values())
+    found = stages.read_arcs(tmp_path, NAND.name)
+    assert sorted(found) == ["A", "B"]
+    for pin, arc in found.items():
+        assert arc.pin == pin and arc.stages[0].held == written[pin].stages[0].held
+        assert np.array_equal(arc.stages[0].current, written[pin].stages[0].current)
+    assert not np.array_equal(found["A"].stages[0].current, found["B"].stages[0].current)
+    assert stages.read_stage_tables(tmp_path, NAND.name, "B").stages[0].held == (("A", 1),)
+
+    print("a two-arc file read without naming the input, or for an input it does not hold")
+    with pytest.raises(stages.StageError, match="arcs of A, B; name the input"):
+        stages.read_stage_tables(tmp_path, NAND.name)
+    with pytest.raises(stages.StageError, match="no arc from C"):
+        stages.read_stage_tables(tmp_path, NAND.name, "C")
+    with pytest.raises(stages.StageError, match="each arc has stages and an input of its own"):
+        stages.write_stage_tables(tmp_path, written["A"], written["A"])
+
+
+def test_file_of_one_stage_list_still_reads(tmp_path):
+    print("a stage file written before the arcs were kept apart: one list of stages")
+    stage = stages.stages(INVERTER)[0]
+    dc, ac = synthetic_values()
+    table = stages.table(stage, DC_AXIS, stages.volts(CORNER.vdd, stages.AC_STEP), dc, ac, stages.FREQUENCY)
+    stages.write_stage_tables(tmp_path, stages.StageTables(INVERTER.name, CORNER.name, CORNER.vdd, (table,)))
+    data = json.loads(stages.stage_path(tmp_path, INVERTER.name).read_text())
+    data["stages"] = data.pop("arcs")["A"]
+    for entry in data["stages"]:
+        del entry["held"]
+    stages.stage_path(tmp_path, INVERTER.name).write_text(json.dumps(data))
+    found = stages.read_stage_tables(tmp_path, INVERTER.name)
+    assert found.pin == "A" and np.array_equal(found.stages[0].current, table.current)
+
+
+def test_arc_that_starts_elsewhere_fails(tmp_path):
+    print("an arc filed under B whose stages start at A")
+    stage = stages.stages(INVERTER)[0]
+    dc, ac = synthetic_values()
+    table = stages.table(stage, DC_AXIS, stages.volts(CORNER.vdd, stages.AC_STEP), dc, ac, stages.FREQUENCY)
+    stages.write_stage_tables(tmp_path, stages.StageTables(INVERTER.name, CORNER.name, CORNER.vdd, (table,)))
+    path = stages.stage_path(tmp_path, INVERTER.name)
+    path.write_text(path.read_text().replace('"arcs": {"A"', '"arcs": {"B"'))
+    with pytest.raises(stages.StageError, match="the arc of B starts at A"):
+        stages.read_stage_tables(tmp_path, INVERTER.name)
+
+
 @pytest.mark.parametrize("text, message", [
     (None, "No such file"),
     ("{", "not a stage table"),
@@ -288,15 +410,17 @@ def characterised(tmp_path_factory):
 
 def each_stage(characterised):
     found, _ = characterised
-    for tables in found.values():
-        for table in tables.stages:
-            yield tables.cell, table
+    for arcs in found.values():
+        for tables in arcs.values():
+            for table in tables.stages:
+                yield tables.cell, table
 
 
 @pytest.mark.spice
 def test_tables_are_whole_and_written(characterised):
     found, folder = characterised
-    for (corner_name, name), tables in found.items():
+    for (corner_name, name), arcs in found.items():
+        tables = arcs["A"]
         print(f"{name}: {len(tables.stages)} stages, current {tables.stages[0].current.shape}, "
               f"capacitance {tables.stages[0].c_in_in.shape}")
         read = stages.read_stage_tables(folder / corner_name, name)
@@ -305,7 +429,7 @@ def test_tables_are_whole_and_written(characterised):
             assert table.current.shape == (len(DC_AXIS), len(DC_AXIS))
             assert table.c_out_in.shape == (AC_COUNT, AC_COUNT)
             assert np.array_equal(table.current, again.current) and np.array_equal(table.c_in_out, again.c_in_out)
-    assert [table.name for table in found[CORNER.name, BUFFER.name].stages] == ["mid", "X"]
+    assert [table.name for table in found[CORNER.name, BUFFER.name]["A"].stages] == ["mid", "X"]
 
 
 @pytest.mark.spice
@@ -336,7 +460,7 @@ def test_current_pulls_against_the_input(characterised):
 @pytest.mark.spice
 def test_transcapacitances_differ_on_the_x16_stage(characterised):
     found, _ = characterised
-    table = found[CORNER.name, BUFFER.name].stages[1]
+    table = found[CORNER.name, BUFFER.name]["A"].stages[1]
     gap = np.max(np.abs(table.c_out_in - table.c_in_out))
     scale = np.max(np.abs(table.c_in_out))
     middle = stages.volts(CORNER.vdd, stages.AC_STEP).index(0.9)
@@ -352,8 +476,8 @@ def test_capacitance_does_not_move_at_half_the_frequency(characterised, tmp_path
     half, failures = stages.characterise_stages([INVERTER.name, BUFFER.name], [CORNER.name], frequency=stages.FREQUENCY / 2,
                                                 runs=share_runs(tmp_path_factory))
     assert not failures
-    for key, tables in found.items():
-        for table, slower in zip(tables.stages, half[key].stages):
+    for key, arcs in found.items():
+        for table, slower in zip(arcs["A"].stages, half[key]["A"].stages):
             for name in stages.CAPACITANCES:
                 moved = np.max(np.abs(getattr(table, name) - getattr(slower, name)))
                 largest = np.max(np.abs(getattr(table, name)))
