@@ -12,7 +12,7 @@ This release holds the characterisation path and the net half of the calculator.
 | onloaddelay__buf_hvt_16 | buffer | own cell, two stages, the largest size |
 | onloaddelay__nand2_hvt_4 | nand2 | own cell, two arcs, the third cell class that Yosys's `abc -liberty` needs |
 
-RC nets are generated from the kit's metal stack, written as SPEF and SPICE, and reduced to the pi model of the reference notes and to a three-section RC ladder. The driver stages of the own inverters and buffers are modelled at every corner, written into Liberty as CCS noise groups, and `onloaddelay calc` gives the driver pin's delay and slew on a SPEF net. The Ceff iteration, S2P wire delay, sink rows and per-point sigma are not built yet. Everything that is not built yet, and every measured miss, stands on the pending list `signoff/pending`, which CI prints.
+RC nets are generated from the kit's metal stack, written as SPEF and SPICE, and reduced to the pi model of the reference notes and to a three-section RC ladder. The driver stages of every inverter and buffer, own and anchor, are modelled at every corner, written into Liberty as CCS noise groups, and `onloaddelay calc` gives the driver pin's delay and slew on a SPEF net. The Ceff iteration, S2P wire delay, sink rows and per-point sigma are not built yet. Everything that is not built yet, and every measured miss, stands on the pending list `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -97,7 +97,7 @@ One tree is written both as SPEF (IEEE 1481) and as a SPICE subcircuit whose por
 
 ## Driver stages
 
-A linear Thevenin source misses the driver-pin slew on long nets, so the calculator takes the pin waveform from a current-source model of each stage of the driver. `onloaddelay.stages` characterises every stage of the own inverters and buffers alone, driven at its own input (the x16 stage of buf_hvt_16 at the internal node), with two decks a stage:
+A linear Thevenin source misses the driver-pin slew on long nets, so the calculator takes the pin waveform from a current-source model of each stage of the driver. `onloaddelay.stages` characterises every stage of the inverters and buffers alone, driven at its own input (the x16 stage of buf_hvt_16 at the internal node), with two decks a stage. The anchors' stages are taken from their merged kit netlists, as their NLDM decks are.
 
 | deck | measures |
 |---|---|
@@ -106,9 +106,11 @@ A linear Thevenin source misses the driver-pin slew on long nets, so the calcula
 
 Both sweeps run 0.5 V past each rail, because a fast input into a small load pushes the output past its rail, and the capacitances hold their edge values beyond the table. `onloaddelay.drive` integrates the stages with a lumped load or a ladder from a straight input ramp, with second-order backward differences and Newton on the bilinear tables. A buffer's internal node carries the first stage's output capacitance and the second stage's input and transcapacitance. The step is halved until a halving moves the pin's 50% delay and 20% to 80% slew by less than a tenth of the 5% or 2 ps bound.
 
-`onloaddelay build` characterises the stage tables of the own inverters and buffers at every corner beside their NLDM tables, and a cell whose stage decks fail is left out of that corner's Liberty. The Liberty writer puts them into each timing arc as `ccsn_first_stage` (and `ccsn_last_stage` for a buffer's second stage), with `dc_current` on a 0.1 V grid and the Miller capacitance of each input edge, which OpenSTA and Yosys read with no warning.
+`onloaddelay build` characterises the stage tables of the inverters and buffers at every corner beside their NLDM tables, and a cell whose stage decks fail is left out of that corner's Liberty. The Liberty writer puts them into each timing arc as `ccsn_first_stage` (and `ccsn_last_stage` for a buffer's second stage), with `dc_current` on a 0.1 V grid and the Miller capacitance of each input edge, which OpenSTA and Yosys read with no warning.
 
-The model is held, in `tests/test_drive.py`, against the cells' own NLDM tables between their grid indices at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v80 (at most 0.17 of the 5% or 2 ps bound), and against the transistor driver in ngspice into the same three-section ladder on every verification net at tt_025C_1v80 (at most 0.08 of the stage-model share of 3.5% or 1.4 ps, 96 cases). The nand2 cells and the kit anchors have no stage model yet.
+The model is held, in `tests/test_drive.py`, against the cells' own NLDM tables between their grid indices at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v80 (at most 0.17 of the 5% or 2 ps bound), and against the transistor driver in ngspice into the same three-section ladder on every verification net at tt_025C_1v80 (at most 0.08 of the stage-model share of 3.5% or 1.4 ps, 96 cases). The anchors are held against their NLDM tables at tt_025C_1v80 (at most 0.11 of the bound).
+
+The nand2 cells have no stage model yet. A stage of one arc, with the other input held high, matches the tables from input A within 0.06 of the bound but misses them from input B by 2.70 of it (250 ps into 3 fF, output falling), because the series stack node floats and holds charge that a table over input and output voltage cannot carry. The nand2 is therefore written without CCS noise groups, and the miss stands on the pending list.
 
 ## Calculator
 
