@@ -32,7 +32,7 @@ You need Python 3.11 or later with its `venv` module, and `PDK_ROOT` pointing at
     make run     # creates .venv, characterises the five cells at tt_025C_1v80, writes their Liberty and prints their delays
     make test    # installs, runs pytest, builds the five cells at all corners, maps a design onto each library and runs signoff
 
-`make run` also times the example nets of `tests/cases/nets/` with the calculator and prints their driver-pin table. After the install it took 36 s on eight cores from an empty build folder (`onloaddelay --build DIR run`, commit f7d8f80). `make test` took 25 minutes on two cores, including the install (section Budget).
+`make run` also times the example nets of `tests/cases/nets/` with the calculator and prints their driver-pin table. After the install it took 36 s on eight cores from an empty build folder (`onloaddelay --build DIR run`, commit f7d8f80). `make test` took 35 minutes on two cores, including the install (section Budget).
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand on the pending list, a clean run ends with SIGNOFF OPEN.
 
@@ -207,24 +207,23 @@ The calculator takes 0.13 to 0.56 s a net on one core, most of it in the stage i
 
 ## Budget
 
-The CI machine may have two cores, and CI must end within 60 minutes. The table gives each step of the plan's budget with its measured wall time on two cores, from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 1395dec with the specification beside it, while other work ran on the remaining six cores.
+The CI machine may have two cores, and CI must end within 60 minutes. The table gives each step of the plan's budget with its measured wall time on two cores, from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 983dd63 with the specification beside it.
 
 | CI step | count | wall time, 2 cores | state |
 |---|---|---|---|
-| install | | 78 s | measured |
-| pytest | 461 tests, with the reduction playback and the Elmore bound | 160 s | measured |
-| NLDM, pin capacitance and leakage, and the nets | 5 cells, 18 corners, 306 decks | 1126 s | measured |
-| Yosys mapping and OpenSTA on the SPEF | 18 libraries, 12 nets each | 33 s | measured |
-| signoff run | | 117 s | measured |
-| driver stages | 7 stages x 18 corners x about 1 s | 1 min | planned |
+| install | | 71 s | measured |
+| pytest | 624 tests, with the reduction playback, the Elmore bound and the stage model | 240 s | measured |
+| NLDM, pin capacitance and leakage | 5 cells, 18 corners, 306 decks | 1008 s | measured |
+| driver stages | 4 cells, 18 corners, 216 decks | 167 s | measured |
+| Yosys mapping and OpenSTA on the SPEF | 18 libraries, 12 nets each | 31 s | measured |
+| signoff run, with the driver-pin benches | 2 drivers x 18 corners x 12 nets x 2 slews | 558 s | measured |
 | LVF | 50 samples x 2 cells x 25 points x 0.12 s, 100 deck loads | 3 min | planned |
 | sensitivity | 6 devices x 2 signs x 25 points x 0.12 s | 0.5 min | planned |
-| driver-pin benches | 2 drivers x 18 corners x 12 nets x 2 slews x 0.5 s | 4 min | planned |
 | path benches | 2 paths x 18 corners x 1 s | 0.5 min | planned |
 | S2P and OpenSTA studies | | 1 min | planned |
 | signoff checks of the three faults | the k=1 fault reruns one bench row at 18 corners | 4 min | planned |
 
-The measured steps took 1514 s (25 minutes). Before the anchors' fingers were merged, the characterisation alone took 1836 s and the whole run 2180 s (commit b1a4caf). With the 25% margin of the plan, 45 minutes are available, which leaves 20 minutes for the planned steps, estimated at 14 minutes.
+The measured steps took 2075 s (35 minutes). Before the anchors' fingers were merged, the characterisation alone took 1836 s and the whole run, without nets, stages or benches, 2180 s (commit b1a4caf). With the 25% margin of the plan, 45 minutes are available, which leaves 10 minutes for the planned steps, estimated at 9 minutes, so the sample or the benches must shrink before LVF lands. The driver-pin benches took twice their planned 4 minutes, and the stage tables almost three times their planned minute.
 
 ## Layout
 
