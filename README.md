@@ -223,7 +223,7 @@ The CI machine may have two cores, and CI must end within 60 minutes. The table 
 | S2P and OpenSTA studies | | 1 min | planned |
 | signoff checks of the three faults | the k=1 fault reruns one bench row at 18 corners | 4 min | planned |
 
-The measured steps took 2075 s (35 minutes). Before the anchors' fingers were merged, the characterisation alone took 1836 s and the whole run, without nets, stages or benches, 2180 s (commit b1a4caf). With the 25% margin of the plan, 45 minutes are available, which leaves 10 minutes for the planned steps, estimated at 9 minutes, so the sample or the benches must shrink before LVF lands. The driver-pin benches took twice their planned 4 minutes, and the stage tables almost three times their planned minute.
+The measured steps took 2075 s (35 minutes). Before the anchors' fingers were merged, the characterisation alone took 1836 s and the whole run, without nets, stages or benches, 2180 s (commit b1a4caf). With the 25% margin of the plan, 45 minutes are available, which leaves 10 minutes for the planned steps, estimated at 9 minutes. That is close, because the driver-pin benches took twice their planned 4 minutes and the stage tables almost three times their planned minute, so the estimates of the steps to come may be low.
 
 ## Layout
 
