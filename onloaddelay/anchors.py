@@ -10,10 +10,9 @@ from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 
-import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 
-from . import cells, characterise, jobs, kit, spec
+from . import cells, characterise, jobs, kit, liberty, spec
 from .errors import ProjectError
 
 ROOT = jobs.ROOT
@@ -125,46 +124,17 @@ def cell_group(text, name):
     raise AnchorError(f"cell {name} has no closing brace")
 
 
-def _name(value):
-    return str(getattr(value, "value", value)).strip('"')
-
-
 def timing_tables(group_text, cell, header, pin=None):
     """{quantity: KitTable} of the arc from pin to the cell's output, in seconds and farads."""
     pin = pin or cell.inputs[0]
     try:
-        group = parse_liberty(group_text)
+        arrays = liberty.arc_arrays(parse_liberty(group_text), cell.output, pin, header, QUANTITIES)
     except LibertyParserError as error:
         raise AnchorError(f"cannot parse the group of {cell.name}: {error}") from None
-
-    # find the arc
-    outputs = [found for found in group.get_groups("pin") if _name(found.args[0]) == cell.output]
-    if len(outputs) != 1:
-        raise AnchorError(f"{cell.name} has no single output pin {cell.output}")
-    arcs = [found for found in outputs[0].get_groups("timing") if _name(found.get("related_pin")) == pin]
-    if len(arcs) != 1:
-        raise AnchorError(f"{cell.name} has no single arc from {pin} to {cell.output}")
-
-    # read each table in the library's units
-    seconds, farads = header.seconds_per_time_unit, header.farads_per_capacitance_unit
-    tables = {}
-    for quantity in QUANTITIES:
-        found = arcs[0].get_groups(quantity)
-        if len(found) != 1:
-            raise AnchorError(f"{cell.name}: no single {quantity} table")
-        try:
-            index_1 = np.ravel(found[0].get_array("index_1")) * seconds
-            index_2 = np.ravel(found[0].get_array("index_2")) * farads
-            values = np.atleast_2d(found[0].get_array("values")) * seconds
-        except (TypeError, ValueError) as error:
-            raise AnchorError(f"{cell.name}: unreadable {quantity} table: {error}") from None
-        if values.shape != (len(index_1), len(index_2)):
-            raise AnchorError(f"{cell.name}: {quantity} values are {values.shape[0]} x {values.shape[1]}, "
-                              f"the index {len(index_1)} x {len(index_2)}")
-        if not (np.isfinite(values).all() and np.isfinite(index_1).all() and np.isfinite(index_2).all()):
-            raise AnchorError(f"{cell.name}: {quantity} holds a number that is not finite")
-        tables[quantity] = KitTable(tuple(index_1), tuple(index_2), tuple(map(tuple, values)))
-    return tables
+    except liberty.LibertyError as error:
+        raise AnchorError(str(error)) from None
+    return {quantity: KitTable(tuple(index_1), tuple(index_2), tuple(map(tuple, values)))
+            for quantity, (index_1, index_2, values) in arrays.items()}
 
 
 def kit_tables(cell, corner_name, deck_header):

@@ -6,13 +6,14 @@ import io
 import math
 import re
 import sys
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, field, fields
 from functools import lru_cache
 from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 
-from . import characterise, drive, jobs, kit, ladder, liberty, moments, nets, stages
+from . import ceff, characterise, drive, jobs, kit, ladder, liberty, moments, nets, stages
+from .table import Table, TableError
 from .errors import ProjectError
 
 COMMAND = "onloaddelay calc"
@@ -20,9 +21,9 @@ TABLES = jobs.ROOT / characterise.TABLES
 ORDER = 7
 SECTIONS = 3
 LOWER_ORDER = "lower-order ladder"
-COLUMNS = ("node", "edge", "driver_delay_ps", "driver_slew_ps", "flags")
-NOT_COMPUTED = ("ceff_pi_ff", "ceff_ladder_ff", "ceff_delay_ps", "ceff_slew_ps", "elmore_ps", "s2p_ps", "arrival_ps",
-                "slew_ps", "sigma_ps")
+COLUMNS = ("node", "edge", "driver_delay_ps", "driver_slew_ps", "ceff_pi_ff", "ceff_ladder_ff", "ceff_delay_ps",
+           "ceff_slew_ps", "ceff_pi_passes", "ceff_ladder_passes", "flags")
+NOT_COMPUTED = ("elmore_ps", "s2p_ps", "arrival_ps", "slew_ps", "sigma_ps")
 SLEW_UNITS = {"ps": 1e-12, "ns": 1e-9}
 SLEW = re.compile(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([a-zA-Z]*)\s*")
 
@@ -40,11 +41,12 @@ class Library:
     vdd: float
     header: kit.Header
     cells: dict
+    groups: dict = field(default_factory=dict, repr=False, compare=False)
 
 
 @dataclass(frozen=True)
 class Row:
-    """The driver pin for one input edge (seconds)."""
+    """The driver pin for one input edge (seconds), with the notes' Ceff on the pi and the ladder where it settled."""
 
     node: str
     edge: str
@@ -52,6 +54,8 @@ class Row:
     driver_delay: float
     driver_slew: float
     flags: tuple
+    ceff_pi: ceff.Ceff = None
+    ceff_ladder: ceff.Ceff = None
 
 
 @dataclass(frozen=True)
@@ -116,10 +120,12 @@ def _library(path, mtime_ns, size):
     if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not vdd > 0:
         raise CalculateError(f"{path}: nom_voltage is {vdd}, not a positive number")
 
-    found = {}
+    found, groups = {}, {}
     for cell in group.get_groups("cell"):
-        found[_text(cell.args[0])] = {_text(pin.args[0]): _text(pin.get("direction")) for pin in cell.get_groups("pin")}
-    return Library(Path(path), corner, float(vdd), _header(path, group), found)
+        name = _text(cell.args[0])
+        found[name] = {_text(pin.args[0]): _text(pin.get("direction")) for pin in cell.get_groups("pin")}
+        groups[name] = cell
+    return Library(Path(path), corner, float(vdd), _header(path, group), found, groups)
 
 
 def _header(path, group):
@@ -186,10 +192,34 @@ def check_driver(library, tree, cell):
 
 
 def reduce(tree, pin_capacitance):
-    """The three-section ladder of the wire with every receiver's pin capacitance added once."""
+    """(pi, three-section ladder) of the wire with every receiver's pin capacitance added once."""
     loaded = nets.loaded_capacitances(tree, pin_capacitance)
     admittance = moments.admittance(tree.parents, tree.resistances, loaded, order=ORDER)
-    return ladder.ladder(admittance, sections=SECTIONS)
+    return moments.pi_model(admittance), ladder.ladder(admittance, sections=SECTIONS)
+
+
+def timing_arc(library, cell, related, output, edge):
+    """The ceff.Arc of the output edge of the arc from related to output, from the library's tables."""
+    quantities = (f"cell_{edge}", f"{edge}_transition")
+    try:
+        arrays = liberty.arc_arrays(library.groups[cell], output, related, library.header, quantities)
+        tables = [Table(*arrays[quantity]) for quantity in quantities]
+    except (liberty.LibertyError, TableError) as error:
+        raise CalculateError(f"{library.path}: {error}") from None
+    return ceff.arc(f"{cell} {related} to {output} {edge}", *tables, library.header.thresholds(edge), edge,
+                    library.header.slew_derate_from_library)
+
+
+def effective(found_arc, slew, pi, load):
+    """(Ceff of the pi, Ceff of the ladder, flags), each Ceff None where the iteration failed and named why."""
+    results, flags = [], []
+    for name, reduced in (("pi", pi), ("ladder", load)):
+        try:
+            results.append(ceff.iterate(found_arc, slew, reduced))
+        except ceff.CeffError as error:
+            results.append(None)
+            flags.append(f"no Ceff on the {name}: {error}")
+    return (*results, tuple(flags))
 
 
 def calculate(liberty_path, spef, driver_cell, slew, tables=None):
@@ -204,10 +234,13 @@ def calculate(liberty_path, spef, driver_cell, slew, tables=None):
     model = driver_model(library, driver_cell, tables)
 
     # reduce, then drive the ladder from the stages
-    load = reduce(tree, pin_capacitance)
+    pi, load = reduce(tree, pin_capacitance)
     flags = (LOWER_ORDER,) if load.flagged else ()
-    rows = [Row(tree.driver.node, found.edge, input_edge, found.delay, found.slew, flags)
-            for input_edge, found in drive.both_edges(model, load, slew, library.header).items()]
+    rows = []
+    for input_edge, found in drive.both_edges(model, load, slew, library.header).items():
+        found_arc = timing_arc(library, driver_cell, model.pin, tree.driver.pin, found.edge)
+        on_pi, on_ladder, failed = effective(found_arc, slew, pi, load)
+        rows.append(Row(tree.driver.node, found.edge, input_edge, found.delay, found.slew, flags + failed, on_pi, on_ladder))
     rows.sort(key=lambda row: drive.EDGES.index(row.edge))
     return Result(tree.name, driver_cell, library.corner, slew, load, tuple(rows))
 
@@ -215,19 +248,32 @@ def calculate(liberty_path, spef, driver_cell, slew, tables=None):
 # Output
 
 def cells_of(row):
+    """The CSV cells of a row; a Ceff that did not settle leaves its cells empty and its reason in the flags."""
+    pi, load = row.ceff_pi, row.ceff_ladder
     return {"node": row.node, "edge": row.edge, "driver_delay_ps": f"{row.driver_delay * 1e12:.3f}",
-            "driver_slew_ps": f"{row.driver_slew * 1e12:.3f}", "flags": "; ".join(row.flags)}
+            "driver_slew_ps": f"{row.driver_slew * 1e12:.3f}",
+            "ceff_pi_ff": f"{pi.capacitance * 1e15:.3f}" if pi else "",
+            "ceff_ladder_ff": f"{load.capacitance * 1e15:.3f}" if load else "",
+            "ceff_delay_ps": f"{load.delay * 1e12:.3f}" if load else "",
+            "ceff_slew_ps": f"{load.transition * 1e12:.3f}" if load else "",
+            "ceff_pi_passes": str(pi.count) if pi else "", "ceff_ladder_passes": str(load.count) if load else "",
+            "flags": "; ".join(row.flags)}
+
+
+def settled(result):
+    """Whether every row has a Ceff on the pi and on the ladder."""
+    return all(row.ceff_pi and row.ceff_ladder for row in result.rows)
 
 
 def table(result):
     """The printed table of a Result, with what it leaves out named."""
     lines = [f"net {result.net}, driver {result.driver}, corner {result.corner}, input slew {result.slew * 1e12:g} ps, "
              f"timed on a ladder of {result.load.sections} sections",
-             f"{'node':24} {'edge':5} {'driver_delay_ps':>16} {'driver_slew_ps':>15}  flags"]
+             f"{'node':24} {'edge':5} " + " ".join(f"{name:>{len(name)}}" for name in COLUMNS[2:-1]) + "  flags"]
     for row in result.rows:
         found = cells_of(row)
-        lines.append(f"{found['node']:24} {found['edge']:5} {found['driver_delay_ps']:>16} {found['driver_slew_ps']:>15}  "
-                     f"{found['flags']}".rstrip())
+        lines.append(f"{found['node']:24} {found['edge']:5} " + " ".join(f"{found[name]:>{len(name)}}" for name in COLUMNS[2:-1])
+                     + f"  {found['flags']}".rstrip())
     lines.append("Not computed in this release, so left out rather than written as zero: the sink rows and the columns "
                  + ", ".join(NOT_COMPUTED) + ".")
     return "\n".join(lines) + "\n"
@@ -272,6 +318,9 @@ def command(arguments, tables_root=TABLES, stream=None):
     if arguments.csv:
         jobs.write_atomic(arguments.csv, csv_text(result))
         print(f"wrote {arguments.csv}", file=stream)
+    if not settled(result):
+        print(f"{COMMAND}: {result.net}: the Ceff iteration failed on a row; its reason is in the flags", file=sys.stderr)
+        return 1
     return 0
 
 

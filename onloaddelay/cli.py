@@ -1,11 +1,12 @@
 """onloaddelay command line"""
 
 import argparse
+import shlex
 import sys
 import time
 from pathlib import Path
 
-from . import calculate, cells, characterise, gridstudy, jobs, liberty, nets, playback, spec, stages
+from . import calculate, cells, characterise, gridstudy, jobs, liberty, nets, playback, spec, stages, thevenin
 from .errors import ProjectError
 
 BUILD = jobs.ROOT / "build"
@@ -109,16 +110,20 @@ def net_table(corner, folder=BUILD, slew=40e-12, stream=None):
     """Time every example net of tests/cases/nets with its own driver, and print the driver pin's rows."""
     folder, stream = Path(folder), stream or sys.stdout
     library = folder / "lib" / f"{liberty.library_name(corner)}.lib"
-    print(f"{'net':10} {'driver':24} {'edge':5} {'delay ps':>9} {'slew ps':>9} {'calc ms':>8}  flags", file=stream)
+    print(f"{'net':10} {'driver':24} {'edge':5} {'delay ps':>9} {'slew ps':>9} {'Ceff fF':>8} {'Ceff ps':>8} {'calc ms':>8}  flags",
+          file=stream)
     for path in sorted(nets.FOLDER.glob("*.spef")):
         tree = nets.read_spef(path.read_text())
         started = time.monotonic()
         result = calculate.calculate(library, tree, tree.driver.cell, slew, folder / "tables" / corner)
         milliseconds = (time.monotonic() - started) * 1e3
         for row in result.rows:
+            found = calculate.cells_of(row)
             print(f"{tree.name:10} {tree.driver.cell:24} {row.edge:5} {row.driver_delay * 1e12:9.2f} {row.driver_slew * 1e12:9.2f} "
-                  f"{milliseconds:8.0f}  {', '.join(row.flags) or '-'}", file=stream)
-    print(f"input slew {slew * 1e12:g} ps; sink rows and the Ceff columns are not computed yet", file=stream, flush=True)
+                  f"{found['ceff_ladder_ff'] or '-':>8} {found['ceff_delay_ps'] or '-':>8} {milliseconds:8.0f}  "
+                  f"{', '.join(row.flags) or '-'}", file=stream)
+    print(f"input slew {slew * 1e12:g} ps; Ceff on the ladder and the table delay there; sink rows are not computed yet",
+          file=stream, flush=True)
 
 
 def parser():
@@ -144,11 +149,26 @@ def parser():
     command.add_argument("--corner", default=spec.NOMINAL_CORNER)
     command.add_argument("--workers", type=int, default=None)
     command.add_argument("--report", default=None, help="Markdown file for the report")
+    command = commands.add_parser("thevenin", help="each fitted Thevenin source into its capacitor in ngspice")
+    thevenin.add_arguments(command)
     command = commands.add_parser("calc", help="delay and slew at the driver pin of one SPEF net")
     calculate.add_arguments(command)
     command = commands.add_parser("run")
     command.add_argument("--workers", type=int, default=None)
     return found
+
+
+def thevenin_line(arguments):
+    """The command line of a thevenin run as its report gives it, with only the options that were given."""
+    words = ["onloaddelay"]
+    if Path(arguments.build) != BUILD:
+        words += ["--build", arguments.build]
+    words.append("thevenin")
+    for option in ("corner", "lib", "workers", "report"):
+        value = getattr(arguments, option)
+        if value is not None:
+            words += [f"--{option}", str(value)]
+    return shlex.join(words)
 
 
 def command(arguments):
@@ -187,6 +207,8 @@ def command(arguments):
         options += ["--workers", str(arguments.workers)] if arguments.workers else []
         options += ["--report", arguments.report] if arguments.report else []
         return playback.main(options)
+    if arguments.command == "thevenin":
+        return thevenin.command(arguments, folder, thevenin_line(arguments))
     if arguments.command == "calc":
         return calculate.command(arguments, folder / "tables")
     if arguments.command == "run":

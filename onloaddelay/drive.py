@@ -129,7 +129,7 @@ class Model:
         for first, second in zip(tables.stages, tables.stages[1:]):
             if first.output != second.input:
                 raise DriveError(f"{tables.cell}: stage {second.name} is driven from {second.input}, not {first.output}")
-        self.cell, self.corner, self.vdd = tables.cell, tables.corner, float(tables.vdd)
+        self.cell, self.corner, self.vdd, self.pin = tables.cell, tables.corner, float(tables.vdd), tables.pin
         self.stages = [Stage(table) for table in tables.stages]
 
     def settle(self, level):

@@ -153,6 +153,28 @@ def ladder_poles(ladder, rd):
     has n + 1 of them for Rd > 0. At Rd = 0 the pin is held by the source, the n roots of D(s) remain (the
     ladder's own poles with its pin grounded), and the pin voltage has no pole of its own because D(s) cancels.
     """
+    capacitances, conductance = _network(ladder, rd)
+    if rd == 0:
+        conductance, capacitances = conductance[1:, 1:], capacitances[1:]
+    if not len(capacitances):
+        return np.zeros(0)
+    return _modes(capacitances, conductance)[0]
+
+
+def pin_modes(ladder, rd):
+    """(poles, shares) of the ladder behind Rd > 0: each pole with its unit mode's share at the pin, poles ascending.
+
+    With the network in the symmetric form C^-1/2 G C^-1/2, the pin voltage for a source behind Rd is
+    H(s) = sum of share^2 / (C1 Rd (s - pole)).
+    """
+    capacitances, conductance = _network(ladder, rd)
+    if not rd > 0:
+        raise LadderError(f"Rd is {rd:g} ohm; the pin's modes need a positive Rd")
+    return _modes(capacitances, conductance)
+
+
+def _network(ladder, rd):
+    """(capacitances, nodal conductance with 1 / rd from the pin to ground) of a ladder of positive elements."""
     capacitances, resistances = _elements(ladder)
     if any(value <= 0 for value in capacitances + resistances):
         raise LadderError("ladder elements must all be positive to have poles")
@@ -171,18 +193,18 @@ def ladder_poles(ladder, rd):
         conductance[section:section + 2, section:section + 2] += [[g, -g], [-g, g]]
     if rd > 0:
         conductance[0, 0] += 1.0 / rd
-    else:
-        conductance, capacitances = conductance[1:, 1:], capacitances[1:]
-    if not len(capacitances):
-        return np.zeros(0)
+    return np.array(capacitances), conductance
 
-    # take the eigenvalues of C^-1/2 G C^-1/2
-    root = 1.0 / np.sqrt(np.array(capacitances))
-    rates = np.linalg.eigvalsh(root[:, None] * conductance * root[None, :])
-    poles = np.sort(-rates)
+
+def _modes(capacitances, conductance):
+    """Poles ascending and each mode's first component, from the eigenvectors of C^-1/2 G C^-1/2."""
+    root = 1.0 / np.sqrt(capacitances)
+    rates, vectors = np.linalg.eigh(root[:, None] * conductance * root[None, :])
+    order = np.argsort(-rates)
+    poles, shares = -rates[order], vectors[0, order]
     if not np.all(np.isfinite(poles)) or np.any(poles >= 0):
         raise LadderError(f"ladder poles {poles} are not all real and negative")
-    return poles
+    return poles, np.abs(shares)
 
 
 def _elements(ladder):

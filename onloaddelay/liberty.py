@@ -29,6 +29,47 @@ def library_name(corner_name):
     return f"{PREFIX}{corner_name}"
 
 
+# Reading
+
+def _name(value):
+    return str(getattr(value, "value", value)).strip('"')
+
+
+def arc_arrays(cell_group, output, related, header, quantities):
+    """{quantity: (index_1, index_2, values)} of the timing arc from related to output of a parsed cell group.
+
+    Times are in seconds and capacitances in farads, scaled by the units of header (a kit.Header).
+    """
+    cell = _name(cell_group.args[0]) if cell_group.args else "(unnamed cell)"
+    outputs = [found for found in cell_group.get_groups("pin") if _name(found.args[0]) == output]
+    if len(outputs) != 1:
+        raise LibertyError(f"{cell} has no single output pin {output}")
+    arcs = [found for found in outputs[0].get_groups("timing") if _name(found.get("related_pin")) == related]
+    if len(arcs) != 1:
+        raise LibertyError(f"{cell} has no single arc from {related} to {output}")
+
+    # read each table in the library's units
+    seconds, farads = header.seconds_per_time_unit, header.farads_per_capacitance_unit
+    tables = {}
+    for quantity in quantities:
+        found = arcs[0].get_groups(quantity)
+        if len(found) != 1:
+            raise LibertyError(f"{cell}: no single {quantity} table")
+        try:
+            index_1 = np.ravel(found[0].get_array("index_1")) * seconds
+            index_2 = np.ravel(found[0].get_array("index_2")) * farads
+            values = np.atleast_2d(found[0].get_array("values")) * seconds
+        except (TypeError, ValueError) as error:
+            raise LibertyError(f"{cell}: unreadable {quantity} table: {error}") from None
+        if values.shape != (len(index_1), len(index_2)):
+            raise LibertyError(f"{cell}: {quantity} values are {values.shape[0]} x {values.shape[1]}, "
+                               f"the index {len(index_1)} x {len(index_2)}")
+        if not (np.isfinite(values).all() and np.isfinite(index_1).all() and np.isfinite(index_2).all()):
+            raise LibertyError(f"{cell}: {quantity} holds a number that is not finite")
+        tables[quantity] = (index_1, index_2, values)
+    return tables
+
+
 def _number(value):
     return f"{value:.{DIGITS}g}"
 

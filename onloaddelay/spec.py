@@ -13,10 +13,18 @@ ARC_ERROR_SECONDS = 2e-12
 KIT_MEDIAN_PLAIN_FRACTION = 0.25
 PATH_ERROR_FRACTION = 0.10
 
+# Class bound of the notes' Ceff delay. A linear Thevenin source fitted at the converged Ceff missed the
+# driver-pin delay by up to 7.0% even into the exact three-section ladder (32 probe cases), so the table
+# delay at Ceff is held to 10% or 4 ps, and the stage model gives the delay the calculator reports.
+CEFF_ERROR_FRACTION = 0.10
+CEFF_ERROR_SECONDS = 4e-12
+
 # shares of the arc bound
 TIME_STEP_SHARE = 0.1
 REDUCTION_SHARE = 0.1
 STAGE_SHARE = 0.7
+THEVENIN_ERROR_FRACTION = 0.01
+THEVENIN_ERROR_SECONDS = 0.2e-12
 ON_CURRENT_TOLERANCE = 0.02
 
 KIT_CORNERS = ("tt_025C_1v80", "ss_n40C_1v60")
@@ -34,6 +42,16 @@ class Corner:
 def arc_bound(value):
     """The allowed error of a delay or transition, in seconds."""
     return max(ARC_ERROR_FRACTION * abs(value), ARC_ERROR_SECONDS)
+
+
+def thevenin_bound(value):
+    """The allowed error of the Thevenin source into a capacitor against the table it was fitted to, in seconds."""
+    return max(THEVENIN_ERROR_FRACTION * abs(value), THEVENIN_ERROR_SECONDS)
+
+
+def ceff_bound(value):
+    """The allowed error of the table delay at Ceff, in seconds."""
+    return max(CEFF_ERROR_FRACTION * abs(value), CEFF_ERROR_SECONDS)
 
 
 def corners(path=LIMITS_FILE):

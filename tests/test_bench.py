@@ -20,15 +20,21 @@ def case(delay, reference_delay, transition=200e-12, reference_transition=200e-1
 
 # shares
 
+def ceff_case(delay, reference, net="long_04"):
+    return driver_pin.CeffCase(net, 30e-12, "fall", delay, reference)
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_shares_take_each_quantity_over_every_case_in_either_order(order):
     found = [case(103e-12, 100e-12, 190e-12, 200e-12, "delay_worst"), case(100.5e-12, 100e-12, 212e-12, 200e-12, "slew_worst")]
-    found = [found[at] for at in order]
-    print(f"cases in the order {[entry.load for entry in found]}")
-    shares = driver_pin.worst_shares(found)
+    ceff_found = [ceff_case(104e-12, 100e-12, "smaller"), ceff_case(88e-12, 100e-12, "larger")]
+    found, ceff_found = [found[at] for at in order], [ceff_found[at] for at in order]
+    print(f"cases in the order {[entry.load for entry in found]} and {[entry.load for entry in ceff_found]}")
+    shares = driver_pin.worst_shares(found, ceff_found)
     print(shares)
     assert shares["delay"] == pytest.approx(3 / 5, rel=1e-9, abs=0)
     assert shares["transition"] == pytest.approx(12 / 10, rel=1e-9, abs=0)
+    assert shares["ceff_delay"] == pytest.approx(12 / 10, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("reference, error, expected", [
@@ -38,18 +44,33 @@ def test_worst_shares_take_each_quantity_over_every_case_in_either_order(order):
 def test_share_is_the_error_over_five_percent_or_two_picoseconds(reference, error, expected):
     branch = "5%" if spec.ARC_ERROR_FRACTION * reference > spec.ARC_ERROR_SECONDS else "2 ps"
     print(f"{error * 1e12:+g} ps on {reference * 1e12:g} ps, the {branch} branch")
-    shares = driver_pin.worst_shares([case(reference + error, reference, reference + error, reference)])
+    shares = driver_pin.worst_shares([case(reference + error, reference, reference + error, reference)],
+                                     [ceff_case(reference, reference)])
     assert shares["delay"] == pytest.approx(expected, rel=1e-9, abs=0)
     assert shares["transition"] == pytest.approx(expected, rel=1e-9, abs=0)
     assert (shares["delay"] <= 1) == (expected < 1)
 
 
+@pytest.mark.parametrize("reference, error, expected", [
+    (100e-12, 9.99e-12, 0.999), (100e-12, -10.01e-12, 1.001),
+    (30e-12, 3.99e-12, 0.9975), (30e-12, -4.01e-12, 1.0025),
+])
+def test_ceff_share_is_the_error_over_ten_percent_or_four_picoseconds(reference, error, expected):
+    branch = "10%" if spec.CEFF_ERROR_FRACTION * reference > spec.CEFF_ERROR_SECONDS else "4 ps"
+    print(f"Ceff delay {error * 1e12:+g} ps on {reference * 1e12:g} ps, the {branch} branch")
+    shares = driver_pin.worst_shares([case(reference, reference)], [ceff_case(reference + error, reference)])
+    assert shares["ceff_delay"] == pytest.approx(expected, rel=1e-9, abs=0)
+    assert (shares["ceff_delay"] <= 1) == (expected < 1)
+
+
 def test_figures_are_printed_as_name_and_number():
-    lines = driver_pin.figure_lines({"delay": 0.25, "transition": 1.5})
+    lines = driver_pin.figure_lines({"delay": 0.25, "transition": 1.5, "ceff_delay": 0.75})
     print(lines)
-    assert lines == ["pin_delay_share = 0.2500", "pin_slew_share = 1.5000"]
+    assert lines == ["pin_delay_share = 0.2500", "pin_slew_share = 1.5000", "ceff_delay_share = 0.7500"]
     with pytest.raises(driver_pin.BenchError, match="no case"):
-        driver_pin.worst_shares([])
+        driver_pin.worst_shares([], [ceff_case(1e-10, 1e-10)])
+    with pytest.raises(driver_pin.BenchError, match="no case"):
+        driver_pin.worst_shares([case(1e-10, 1e-10)], [])
 
 
 def test_bench_slews_lie_between_the_grid_indices():
@@ -106,7 +127,7 @@ def linear_tables(vdd=CORNER.vdd, resistance=2000.0, step=0.1):
     grid = np.array(axis)
     zero = np.zeros((len(axis), len(axis)))
     current = ((vdd - grid)[:, None] - grid[None, :]) / resistance
-    table = stages.StageTable("out", "in", "out", axis, current, axis, zero, zero, zero, zero, stages.FREQUENCY)
+    table = stages.StageTable("out", "A", "out", axis, current, axis, zero, zero, zero, zero, stages.FREQUENCY)
     return stages.StageTables(DRIVER, CORNER.name, vdd, (table,))
 
 
@@ -142,14 +163,14 @@ def test_a_failed_simulation_exits_non_zero(bench_files, capsys):
 
 
 @pytest.mark.spice
-def test_the_bench_runs_on_a_stand_in_and_prints_both_figures(bench_files, capsys):
+def test_the_bench_runs_on_a_stand_in_and_prints_every_figure(bench_files, capsys):
     options, environment, _ = bench_files
     print("the linear stand-in against the transistor driver: figures are printed, whatever their size")
     assert driver_pin.main(options, environment) == driver_pin.DONE
     printed = capsys.readouterr().out
     print(printed[-800:])
     figures = [line for line in printed.splitlines() if " = " in line]
-    assert [line.split(" = ")[0] for line in figures] == ["pin_delay_share", "pin_slew_share"]
+    assert [line.split(" = ")[0] for line in figures] == ["pin_delay_share", "pin_slew_share", "ceff_delay_share"]
     assert all(float(line.split(" = ")[1]) > 0 for line in figures)
 
 
@@ -192,3 +213,15 @@ def test_signoff_settings_are_checked(bench_files, capsys, change, message):
     print(change)
     assert driver_pin.main(options, environment | change) == driver_pin.STOPPED
     assert message in capsys.readouterr().err
+
+
+def test_a_row_without_ceff_fails_the_run():
+    cell = cells.cell(DRIVER)
+    rows = (calculate.Row("driver:Y", "fall", "rise", 50e-12, 60e-12, ("no Ceff on the ladder: stand-in",)),
+            calculate.Row("driver:Y", "rise", "fall", 55e-12, 65e-12, ()))
+    results = {("long_04", slew): calculate.Result("long_04", DRIVER, CORNER.name, slew, None, rows)
+               for slew in driver_pin.SLEWS}
+    values = {f"{i} tree {driver_pin.playback.PIN}": [50e-12, 60e-12, 55e-12, 65e-12] for i in range(len(driver_pin.SLEWS))}
+    print("a row whose ladder Ceff failed leaves no Ceff delay to compare, so the run fails by name")
+    with pytest.raises(driver_pin.RunError, match="long_04 at 30 ps, fall: no Ceff on the ladder"):
+        driver_pin.cases_of(cell, "long_04", results, values)

@@ -35,7 +35,7 @@ def linear_tables(cell=DRIVER, corner=CORNER.name, vdd=CORNER.vdd, resistance=ST
     grid = np.array(axis)
     current = (grid[:, None] - grid[None, :]) / resistance
     zero = np.zeros((len(axis), len(axis)))
-    table = stages.StageTable("out", "in", "out", axis, current, axis, zero, zero, zero, zero, stages.FREQUENCY)
+    table = stages.StageTable("out", "A", "out", axis, current, axis, zero, zero, zero, zero, stages.FREQUENCY)
     return stages.StageTables(cell, corner, vdd, (table,))
 
 
@@ -217,7 +217,7 @@ def test_csv_holds_the_driver_pin_rows_and_the_computed_columns(tmp_path, linear
     with open(target, newline="") as stream:
         reader = csv.DictReader(stream)
         rows = list(reader)
-    assert tuple(reader.fieldnames) == ("node", "edge", "driver_delay_ps", "driver_slew_ps", "flags")
+    assert tuple(reader.fieldnames) == calculate.COLUMNS
     assert [(row["node"], row["edge"], row["flags"]) for row in rows] == [("driver:Y", "rise", ""), ("driver:Y", "fall", "")]
     assert all(float(row["driver_delay_ps"]) > 0 and float(row["driver_slew_ps"]) > 0 for row in rows)
 
@@ -225,6 +225,49 @@ def test_csv_holds_the_driver_pin_rows_and_the_computed_columns(tmp_path, linear
     assert "Not computed in this release" in printed and "sink rows" in printed
     assert all(column in printed for column in calculate.NOT_COMPUTED)
     assert not set(calculate.NOT_COMPUTED) & set(reader.fieldnames)
+
+
+def test_ceff_columns_of_an_unshielded_net_by_hand(tmp_path, linear_folder):
+    target = tmp_path / "out.csv"
+    assert run_main(tmp_path, hand_spef(), tables=linear_folder, extra=["--csv", str(target)]) == 0
+    with open(target, newline="") as stream:
+        rows = {row["edge"]: row for row in csv.DictReader(stream)}
+
+    # a milliohm shields nothing, so Ceff is the wire and the receiver pin
+    tree = nets.read_spef(hand_spef())
+    total = sum(WIRE) + sum(nets.pin_capacitances(LIBRARY, tree).values())
+    library = calculate.read_library(LIBRARY)
+    for edge, row in rows.items():
+        arc = calculate.timing_arc(library, DRIVER, "A", "Y", edge)
+        delay = arc.delay.lookup(40e-12, total).value
+        transition = arc.transition.lookup(40e-12, total).value
+        print(f"{edge}: Ceff {row['ceff_pi_ff']} and {row['ceff_ladder_ff']} fF against {total * 1e15:.3f} fF; "
+              f"delay {row['ceff_delay_ps']} ps against the table's {delay * 1e12:.3f} ps")
+        assert float(row["ceff_pi_ff"]) == pytest.approx(total * 1e15, rel=1e-4, abs=0)
+        assert float(row["ceff_ladder_ff"]) == pytest.approx(total * 1e15, rel=1e-4, abs=0)
+        assert float(row["ceff_delay_ps"]) == pytest.approx(delay * 1e12, abs=2e-3)
+        assert float(row["ceff_slew_ps"]) == pytest.approx(transition * 1e12, abs=2e-3)
+        assert int(row["ceff_pi_passes"]) >= 1 and int(row["ceff_ladder_passes"]) >= 1
+
+
+def test_a_ceff_that_fails_leaves_its_cells_empty_and_exits_one(tmp_path, linear_folder, monkeypatch, capsys):
+    def no_ramp(arc, slew, load):
+        raise calculate.ceff.NoRampError(f"{arc.name}: no Thevenin ramp (stand-in)")
+
+    print("the Ceff iteration fails on every load: the rows stay, the Ceff cells are empty and the reason is a flag")
+    monkeypatch.setattr(calculate.ceff, "iterate", no_ramp)
+    target = tmp_path / "out.csv"
+    assert run_main(tmp_path, hand_spef(), tables=linear_folder, extra=["--csv", str(target)]) == 1
+    printed = capsys.readouterr()
+    print(printed.err)
+    assert "hand: the Ceff iteration failed" in printed.err
+    with open(target, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    assert len(rows) == 2
+    for row in rows:
+        assert all(row[name] == "" for name in calculate.COLUMNS if name.startswith("ceff_"))
+        assert "no Ceff on the pi" in row["flags"] and "no Ceff on the ladder" in row["flags"]
+        assert float(row["driver_delay_ps"]) > 0
 
 
 def test_lower_order_ladder_is_flagged():

@@ -183,4 +183,5 @@ def test_net_table_prints_both_edges_of_every_example_net(tmp_path):
     assert len(rows) == 2 * len(list(cli.nets.FOLDER.glob("*.spef")))
     assert {row[2] for row in rows} == {"rise", "fall"}
     assert all(float(row[3]) > 0 and float(row[4]) > 0 for row in rows)
-    assert lines[-1].endswith("sink rows and the Ceff columns are not computed yet")
+    assert all(float(row[5]) > 0 and float(row[6]) > 0 for row in rows)
+    assert lines[-1].endswith("sink rows are not computed yet")

@@ -6,7 +6,7 @@ import os
 import re
 import sys
 import time
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from functools import partial
 from pathlib import Path
 
@@ -18,7 +18,7 @@ STUDY = "driver_pin"
 LIBRARIES = jobs.ROOT / liberty.LIBRARIES
 TABLES = calculate.TABLES
 SLEWS = (30e-12, 200e-12)
-FIGURES = {"delay": "pin_delay_share", "transition": "pin_slew_share"}
+FIGURES = {"delay": "pin_delay_share", "transition": "pin_slew_share", "ceff_delay": "ceff_delay_share"}
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER",
                "SIGNOFF_NETLIST")
 INCLUDE_DEPTH = 4
@@ -39,12 +39,34 @@ class RunError(BenchError):
 
 # Shares
 
-def worst_shares(cases):
-    """{quantity: the greatest share of the 5% or 2 ps bound over the cases} for delay and transition."""
-    cases = list(cases)
-    if not cases:
+@dataclass(frozen=True)
+class CeffCase:
+    """The table delay at the ladder's Ceff beside the transistor driver's pin delay (seconds).
+
+    The pi's Ceff delay and both pass counts are printed beside it and gate nothing.
+    """
+
+    load: str
+    slew: float
+    edge: str
+    delay: float
+    reference: float
+    pi_delay: float = math.nan
+    passes: tuple = ()
+
+    def share(self):
+        return abs(self.delay - self.reference) / spec.ceff_bound(self.reference)
+
+
+def worst_shares(cases, ceff_cases):
+    """{quantity: the greatest share of its bound}: delay and transition of the stage model over 5% or 2 ps, and
+    the Ceff delay over 10% or 4 ps."""
+    cases, ceff_cases = list(cases), list(ceff_cases)
+    if not cases or not ceff_cases:
         raise BenchError("no case to take the worst of")
-    return {quantity: max(case.share_of(quantity) for case in cases) for quantity in FIGURES}
+    found = {quantity: max(case.share_of(quantity) for case in cases) for quantity in ("delay", "transition")}
+    found["ceff_delay"] = max(case.share() for case in ceff_cases)
+    return found
 
 
 def figure_lines(shares):
@@ -132,8 +154,8 @@ def net_deck(cell, corner, library, tree, pin_capacitance, text, header_path, ne
 # Bench
 
 def cases_of(cell, net, results, values):
-    """drive.Case of every slew and edge: the calculator beside the transistor driver on the full tree."""
-    found, first_edges = [], playback.edges(cell)
+    """(drive.Case, CeffCase) lists of every slew and edge: the calculator beside the transistor driver on the full tree."""
+    found, ceff_found, first_edges = [], [], playback.edges(cell)
     for i, slew in enumerate(SLEWS):
         reference = values[f"{i} tree {playback.PIN}"]
         rows = {row.input_edge: row for row in results[net, slew].rows}
@@ -144,7 +166,13 @@ def cases_of(cell, net, results, values):
                                f"transistor driver's {first_edges[half]}")
             found.append(drive.Case(cell.name, net, slew, row.edge, row.driver_delay, row.driver_slew,
                                     reference[2 * half], reference[2 * half + 1]))
-    return found
+            if row.ceff_ladder is None:
+                raise RunError(f"{net} at {slew * 1e12:g} ps, {row.edge}: no Ceff on the ladder, so no Ceff delay to "
+                               f"compare ({'; '.join(row.flags)})")
+            pi_delay, pi_passes = (row.ceff_pi.delay, row.ceff_pi.count) if row.ceff_pi else (math.nan, 0)
+            ceff_found.append(CeffCase(net, slew, row.edge, row.ceff_ladder.delay, reference[2 * half], pi_delay,
+                                       (pi_passes, row.ceff_ladder.count)))
+    return found, ceff_found
 
 
 def run(cell_name, environment, libraries=LIBRARIES, tables=TABLES, folder=nets.FOLDER, workers=1, stream=None):
@@ -192,20 +220,24 @@ def run(cell_name, environment, libraries=LIBRARIES, tables=TABLES, folder=nets.
     print(f"simulated {len(outcomes)} nets in {time.monotonic() - calculated:.1f} s with {workers} at a time",
           file=stream, flush=True)
 
-    found = []
+    found, ceff_found = [], []
     for outcome in outcomes:
-        found += cases_of(cell, outcome.job.name, results, outcome.values)
-    return found
+        cases, ceff_cases = cases_of(cell, outcome.job.name, results, outcome.values)
+        found += cases
+        ceff_found += ceff_cases
+    return found, ceff_found
 
 
-def report(found, stream=None):
+def report(found, ceff_found, stream=None):
     """Print each case as a progress line that is not a figure."""
     stream = stream or sys.stdout
-    for case in found:
+    for case, ceff_case in zip(found, ceff_found):
         print(f"{case.load} {case.slew * 1e12:g} ps {case.edge}: delay {case.delay * 1e12:.2f} ps against "
               f"{case.reference_delay * 1e12:.2f} ps, share {case.share_of('delay'):.3f}; slew "
               f"{case.transition * 1e12:.2f} ps against {case.reference_transition * 1e12:.2f} ps, share "
-              f"{case.share_of('transition'):.3f}", file=stream, flush=True)
+              f"{case.share_of('transition'):.3f}; Ceff delay {ceff_case.delay * 1e12:.2f} ps, share "
+              f"{ceff_case.share():.3f}; on the pi {ceff_case.pi_delay * 1e12:.2f} ps; passes "
+              f"{'/'.join(map(str, ceff_case.passes))}", file=stream, flush=True)
 
 
 def main(argv=None, environment=None):
@@ -222,8 +254,9 @@ def main(argv=None, environment=None):
     started = time.monotonic()
 
     try:
-        found = run(arguments.cell, environment, arguments.lib, arguments.tables, arguments.nets, arguments.workers)
-        shares = worst_shares(found)
+        found, ceff_found = run(arguments.cell, environment, arguments.lib, arguments.tables, arguments.nets,
+                                arguments.workers)
+        shares = worst_shares(found, ceff_found)
     except RunError as error:
         print(f"{STUDY}: {error}", file=sys.stderr, flush=True)
         return FAILED
@@ -231,7 +264,7 @@ def main(argv=None, environment=None):
         print(f"{STUDY}: {error}", file=sys.stderr, flush=True)
         return STOPPED
 
-    report(found)
+    report(found, ceff_found)
     print(f"{len(found)} cases in {time.monotonic() - started:.1f} s", flush=True)
     for line in figure_lines(shares):
         print(line, flush=True)
