@@ -104,9 +104,17 @@ class Response:
         return -1.0 / max(self.poles)
 
 
+def elements(load):
+    """(capacitances, resistances) of a capacitor, Pi or Ladder, a garbled load raising CeffError."""
+    try:
+        return drive.elements(load)
+    except drive.DriveError as error:
+        raise CeffError(str(error)) from None
+
+
 def as_ladder(load):
     """The load as a ladder.Ladder: a capacitor as no section, a Pi as one."""
-    capacitances, resistances = drive.elements(load)
+    capacitances, resistances = elements(load)
     return ladder.Ladder(capacitances, resistances, len(resistances), False)
 
 
@@ -119,7 +127,7 @@ def response(load, rd):
     """
     if not (isinstance(rd, (int, float)) and math.isfinite(rd) and rd > 0):
         raise CeffError(f"Rd {rd!r} is not a positive resistance")
-    capacitances, resistances = drive.elements(load)
+    capacitances, resistances = elements(load)
     if not resistances:
         total = sum(capacitances)
         if total <= 0:
@@ -250,7 +258,7 @@ def solve(load, source, time):
     The root is searched on [C1, total] first, and the upper bound doubles up to WIDENING_LIMIT times the
     total, because a load matched late on the edge can look larger than its total.
     """
-    capacitances, resistances = drive.elements(load)
+    capacitances, resistances = elements(load)
     total = sum(capacitances)
     if not resistances:
         return total
@@ -306,7 +314,7 @@ def first_guess(load, rd):
         found = as_ladder(load)
         pi = moments.pi_model(ladder.ladder_admittance(found, 3)) if found.sections else None
     if pi is None or pi.lumped:
-        return sum(drive.elements(load)[0])
+        return sum(elements(load)[0])
     return pi.c1 + pi.c2 * rd / (rd + pi.r)
 
 
@@ -318,7 +326,7 @@ def iterate(arc, slew, load):
     of the fixed-point residual between the two loads. The loop ends when the delay moves by less than
     T50_TOLERANCE, and a CeffError names the last two passes after PASS_LIMIT.
     """
-    capacitances, resistances = drive.elements(load)
+    capacitances, resistances = elements(load)
     total = sum(capacitances)
     if not resistances:
         source = thevenin(arc, slew, total)
