@@ -15,6 +15,7 @@ T50_TOLERANCE = 0.01e-12
 WIDENING_LIMIT = 4
 ROOT_TOLERANCE = 1e-13
 DOUBLINGS = 60
+SETTLED = 1e-9
 
 
 class CeffError(ProjectError):
@@ -265,6 +266,9 @@ def solve(load, source, time):
     if not (math.isfinite(time) and time > 0):
         raise CeffError(f"the Ceff equation needs a positive time, not {time!r} s")
     target = response(load, source.rd).at(time, source.ramp)
+    if not SETTLED < target < 1 - SETTLED:
+        raise CeffError(f"the load's response at {time * 1e12:.4g} ps is {target:.12g} of the swing, so close to a rail "
+                        "that the Ceff equation decides nothing")
 
     # bracket the root
     def residual(capacitance):

@@ -358,6 +358,24 @@ def test_bracket_stops_at_four_times_the_total():
     print(f"after: {raised.value}")
 
 
+def test_a_settled_response_decides_no_ceff():
+    response = ceff.response(STEEP_PI, STEEP_RD)
+    slowest = response.slowest()
+
+    # both responses round to one long after the edge, so every capacitor would match
+    late = 40 * slowest
+    print(f"steep pi at {late * 1e12:.0f} ps, 40 slowest time constants: response {response.at(late, STEEP_RAMP):.15f}")
+    with pytest.raises(ceff.CeffError, match="decides nothing"):
+        ceff.solve(STEEP_PI, source(STEEP_RD, STEEP_RAMP), late)
+
+    # just inside the guard the root is searched, and lies past the widened bracket on this pi
+    inside = brentq(lambda time: response.at(time, STEEP_RAMP) - (1 - 2 * ceff.SETTLED), 1e-12, late, xtol=1e-24, rtol=1e-15)
+    print(f"at {inside * 1e12:.1f} ps the response is 2e-9 short of the rail, so the bracket search runs")
+    with pytest.raises(ceff.CeffError, match="no Ceff up to 4 times") as raised:
+        ceff.solve(STEEP_PI, source(STEEP_RD, STEEP_RAMP), inside)
+    print(raised.value)
+
+
 @pytest.mark.parametrize("factor", [1 - 1e-6, 1 + 1e-6])
 def test_bracket_edge_with_a_lumped_target(monkeypatch, factor):
     whole = total(O2_PI)
