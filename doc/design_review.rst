@@ -58,8 +58,11 @@ these rows the covering test is the planned test of that part.
      - The root search widens its upper bound until the residual changes sign,
        up to four times C1 + C2, and fails the net beyond that (the
        architecture, section Effective capacitance).
-     - Ceff test on this net. Driver-pin bench.
-     - Fixed in the plan. Ceff not built yet, on the pending list.
+     - ``tests/test_ceff.py``: the O2 pi crossing 80% at 318.7 ps gives Ceff
+       131.27 fF against a numeric solution, and a pi whose root lies 0.01%
+       past four times its total fails while one 0.01% before it is found.
+       Driver-pin bench.
+     - Fixed in ``onloaddelay/ceff.py``.
    * - O3
      - x16 hvt rise (Rd 630 ohm) into 4 mm of met1 (C1 56.5 fF, C2 282.5 fF, R
        1714 ohm, TR 95 ps). The Thevenin source into the pi gives a 254 ps
@@ -97,8 +100,11 @@ these rows the covering test is the planned test of that part.
      - minor
      - Plan corrected. The code still sums the two exponentials, because cosh
        overflows at large beta t.
-     - Ceff test against a numeric solution at one shielded point.
-     - Fixed in the plan. Ceff not built yet, on the pending list.
+     - ``tests/test_ceff.py``: both residues of the pi positive and equal to
+       the hand formula, and Ceff against a numeric (Radau) solution at one
+       shielded point in each regime.
+     - Fixed in ``onloaddelay/ceff.py``, whose residues come from the
+       network's modes and are positive for every RC load.
    * - OM2
      - An LVF test that reads ``build/lvf/`` cannot see the rise-into-fall
        fault of the Liberty writer.
@@ -151,8 +157,12 @@ these rows the covering test is the planned test of that part.
        C. Alternating passes switch to a bracketed root search, and more than
        30 passes fail the net (the architecture, section Effective
        capacitance).
-     - Ceff iteration test on this net. Driver-pin bench.
-     - Fixed in the plan. Ceff not built yet, on the pending list.
+     - ``tests/test_ceff.py``: the same pi with buf_hvt_16 rising at 122.5 ps
+       settles on a fixed point (85.79 fF, 10 passes), a synthetic arc whose
+       Rd doubles between two indices alternates and bisects to a fixed
+       point, and a count one past the pass limit fails with the last two
+       values. Driver-pin bench.
+     - Fixed in ``onloaddelay/ceff.py``.
    * - L4
      - clkinv_4 cell_rise of the kit with every second index dropped. Edge
        midpoints miss by up to 10.9% and a cell centre by 17.4%. A grid held to
@@ -177,22 +187,29 @@ these rows the covering test is the planned test of that part.
      - exp(TR/tau) overflows for small loads.
      - minor
      - For t > TR the form exp(-(t - TR)/tau) - exp(-t/tau) is used.
-     - Ceff test at the smallest grid load.
-     - Fixed in the plan. Ceff not built yet, on the pending list.
+     - ``tests/test_ceff.py``: tau of 1e-18 s with a 100 ps ramp, with numpy
+       overflow raised as an error, against a 40-digit reference.
+     - Fixed in ``onloaddelay/ceff.py``.
    * - LM3
      - Thevenin playback into a capacitor at the grid indices repeats the fit
        and cannot fail.
      - minor
      - Playback is done between indices and into the full net.
-     - Thevenin playback tests.
-     - Fixed in the plan. Ceff not built yet, on the pending list.
+     - ``onloaddelay thevenin`` and ``tests/test_thevenin.py`` play the source
+       into a capacitor at every cell centre of each arc and edge of the CI
+       sample at tt_025C_1v80.
+     - Fixed into a capacitor. The playback into the full net is not built
+       yet, on the pending list.
    * - LM4
      - The plan gave no outcome where no TR of zero or more reproduces the
        table transition.
      - minor
      - The net fails by name and gets no value.
-     - Ceff test with a transition that no TR can reach.
-     - Fixed in the plan. Ceff not built yet, on the pending list.
+     - ``tests/test_ceff.py``: a table whose transition lies below Rd C ln 4
+       raises NoRampError naming the arc, and ``tests/test_calculate.py``: a
+       failed Ceff leaves its cells empty, names the reason in the row's
+       flags, and the command exits with 1.
+     - Fixed in ``onloaddelay/ceff.py`` and the calculator.
    * - B1
      - LVF was priced for 6 cells while the CI sample named 11, nand2's second
        arc and the larger anchors (8 and 22 devices) were left out, and
@@ -395,8 +412,10 @@ these rows the covering test is the planned test of that part.
      - serious
      - One Ceff solver serves the pi and the ladder, the patch returns y1 for
        both, and the fault is judged on the 4 mm met1 line.
-     - The k=1 ``[[fault]]`` on the driver-pin bench.
-     - Open, Ceff is not built yet, on the pending list.
+     - The k=1 ``[[fault]]`` (``tests/faults/no_shielding.patch``) on the
+       Ceff delay row of buf_hvt_16, caught at every corner with shares from
+       12.1 to 17.9, the worst on the 4 mm met1 line.
+     - Fixed in ``onloaddelay/ceff.py`` (one ``solve`` for both loads).
    * - D5
      - On 4 mm of met1 driven by buf_hvt_16 the far end's sigma follows Rd
        times the whole 341 fF and the pin's follows Rd times a Ceff

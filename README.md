@@ -1,6 +1,6 @@
 # onloaddelay
 
-onloaddelay times a sky130 driver cell into a resistive RC net. You give it a driver netlist, and it characterises the driver with ngspice 45 into Liberty, so that OpenSTA and Yosys can read it. It is written for the output drivers of an SRAM-style macro whose integrators time it behind long routes. The nets, the effective-capacitance iteration, Elmore and S2P wire delay, and a one-sigma figure for every point follow in later releases.
+onloaddelay times a sky130 driver cell into a resistive RC net. You give it a driver netlist, and it characterises the driver with ngspice 45 into Liberty, so that OpenSTA and Yosys can read it. It is written for the output drivers of an SRAM-style macro whose integrators time it behind long routes. S2P wire delay, sink rows and a one-sigma figure for every point follow in later releases.
 
 This release holds the characterisation path and the net half of the calculator. Five cells are characterised at all eighteen corners of the sign-off configuration and written as one Liberty file a corner:
 
@@ -12,7 +12,7 @@ This release holds the characterisation path and the net half of the calculator.
 | onloaddelay__buf_hvt_16 | buffer | own cell, two stages, the largest size |
 | onloaddelay__nand2_hvt_4 | nand2 | own cell, two arcs, the third cell class that Yosys's `abc -liberty` needs |
 
-RC nets are generated from the kit's metal stack, written as SPEF and SPICE, and reduced to the pi model of the reference notes and to a three-section RC ladder. The driver stages of every inverter and buffer, own and anchor, are modelled at every corner, written into Liberty as CCS noise groups, and `onloaddelay calc` gives the driver pin's delay and slew on a SPEF net. The Ceff iteration, S2P wire delay, sink rows and per-point sigma are not built yet. Everything that is not built yet, and every measured miss, stands on the pending list `signoff/pending`, which CI prints.
+RC nets are generated from the kit's metal stack, written as SPEF and SPICE, and reduced to the pi model of the reference notes and to a three-section RC ladder. The driver stages of every inverter and buffer, own and anchor, are modelled at every corner, written into Liberty as CCS noise groups, and `onloaddelay calc` gives the driver pin's delay and slew on a SPEF net, with the effective capacitance of the reference notes on the pi and on the ladder and the table delay there. S2P wire delay, sink rows and per-point sigma are not built yet. Everything that is not built yet, and every measured miss, stands on the pending list `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -114,19 +114,42 @@ The nand2 cells have no stage model yet. A stage of one arc, with the other inpu
 
 ## Calculator
 
-`onloaddelay calc` adds each receiver's Liberty pin capacitance once to the wire-only SPEF, reduces the net to the three-section ladder, and drives the ladder from the driver's stage model with a straight input ramp. The stage tables are read from `build/tables/CORNER/`, where CORNER is the Liberty's operating condition, and tables of another corner or supply fail by name, as do a driver or receiver cell that the Liberty lacks. The table and the CSV hold one row for each edge of the driver pin:
+`onloaddelay calc` adds each receiver's Liberty pin capacitance once to the wire-only SPEF, reduces the net to the pi of the reference notes and to the three-section ladder, and drives the ladder from the driver's stage model with a straight input ramp. The stage tables are read from `build/tables/CORNER/`, where CORNER is the Liberty's operating condition, and tables of another corner or supply fail by name, as do a driver or receiver cell that the Liberty lacks. The table and the CSV hold one row for each edge of the driver pin:
 
 | column | unit | meaning |
 |---|---|---|
 | node | | the driver pin's node in the SPEF |
 | edge | | rise or fall at the driver pin |
-| driver_delay_ps | ps | input 50% to driver pin 50% |
-| driver_slew_ps | ps | driver pin 20% to 80% |
-| flags | | `lower-order ladder` where the three-section ladder was not positive |
+| driver_delay_ps | ps | input 50% to driver pin 50%, from the stage model |
+| driver_slew_ps | ps | driver pin 20% to 80%, from the stage model |
+| ceff_pi_ff, ceff_ladder_ff | fF | Ceff by the notes' iteration on the pi and on the ladder |
+| ceff_delay_ps, ceff_slew_ps | ps | the arc's table delay and transition at the ladder's Ceff |
+| ceff_pi_passes, ceff_ladder_passes | | passes of each iteration |
+| flags | | `lower-order ladder` where the three-section ladder was not positive, and the reason of a Ceff that failed |
 
-Sink rows, the Ceff columns, wire delay, arrival and sigma are not computed yet, and the command says so rather than printing zeros.
+Sink rows, wire delay, arrival and sigma are not computed yet, and the command says so rather than printing zeros. The command exits with 0 when every row is complete, 1 when a Ceff iteration failed (its cells are left empty and the row's flags name the reason), and 2 on an error named in one line.
 
-The driver-pin benches of the sign-off configuration (`driver_pin_inv` and `driver_pin_buf`) run, at every corner, the transistor driver on the full tree of every verification net in ngspice with signoff's models and netlist, at 30 and 200 ps inputs, and `onloaddelay calc` on the same nets with that corner's Liberty. Each prints its worst delay and slew error as a share of the 5% or 2 ps bound, and the spec rows hold each at most 1.
+### Effective capacitance
+
+The Ceff columns follow the reference notes (Static Timing Analysis, sections USC's Approach, Eff_Cap Equation and USC's Iterative Solution). The driver is replaced by a saturated ramp of duration TR, starting t0 after the input's 50% point, behind a resistance Rd, all fitted to the arc's NLDM tables in the Liberty file at the input slew and a load C:
+
+| parameter | fitted so that |
+|---|---|
+| Rd | Rd ln(0.8 / 0.2) is the slope of the table transition with load |
+| TR | the ramp through Rd into C gives the table transition |
+| t0 | the ramp through Rd into C gives the table delay |
+
+The slope at a load index is the mean of its two neighbouring interval slopes, and it is blended linearly between indices, so Rd is continuous in C and the iteration does not alternate at an index (design review L3). A point where no TR of zero or more gives the table transition fails by name, because Rd C alone is slower than the table there.
+
+One solver serves both loads. The pin response of a load behind Rd is a sum of exponentials, with the roots of D(s) + Rd s N(s) as poles, taken as the modes of the network with its pin grounded through Rd, so every residue is positive. The pi is the one-section case. For t > TR the response is taken from the end of the ramp, so exp(TR / tau) never overflows. The Ceff equation sets the response of a capacitor Ceff through the same source equal to the load's at a time t, and it is solved by a bracketed root search on [C1, C1 + C2], whose upper bound doubles up to four times the total, because a load matched late on the edge can exceed its total (design review O2).
+
+The iteration starts from C1 + C2 Rd / (Rd + R) of the net's pi, with Rd fitted at the total load. Each pass refits the source at the last Ceff, takes t50 as the table delay there and solves the Ceff equation at t50 - t0. It ends when t50 moves by less than 0.01 ps. Where two passes move t50 in opposite directions, the passes bisect between their two loads, and more than 30 passes fail the row with its last two values.
+
+`ceff_delay_ps` is the delay that Liberty-based timing gives on the net. It is held to a class bound of 10% or 4 ps rather than 5% or 2 ps, because a linear Thevenin source, fitted at the converged Ceff, missed the driver-pin delay by up to 7.0% even into the exact three-section ladder (architecture, section Driver stages, 32 probe cases). The delay and slew that the calculator reports come from the stage model. `ceff_slew_ps` is given for comparison only, because no single capacitor gives the slew on a shielded net.
+
+### Driver-pin benches
+
+The driver-pin benches of the sign-off configuration (`driver_pin_inv` and `driver_pin_buf`) run, at every corner, the transistor driver on the full tree of every verification net in ngspice with signoff's models and netlist, at 30 and 200 ps inputs, and `onloaddelay calc` on the same nets with that corner's Liberty. Each prints its worst delay and slew error as a share of the 5% or 2 ps bound, and the worst error of `ceff_delay_ps` as a share of 10% or 4 ps (`ceff_delay_share`). The spec rows hold each at most 1. Each case's line also gives the pi's Ceff delay and both pass counts, which gate nothing.
 
 ## What is checked today
 
