@@ -118,8 +118,11 @@ these rows the covering test is the planned test of that part.
      - minor
      - Each bench prints its worst delay and slew error as a share of the bound
        (error over the larger of 5% and 2 ps), held at 1 or less.
-     - Driver-pin benches.
-     - Fixed in the plan. Nets not built yet, on the pending list.
+     - Driver-pin benches: ``pin_delay_share``, ``pin_slew_share`` and
+       ``ceff_delay_share`` (over 10% or 4 ps), with ``tests/test_bench.py``
+       just inside and just past each bound.
+     - Fixed in the benches. The sink figures wait for S2P, on the pending
+       list.
    * - L1
      - inv_16 fall, 53 ps input, 4 mm of met1 with a 9 fF sink (C1 58.0 fF, R
        1760 ohm, C2 290 fF). Ceff converges to 69.6 fF (Rd 241 ohm, TR 51 ps,
