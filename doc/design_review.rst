@@ -69,11 +69,14 @@ these rows the covering test is the planned test of that part.
        slew. A lumped 247 fF matched at 80% gives 218 ps (-14%) and the table
        230 ps (-9.5%).
      - serious
-     - The driver slew is the 20% to 80% time of the Thevenin source, fitted at
-       the converged Ceff, driving the pi model (the architecture, section
-       Effective capacitance). R4 shows a remaining error.
-     - Slew figure of the driver-pin bench.
-     - Fixed in the plan. Ceff not built yet, on the pending list.
+     - The plan first took the slew from the Thevenin source into the pi, and
+       R4 showed that this still misses. The driver slew now comes from the
+       stage model driving the three-section ladder (the architecture, section
+       Driver stages), and the table transition at the ladder's Ceff is
+       printed for comparison only.
+     - ``pin_slew_share`` rows of both driver-pin benches, at most 0.083 at
+       every corner in the two-core CI run of commit a0b5f0c.
+     - Fixed by the stage model.
    * - O4
      - A 50-sample sigma has a relative standard error of 10.1%. An exact
        sensitivity estimate then misses the 20% bound with 4.8% probability per
@@ -225,8 +228,11 @@ these rows the covering test is the planned test of that part.
        Budgets).
      - Step times of the first CI runs of this commit.
      - Recounted in the plan. Measured on two cores of this machine, CI took
-       36 min with five cells and no LVF, so the plan's LVF step needs the
-       sample or its grids trimmed (see C2).
+       46 min (2781 s, commit a0b5f0c) with five cells, the stage tables, the
+       driver-pin benches with their Ceff rows and the k=1 fault, and no LVF.
+       That is one minute over the 45 minutes the margin allows, so the plan's
+       LVF step needs the sample, its grids or the bench cost trimmed (see
+       C2). On the pending list.
    * - B2
      - Twelve met1 lines of 1, 2 and 4 mm with input ramps of 30 to 100 ps
        under-report the slew by 6% to 17%. In five of them the 80% Ceff is
@@ -234,7 +240,7 @@ these rows the covering test is the planned test of that part.
      - serious
      - Same fix as O2 and O3.
      - As O2 and O3.
-     - Fixed in the plan. Ceff not built yet, on the pending list.
+     - Fixed with O2 and O3.
    * - B3
      - The error shares summed past the bound (interpolation 5%, pi 5%,
        Thevenin 1%, time step 0.2%) before any error of the Ceff method. On a

@@ -32,7 +32,7 @@ You need Python 3.11 or later with its `venv` module, and `PDK_ROOT` pointing at
     make run     # creates .venv, characterises the five cells at tt_025C_1v80, writes their Liberty and prints their delays
     make test    # installs, runs pytest, builds the five cells at all corners, maps a design onto each library and runs signoff
 
-`make run` also times the example nets of `tests/cases/nets/` with the calculator and prints their driver-pin table. After the install it took 36 s on eight cores from an empty build folder (`onloaddelay --build DIR run`, commit f7d8f80). `make test` took 35 minutes on two cores, including the install (section Budget).
+`make run` also times the example nets of `tests/cases/nets/` with the calculator and prints their driver-pin table. After the install it took 36 s on eight cores from an empty build folder (`onloaddelay --build DIR run`, commit f7d8f80). `make test` took 46 minutes on two cores, including the install (section Budget).
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand on the pending list, a clean run ends with SIGNOFF OPEN.
 
@@ -47,6 +47,7 @@ The `onloaddelay` command takes these subcommands:
 | `onloaddelay gridstudy` | simulates every interval midpoint and cell centre and compares them with the bilinear lookup of the tables |
 | `onloaddelay nets` | writes the verification nets as SPEF and SPICE into `build/nets/` |
 | `onloaddelay playback` | drives the full tree and its reductions with each CI driver in ngspice (`--report FILE` writes the report) |
+| `onloaddelay thevenin` | plays the Thevenin source of every arc and edge into a capacitor between the grid indices in ngspice (`--corner`, `--report FILE`) |
 | `onloaddelay calc --lib LIB --spef SPEF --driver CELL --slew 40ps [--csv FILE]` | the driver pin's delay and slew for a rising and a falling input |
 | `make bench` | times the NLDM deck of each cell, one run at a time, and the reduction of each verification net against its ngspice run |
 
@@ -157,6 +158,8 @@ The driver-pin benches of the sign-off configuration (`driver_pin_inv` and `driv
 
 For the nets, OpenSTA reads every written SPEF with each corner's Liberty and a netlist of the driver and its receivers, with no warning, and annotates the net's driver. The y1 to y4, pi and Elmore figures are checked by hand on a two-segment line and a three-node tree, y1 to y7 and the ladder against 50-digit references, and the Elmore delay against ngspice's 50% time at every node of 50 seeded trees. The reduction playback drives each verification net, its pi and its two- and three-section ladders with both CI drivers in ngspice, and holds the three-section ladder to a tenth of the 5% or 2 ps bound.
 
+The Ceff solver is checked by hand at R = 0, against a numeric solution of the pi in both regimes of the ramp, against 40-digit references of the response at a tiny load, and on the alternating case of design review L3. After `make build`, the Thevenin source of every arc and edge of the CI sample at tt_025C_1v80 is played into a capacitor at every cell centre of its tables and must give back the table's delay and transition within 1% or 0.2 ps.
+
 OpenSTA does not yet time anything that onloaddelay writes. `report_dcalc`, the timed paths and the SDF reader come with the calculator.
 
 ## Measured figures
@@ -226,27 +229,54 @@ The driver pin against the transistor driver on the full tree, from the driver-p
 | ff_025C_1v60 | 0.049 | 0.041 | 0.046 | 0.047 |
 | ff_125C_1v60 | 0.059 | 0.026 | 0.046 | 0.036 |
 
+The table delay at the ladder's Ceff against the same transistor driver, from the same benches in the signoff run of a two-core CI run (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit a0b5f0c). Each figure is `ceff_delay_share`, the worst error as a share of 10% or 4 ps.
+
+| corner | inv_lvt_4 | buf_hvt_16 |
+|---|---|---|
+| tt_n40C_1v80 | 0.727 | 0.549 |
+| tt_025C_1v80 | 0.593 | 0.567 |
+| tt_125C_1v80 | 0.600 | 0.652 |
+| tt_n40C_1v60 | 0.613 | 0.493 |
+| tt_025C_1v60 | 0.574 | 0.550 |
+| tt_125C_1v60 | 0.544 | 0.583 |
+| ss_n40C_1v80 | 0.565 | 0.540 |
+| ss_025C_1v80 | 0.589 | 0.564 |
+| ss_125C_1v80 | 0.576 | 0.601 |
+| ss_n40C_1v60 | 0.542 | 0.406 |
+| ss_025C_1v60 | 0.563 | 0.516 |
+| ss_125C_1v60 | 0.550 | 0.577 |
+| ff_n40C_1v80 | 0.760 | 0.538 |
+| ff_025C_1v80 | 0.761 | 0.559 |
+| ff_125C_1v80 | 0.722 | 0.592 |
+| ff_n40C_1v60 | 0.713 | 0.507 |
+| ff_025C_1v60 | 0.608 | 0.546 |
+| ff_125C_1v60 | 0.616 | 0.565 |
+
+The worst case is inv_lvt_4 rising from a 200 ps input on the 3 mm met1 line at ff_025C_1v80, 195.93 ps against 182.07 ps (+7.6%). On the 4 mm met1 line the ladder's Ceff delay lies within -2.0% to +7.3% of ngspice over both drivers and all corners, while the pi's own Ceff delay, which gates nothing, reaches +35.6% (inv_lvt_4 falling from a 30 ps input at ff_n40C_1v80, 52.37 ps against 38.61 ps). Over the 3456 iterations of that run (two drivers, 18 corners, twelve nets, two slews, both edges, pi and ladder) the median took 7 passes and the worst 22, of the 30 allowed. With the k=1 patch, the Ceff delay row of buf_hvt_16 reached 12.1 to 17.9 at the eighteen corners, the worst on the 4 mm line.
+
+The Thevenin source into a capacitor, from `onloaddelay thevenin --report reports/thevenin_playback.md` at commit 5f830fa: 2340 points at the cell centres of every arc and edge of the five cells at tt_025C_1v80, every one with a ramp of zero or more, and the worst within 0.005 of its bound of 1% or 0.2 ps.
+
 The calculator takes 0.13 to 0.56 s a net on one core, most of it in the stage integration, which is 0.2 to 1.3 times one ngspice run of the same net with the transistor driver (`make bench` at commit f7d8f80, run while a signoff run took the other cores, so the times are rough). It is not yet faster than ngspice on these nets.
 
 ## Budget
 
-The CI machine may have two cores, and CI must end within 60 minutes. The table gives each step of the plan's budget with its measured wall time on two cores, from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 983dd63 with the specification beside it.
+The CI machine may have two cores, and CI must end within 60 minutes. The table gives each step of the plan's budget with its measured wall time on two cores, from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit a0b5f0c with the specification beside it.
 
 | CI step | count | wall time, 2 cores | state |
 |---|---|---|---|
-| install | | 71 s | measured |
-| pytest | 624 tests, with the reduction playback, the Elmore bound and the stage model | 240 s | measured |
-| NLDM, pin capacitance and leakage | 5 cells, 18 corners, 306 decks | 1008 s | measured |
-| driver stages | 4 cells, 18 corners, 216 decks | 167 s | measured |
-| Yosys mapping and OpenSTA on the SPEF | 18 libraries, 12 nets each | 31 s | measured |
-| signoff run, with the driver-pin benches | 2 drivers x 18 corners x 12 nets x 2 slews | 558 s | measured |
+| install | | 72 s | measured |
+| pytest | 716 tests, with the reduction playback, the Elmore bound, the stage model and the Ceff solver | 272 s | measured |
+| NLDM, pin capacitance and leakage | 5 cells, 18 corners, 306 decks | 1133 s | measured |
+| driver stages | 4 cells, 18 corners, 216 decks | 197 s | measured |
+| Yosys mapping, OpenSTA on the SPEF and the Thevenin playback | 18 libraries, 12 nets each, 2340 points | 50 s | measured |
+| signoff run, with the driver-pin benches and the k=1 fault | 2 drivers x 18 corners x 12 nets x 2 slews, and the buf_hvt_16 bench again at 18 corners | 1047 s | measured |
 | LVF | 50 samples x 2 cells x 25 points x 0.12 s, 100 deck loads | 3 min | planned |
 | sensitivity | 6 devices x 2 signs x 25 points x 0.12 s | 0.5 min | planned |
 | path benches | 2 paths x 18 corners x 1 s | 0.5 min | planned |
 | S2P and OpenSTA studies | | 1 min | planned |
-| signoff checks of the three faults | the k=1 fault reruns one bench row at 18 corners | 4 min | planned |
+| signoff checks of the two other faults | each reruns the row it guards | not estimated | planned |
 
-The measured steps took 2075 s (35 minutes). Before the anchors' fingers were merged, the characterisation alone took 1836 s and the whole run, without nets, stages or benches, 2180 s (commit b1a4caf). With the 25% margin of the plan, 45 minutes are available, which leaves 10 minutes for the planned steps, estimated at 9 minutes. That is close, because the driver-pin benches took twice their planned 4 minutes and the stage tables almost three times their planned minute, so the estimates of the steps to come may be low.
+The measured steps took 2781 s (46 minutes). That is within the 60 minutes CI allows, but already one minute over the 45 minutes that the plan's 25% margin leaves, before the planned steps (5.5 minutes and the two faults). The signoff step grew from 558 s to 1047 s, and its faults check took 326 s of that, because signoff reruns the whole buf_hvt_16 bench at every corner for the k=1 fault while the other checks share the two cores. Each bench run takes about 30 s of one core, two thirds of it in the ngspice runs of the full trees and one third in the calculator, so the two other faults cannot each cost as much without passing 60 minutes.
 
 ## Layout
 
@@ -257,5 +287,5 @@ The measured steps took 2075 s (35 minutes). Before the anchors' fingers were me
 | `lib/` | the committed Liberty sample, the CI build of tt_025C_1v80 |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with `tests/cases/` for inputs the project writes |
-| `reports/` | the grid study, the anchor gap study and the reduction playback |
+| `reports/` | the grid study, the anchor gap study, the reduction playback and the Thevenin playback |
 | `doc/` | the design review table |
