@@ -315,11 +315,7 @@ def worst(found):
     found = list(found)
     if not found:
         raise PlaybackError("no rows to take the worst of")
-    best = found[0]
-    for row in found[1:]:
-        if row.share > best.share:
-            best = row
-    return best
+    return max(found, key=lambda row: row.share)
 
 
 # Pending list

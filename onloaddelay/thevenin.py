@@ -136,11 +136,7 @@ def worst(points):
     points = list(points)
     if not points:
         raise TheveninError("no points to take the worst of")
-    chosen = points[0]
-    for point in points[1:]:
-        if point.share > chosen.share:
-            chosen = point
-    return chosen
+    return max(points, key=lambda point: point.share)
 
 
 # Points
