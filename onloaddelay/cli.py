@@ -149,7 +149,8 @@ def parser():
     command.add_argument("--corner", default=spec.NOMINAL_CORNER)
     command.add_argument("--workers", type=int, default=None)
     command.add_argument("--report", default=None, help="Markdown file for the report")
-    command = commands.add_parser("thevenin", help="each fitted Thevenin source into its capacitor in ngspice")
+    command = commands.add_parser("thevenin",
+                                  help="each fitted Thevenin source into its capacitor, or with --net into the full nets, in ngspice")
     thevenin.add_arguments(command)
     command = commands.add_parser("calc", help="delay and slew at the driver pin of one SPEF net")
     calculate.add_arguments(command)
@@ -164,6 +165,8 @@ def thevenin_line(arguments):
     if Path(arguments.build) != BUILD:
         words += ["--build", arguments.build]
     words.append("thevenin")
+    if getattr(arguments, "net", False):
+        words.append("--net")
     for option in ("corner", "lib", "workers", "report"):
         value = getattr(arguments, option)
         if value is not None:

@@ -1,27 +1,34 @@
-"""Thevenin playback into a capacitor"""
+"""Thevenin playback into a capacitor and the full net"""
 
 import argparse
 import math
 import os
+import re
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import partial
 from pathlib import Path
 
-from . import anchors, calculate, ceff, cells, characterise, jobs, liberty, spec
+from . import anchors, calculate, ceff, cells, characterise, jobs, liberty, nets, playback, spec
+from .benches import driver_pin
 from .errors import ProjectError
 
 STUDY = "thevenin"
+NET_STUDY = "thevenin_net"
 COMMAND = "python -m onloaddelay.thevenin"
 BUILD = jobs.ROOT / "build"
 EDGES = ("rise", "fall")
 QUANTITIES = ("delay", "transition")
+NET_QUANTITIES = {"delay": "Thevenin delay", "transition": "Thevenin slew", "table_delay": "table delay at Ceff"}
 
 START = 10e-12
 POINTS_PER_EDGE = 50
 SETTLE_TIME_CONSTANTS = 5
 SHORTEST_RAMP = 1000
+SHORTEST_NET_RAMP = 1e-15
+LEAST_POINTS = 25
+MOST_RUNS = 4
 DIGITS = 9
 
 # Raise this when parse_points changes what it returns, so finished runs are parsed again.
@@ -388,6 +395,427 @@ def report(result, command, timing=None):
     return "\n".join(sections)
 
 
+# Full net
+
+@dataclass(frozen=True)
+class NetCase:
+    """One driver, net, input slew and driver pin edge (seconds).
+
+    found is the Ceff iteration on the net's ladder, and reason says why a case has no value. tree_delay and
+    tree_transition are the transistor driver's on the full tree, arrival and transition the fitted source's there,
+    arrival timed from the start of its ramp.
+    """
+
+    driver: str
+    net: str
+    slew: float
+    edge: str
+    sections: int
+    found: ceff.Ceff | None = None
+    reason: str = ""
+    tree_delay: float = math.nan
+    tree_transition: float = math.nan
+    arrival: float = math.nan
+    transition: float = math.nan
+
+    @property
+    def key(self):
+        return f"{self.driver}/{self.net}/{self.slew * 1e12:g}ps/{self.edge}"
+
+    @property
+    def complete(self):
+        values = (self.tree_delay, self.tree_transition, self.arrival, self.transition)
+        return not self.reason and self.found is not None and all(math.isfinite(value) for value in values)
+
+    @property
+    def delay(self):
+        return self.found.source.start + self.arrival
+
+    def value(self, quantity):
+        """The Thevenin source's delay or transition on the tree, or the table delay at Ceff."""
+        return self.found.delay if quantity == "table_delay" else getattr(self, quantity)
+
+    def reference(self, quantity):
+        return self.tree_transition if quantity == "transition" else self.tree_delay
+
+    def error(self, quantity):
+        return self.value(quantity) - self.reference(quantity)
+
+    def percent(self, quantity):
+        return 100 * self.error(quantity) / self.reference(quantity)
+
+
+@dataclass(frozen=True)
+class NetPlan:
+    driver: str
+    net: str
+    cases: tuple
+    job: jobs.Job | None
+
+
+@dataclass(frozen=True)
+class NetStudy:
+    corner: str
+    library: Path
+    cases: tuple
+    driver_runs: int
+    source_runs: int
+    reused: int
+
+    @property
+    def runs(self):
+        return self.driver_runs + self.source_runs
+
+    @property
+    def missing(self):
+        return tuple(case for case in self.cases if not case.complete)
+
+
+def fit_net(library, cell, tree, pin_capacitance, slews=playback.SLEWS):
+    """NetCases of every input slew and pin edge, each with its Ceff on the ladder or the reason it has none."""
+    _, load = calculate.reduce(tree, pin_capacitance)
+    found = []
+    for slew in slews:
+        for edge in playback.edges(cell):
+            arc = calculate.timing_arc(library, cell.name, cell.inputs[0], cell.output, edge)
+            try:
+                found.append(NetCase(cell.name, tree.name, slew, edge, load.sections, ceff.iterate(arc, slew, load)))
+            except ceff.CeffError as error:
+                found.append(NetCase(cell.name, tree.name, slew, edge, load.sections, reason=f"no Ceff: {error}"))
+    return found
+
+
+def net_time_constant(tree, pin_capacitance, driver, rd):
+    """The playback's bound of the slowest time constant, with the fitted Rd where it exceeds the rough drive."""
+    total = math.fsum(nets.loaded_capacitances(tree, pin_capacitance))
+    extra = max(0.0, rd - nets.ROUGH_DRIVE_OHMS.get(driver, math.inf)) * total
+    return playback.time_constant(tree, pin_capacitance, driver) + extra
+
+
+def net_deck(library, tree, pin_capacitance, cases):
+    """The deck that drives one copy of the full tree from the fitted source of each case."""
+    fitted = [case for case in cases if case.found is not None]
+    if not fitted or len(fitted) != len(cases):
+        raise TheveninError(f"{tree.name}: every case of the deck needs a fitted source")
+    drivers = {case.driver for case in cases}
+    if len(drivers) != 1 or {case.net for case in cases} != {tree.name}:
+        raise TheveninError(f"{tree.name}: the cases of one deck must share their driver and net")
+    driver = drivers.pop()
+    load = playback.tree_load(tree, pin_capacitance)
+    if any(instance.lower() == playback.PIN for instance, _ in load.receivers):
+        raise TheveninError(f"{tree.name}: a receiver instance is called {playback.PIN}, the name of the driver pin's node")
+    vdd, sources = library.vdd, [case.found.source for case in cases]
+
+    # run a TR of zero as a 1 fs ramp, because ngspice replaces a zero rise time with the print step
+    ramps = [max(source.ramp, SHORTEST_NET_RAMP) for source in sources]
+
+    # place one source and tree copy for each case
+    instances, measures, echoes, fastest, nodes = [], [], [], [], []
+    for at, (case, source, ramp) in enumerate(zip(cases, sources, ramps)):
+        initial, final = (0.0, vdd) if case.edge == "rise" else (vdd, 0.0)
+        copy = [f"case{at}_{playback.PIN}", *(f"case{at}_{instance}" for instance, _ in load.receivers)]
+        instances += [f"* case {at}: {case.slew * 1e12:g} ps input, pin {case.edge}, Ceff {case.found.capacitance:.{DIGITS}g} F, "
+                      f"Rd {source.rd:.{DIGITS}g} ohm, TR {source.ramp:.{DIGITS}g} s, t0 {source.start:.{DIGITS}g} s",
+                      f"vsource{at} source{at} 0 pulse({initial:g} {final:g} {START:g} {ramp:.{DIGITS}g} {ramp:.{DIGITS}g} 1 2)",
+                      f"rdrive{at} source{at} {copy[0]} {source.rd:.{DIGITS}g}",
+                      f"xtree{at} {' '.join(copy)} {tree.name}"]
+        instances += [f"c{node} {node} 0 {value:.{DIGITS}g}" for node, (_, value) in zip(copy[1:], load.receivers)]
+        nodes += [(node, final) for node in copy]
+
+        # measure the pin from the start of the ramp
+        levels = library.header.thresholds(case.edge)
+        low, high = (levels.slew_lower, levels.slew_upper) if case.edge == "rise" else (levels.slew_upper, levels.slew_lower)
+        measures += [f"    meas tran arrival_{at} trig at=$&start targ v({copy[0]}) val={levels.output * vdd:.6g} {case.edge}=1",
+                     f"    meas tran transition_{at} trig v({copy[0]}) val={low * vdd:.6g} {case.edge}=1 "
+                     f"targ v({copy[0]}) val={high * vdd:.6g} {case.edge}=1"]
+        echoes.append(f"  echo case {at} $&arrival_{at} $&transition_{at}")
+        fastest += [f"    if tran1.transition_{at} < fastest", f"      let fastest = tran1.transition_{at}", "    end"]
+
+    # check every pin and receiver at the end of the window
+    settle = [f"  meas tran end_{at} find v({node}) at=$&stop" for at, (node, _) in enumerate(nodes)]
+    settle += ["  setplot const", "  let settled = 1"]
+    for at, (_, rail) in enumerate(nodes):
+        settle += [f"  let gap = abs(tran1.end_{at} - {rail:g})", f"  if gap > {characterise.SETTLE_FRACTION * vdd:.6g}",
+                   "    let settled = 0", "  end"]
+
+    # take the first step from the ramps and the table transitions at Ceff
+    shortest = min([ramp for ramp in ramps if ramp > SHORTEST_NET_RAMP] or [1.0])
+    guess = min(shortest, *(source.transition for source in sources))
+    constant = max(net_time_constant(tree, pin_capacitance, driver, source.rd) for source in sources)
+    window = max(ramps) + playback.WINDOW_TIME_CONSTANTS * constant + characterise.WINDOW_FLOOR
+    mapping = {
+        "driver": driver, "net": tree.name, "corner": library.corner, "netlist": load.text.rstrip("\n"),
+        "instances": "\n".join(instances), "start": f"{START:g}", "window": f"{window:.6g}",
+        "step": f"{max(guess / POINTS_PER_EDGE, characterise.LEAST_STEP):.6g}", "most_runs": MOST_RUNS,
+        "least_step": f"{characterise.LEAST_STEP:g}", "least_points": LEAST_POINTS, "points_per_edge": POINTS_PER_EDGE,
+        "settle": "\n".join(settle), "measures": "\n".join(measures), "echoes": "\n".join(echoes),
+        "fastest": "\n".join([f"    let fastest = {shortest:.{DIGITS}g}", *fastest]),
+    }
+    return characterise.fill((characterise.DECKS / "thevenin_net.sp").read_text(), mapping)
+
+
+def parse_net(text, count):
+    """{"I": [arrival, transition] of each case, "window": [stop, step, runs]}, in seconds."""
+    if re.search(r"^unsettled", text, re.M):
+        raise TheveninError(f"the tree did not settle, or the step did not resolve the pin, in {MOST_RUNS} runs")
+    characterise.check_finished(text)
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["case"]:
+            if len(words) != 4:
+                raise TheveninError(f"expected 4 words in: {line.strip()}")
+            key, name = str(_index(words[1], count, line)), f"case {words[1]}"
+            values = characterise.read_numbers(words[2:], 2, line)
+        elif words[:1] == ["window"]:
+            if len(words) != 4:
+                raise TheveninError(f"expected 4 words in: {line.strip()}")
+            key = name = "window"
+            values = characterise.read_numbers(words[1:], 3, line)
+        else:
+            continue
+        if key in found:
+            raise TheveninError(f"{name} twice")
+        if min(values) <= 0:
+            raise TheveninError(f"{name}: a value is not positive: {values}")
+        found[key] = values
+
+    # check for every case and the window
+    missing = [key for key in [*map(str, range(count)), "window"] if key not in found]
+    if missing:
+        raise TheveninError(f"{len(missing)} of {count + 1} lines missing, first {missing[:3]}")
+    return found
+
+
+def net_study(library_path, corner_name=None, net_names=None, drivers=playback.DRIVERS, slews=playback.SLEWS,
+              workers=None, runs=None, stream=None):
+    """The NetStudy of one corner's library. A failed transistor run raises; a failed source run leaves its cases
+    without a value."""
+    stream = stream or sys.stdout
+    library = calculate.read_library(library_path)
+    corner_name = corner_name or library.corner
+    if library.corner != corner_name:
+        raise TheveninError(f"{library.path} is corner {library.corner}, not {corner_name}")
+    paths = sorted(nets.FOLDER.glob("*.spef")) if net_names is None else [nets.FOLDER / f"{name}.spef" for name in net_names]
+    if not paths:
+        raise TheveninError(f"no verification net in {nets.FOLDER}")
+
+    # fit every case and plan one deck for each driver and net
+    plans = []
+    for path in paths:
+        if not path.is_file():
+            raise TheveninError(f"{path} is missing")
+        spef = nets.read_spef(path.read_text())
+        for driver in drivers:
+            cell = cells.cell(driver)
+            tree = driver_pin.with_driver(spef, cell)
+            pin_capacitance = nets.pin_capacitances(library.path, tree)
+            cases = fit_net(library, cell, tree, pin_capacitance, slews)
+            fitted = [case for case in cases if case.found is not None]
+            job = None
+            if fitted:
+                job = jobs.Job(NET_STUDY, driver, corner_name, tree.name, net_deck(library, tree, pin_capacitance, fitted),
+                               partial(parse_net, count=len(fitted)))
+            plans.append(NetPlan(driver, tree.name, tuple(cases), job))
+    count = sum(len(entry.cases) for entry in plans)
+    failed = sum(case.found is None for entry in plans for case in entry.cases)
+    print(f"fitted {count - failed} of {count} cases at the ladder's Ceff on {len(paths)} nets with {library.path.name}",
+          file=stream, flush=True)
+
+    # run the transistor driver, then the sources
+    print("the transistor driver on the full trees", file=stream, flush=True)
+    rows, driven = playback.run(corner_name, drivers, [path.stem for path in paths], slews, workers, runs, library.path, stream)
+    print("the fitted sources on the full trees", file=stream, flush=True)
+    outcomes = jobs.run_all([entry.job for entry in plans if entry.job], workers, runs, stream)
+    by_job = {outcome.job: outcome for outcome in outcomes}
+    reference = {(row.driver, row.net, row.slew, row.edge): row for row in rows if row.kind == playback.GATED}
+
+    # pair each case with both runs
+    found = []
+    for entry in plans:
+        outcome = by_job.get(entry.job)
+        fitted = 0
+        for case in entry.cases:
+            row = reference.get((case.driver, case.net, case.slew, case.edge))
+            if row is None:
+                raise TheveninError(f"{case.key}: the playback has no row for this case")
+            case = replace(case, tree_delay=row.tree_delay, tree_transition=row.tree_transition)
+            if case.found is not None:
+                if outcome.error:
+                    case = replace(case, reason=f"the source run failed: {outcome.error}")
+                else:
+                    case = replace(case, arrival=outcome.values[str(fitted)][0], transition=outcome.values[str(fitted)][1])
+                fitted += 1
+            found.append(case)
+    return NetStudy(corner_name, library.path, tuple(found), len(driven), len(outcomes),
+                    sum(outcome.reused for outcome in [*driven, *outcomes]))
+
+
+# Full net report
+
+def _error(case, quantity):
+    return f"{case.percent(quantity):+.2f}% ({case.error(quantity) * 1e12:+.2f} ps)"
+
+
+def _case_name(case):
+    return f"{case.net}, {case.slew * 1e12:g} ps, pin {case.edge}"
+
+
+def worst_net(cases, quantity, measure="percent"):
+    """The complete case with the largest error in percent or in seconds; the first of equal ones."""
+    chosen = [case for case in cases if case.complete]
+    if not chosen:
+        raise TheveninError("no complete case to take the worst of")
+    if measure == "percent":
+        return max(chosen, key=lambda case: abs(case.percent(quantity)))
+    return max(chosen, key=lambda case: abs(case.error(quantity)))
+
+
+def net_summary(result):
+    lines = ["| driver | compared | worst in percent | at | worst in ps | at |", "|---|---|---|---|---|---|"]
+    for driver in dict.fromkeys(case.driver for case in result.cases):
+        chosen = [case for case in result.cases if case.driver == driver]
+        if not any(case.complete for case in chosen):
+            lines.append(f"| {driver} | every quantity | no case has a value | | | |")
+            continue
+        for quantity, title in NET_QUANTITIES.items():
+            by_percent, by_time = worst_net(chosen, quantity), worst_net(chosen, quantity, "time")
+            lines.append(f"| {driver} | {title} | {_error(by_percent, quantity)} | {_case_name(by_percent)} | "
+                         f"{_error(by_time, quantity)} | {_case_name(by_time)} |")
+    return "\n".join(lines) + "\n"
+
+
+def agreement(result):
+    """One sentence on how closely the source on the tree gives back the table delay it was fitted to."""
+    chosen = [case for case in result.cases if case.complete]
+    if not chosen:
+        return "No case has a value, so the study fails.\n"
+    gap = max(chosen, key=lambda case: abs(case.delay - case.found.delay))
+    difference = gap.delay - gap.found.delay
+    text = (f"The Thevenin delay on the tree lies within {abs(difference) * 1e12:.2f} ps "
+            f"({100 * abs(difference) / gap.found.delay:.2f}%) of the table delay at Ceff in every case that has a value, "
+            f"the widest gap on {gap.driver} into {_case_name(gap)}.")
+    if all(abs(case.delay - case.found.delay) <= spec.thevenin_bound(case.found.delay) for case in chosen):
+        text += (f" Every case is within {100 * spec.THEVENIN_ERROR_FRACTION:g}% or {spec.THEVENIN_ERROR_SECONDS * 1e12:g} ps "
+                 "of it, so the delay error of the source on the tree is that of the table delay at Ceff.")
+    return text + "\n"
+
+
+def net_cases_table(result, driver):
+    lines = ["| net | input | pin | Ceff | transistor delay | Thevenin delay | error | table delay at Ceff | error | "
+             "transistor slew | Thevenin slew | error |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for case in result.cases:
+        if case.driver != driver:
+            continue
+        where = f"| {case.net} | {case.slew * 1e12:g} ps | {case.edge} |"
+        if not case.complete:
+            lines.append(f"{where} no value | {case.tree_delay * 1e12:.2f} ps | | | | | {case.tree_transition * 1e12:.2f} ps | | |")
+            continue
+        lines.append(f"{where} {case.found.capacitance * 1e15:.2f} fF | {case.tree_delay * 1e12:.2f} ps | "
+                     f"{case.delay * 1e12:.2f} ps | {_error(case, 'delay')} | {case.found.delay * 1e12:.2f} ps | "
+                     f"{_error(case, 'table_delay')} | {case.tree_transition * 1e12:.2f} ps | "
+                     f"{case.transition * 1e12:.2f} ps | {_error(case, 'transition')} |")
+    return "\n".join(lines) + "\n"
+
+
+def missing_section(result):
+    if not result.missing:
+        return "Every case has a value.\n"
+    lines = ["| case | reason |", "|---|---|"]
+    lines += [f"| {case.key} | {case.reason or 'no value'} |" for case in result.missing]
+    return "\n".join(lines) + "\n"
+
+
+def net_report(result, command, timing=None):
+    """The Markdown report of a full net study and the command that ran it."""
+    commit, changed = anchors.revision()
+    tree_state = "The working tree had uncommitted changes." if changed else "The working tree had no uncommitted changes."
+    drivers = list(dict.fromkeys(case.driver for case in result.cases))
+    net_names = list(dict.fromkeys(case.net for case in result.cases))
+    slews = " and ".join(f"{value * 1e12:g}" for value in dict.fromkeys(case.slew for case in result.cases))
+    flagged = sorted({case.net for case in result.cases if case.sections < calculate.SECTIONS})
+    sections = [
+        "# Thevenin source into the full net\n",
+        f"This report was generated by `{command}` on commit {commit}. {tree_state}\n",
+        "Liberty-based timing replaces the driver with a Thevenin source fitted to the arc's NLDM tables at the "
+        "effective capacitance of the net. The source is a saturated ramp of duration TR behind a resistance Rd, and "
+        "the ramp starts t0 after the input's delay threshold. This study fits the source at the Ceff of the net's "
+        "three-section ladder, as `onloaddelay calc` does, and plays it into the full tree in ngspice. It compares the "
+        "driver pin's delay and 20% to 80% slew with those of the transistor driver on the same tree. The table delay "
+        "at Ceff, the figure that Liberty-based timing reports, is compared with the transistor driver as well.\n",
+        "An error is the Thevenin or table value less the transistor driver's. No bound is applied, so the study "
+        "reports the errors and gates nothing.\n",
+        "## How it was run\n",
+        "You can repeat the study from the project's root with the command above.\n",
+        "The transistor driver's pin delay and slew come from the runs of the reduction playback "
+        f"(`build/runs/{playback.STUDY}`), which are reused when unchanged. The fitted sources run in one deck for "
+        "each driver and net, which holds one copy of the tree, wire only, for each input slew and pin edge. Each "
+        "receiver's pin capacitance is a capacitor at its node. Each copy is driven by its own ramp behind its own Rd, "
+        "so the copies share one transient. The Thevenin pin delay is t0 plus the time from the start of the ramp to the "
+        f"pin's delay threshold. The time step is 1/{POINTS_PER_EDGE} of the faster of TR and the table transition at "
+        f"Ceff, and the run is repeated with 1/{POINTS_PER_EDGE} of the pin's transition where the step exceeds "
+        f"1/{LEAST_POINTS} of it. The window is TR and "
+        f"{playback.WINDOW_TIME_CONSTANTS} times the playback's bound of the slowest time constant, and it is doubled "
+        "until the pin and every receiver settle within 1% of the rail. The thresholds and the supply are those of "
+        "the library.\n",
+        "| item | value |",
+        "|---|---|",
+        f"| corner | {result.corner} |",
+        f"| library | `{_shown(result.library)}` |",
+        f"| drivers | {', '.join(drivers)} |",
+        f"| nets | {len(net_names)} verification nets |",
+        f"| input slews | {slews} ps |",
+        f"| cases | {len(result.cases)} |",
+        f"| cases without a value | {len(result.missing)} |",
+        f"| ngspice runs | {result.runs}, {result.driver_runs} of the transistor driver and {result.source_runs} of the sources |",
+    ]
+    if timing:
+        sections.append(f"| wall time | {timing['wall']:.1f} s, {timing['workers']} runs at a time on {timing['cores']} cores |")
+        sections.append(f"| ngspice CPU time | {timing['cpu']:.1f} s |")
+        sections.append(f"| runs reused from an earlier study | {result.reused} of {result.runs} |")
+    sections.append("")
+    if flagged:
+        sections.append(f"The three-section ladder was not positive on {', '.join(flagged)}, so the Ceff of those nets "
+                        "was found on a ladder of fewer sections, as the calculator would time them.\n")
+    sections += ["## Results\n",
+                 "The worst error of each driver over every net, input slew and pin edge, taken once in percent and once "
+                 "in ps.\n", net_summary(result), agreement(result)]
+    for driver in drivers:
+        sections += [f"### {driver}\n", net_cases_table(result, driver)]
+    sections += ["## Cases without a value\n", missing_section(result)]
+    return "\n".join(sections)
+
+
+def net_command(arguments, build=BUILD, text=COMMAND, stream=None):
+    """Run the full net study and write its report. Returns the exit status."""
+    stream = stream or sys.stdout
+    try:
+        if arguments.workers is not None and arguments.workers < 1:
+            raise TheveninError(f"--workers {arguments.workers} is not a positive count")
+        path, corner = net_library_path(arguments, build)
+        started, before = time.monotonic(), os.times()
+        result = net_study(path, corner, workers=arguments.workers, runs=Path(build) / "runs", stream=stream)
+        after = os.times()
+        timing = {"wall": time.monotonic() - started,
+                  "cpu": after.children_user + after.children_system - before.children_user - before.children_system,
+                  "workers": arguments.workers or jobs.cores(), "cores": jobs.cores()}
+        print(f"ran {len(result.cases)} cases in {result.runs} runs in {timing['wall']:.1f} s of wall time with "
+              f"{timing['workers']} runs at a time, {result.reused} runs reused", file=stream)
+        print(net_summary(result), file=stream)
+        for case in result.missing:
+            print(f"no value: {case.key}: {case.reason or 'no value'}", file=stream)
+        if arguments.report:
+            jobs.write_atomic(arguments.report, net_report(result, text, timing))
+            print(f"wrote {arguments.report}", file=stream, flush=True)
+    except ProjectError as error:
+        print(f"thevenin: {error}", file=sys.stderr)
+        return STOPPED
+    except KeyboardInterrupt:
+        print("thevenin: interrupted, queued runs cancelled and running ngspice ended", file=sys.stderr)
+        return INTERRUPTED
+    return MISSED if result.missing or not result.cases else PASSED
+
+
 # Command
 
 def add_arguments(parser):
@@ -395,6 +823,23 @@ def add_arguments(parser):
     parser.add_argument("--lib", default=None, help="Liberty file (default: build/lib/onloaddelay__CORNER.lib)")
     parser.add_argument("--workers", type=int, default=None, help="ngspice runs at a time (default: the cores this process may use)")
     parser.add_argument("--report", default=None, help="Markdown file for the report")
+    parser.add_argument("--net", action="store_true",
+                        help="play the source fitted at the ladder's Ceff into the full tree of every verification net, "
+                             "beside the transistor driver (default library: the committed sample at the nominal corner)")
+
+
+def net_library_path(arguments, build=BUILD):
+    """(Liberty file, corner or None) of a full net study: --lib if given, else the committed sample at the nominal
+    corner and the corner's file under build/lib at any other."""
+    corner = arguments.corner
+    if corner is not None and corner not in [entry.name for entry in spec.corners()]:
+        raise TheveninError(f"{spec.LIMITS_FILE}: no corner {corner}")
+    if arguments.lib:
+        return Path(arguments.lib), corner
+    corner = corner or spec.NOMINAL_CORNER
+    if corner == spec.NOMINAL_CORNER:
+        return nets.SAMPLE_LIBRARY, corner
+    return Path(build) / "lib" / f"{liberty.library_name(corner)}.lib", corner
 
 
 def library_path(arguments, build=BUILD):
@@ -410,6 +855,8 @@ def library_path(arguments, build=BUILD):
 
 def command(arguments, build=BUILD, text=COMMAND, stream=None):
     """Run the study and write its report. Returns the exit status."""
+    if getattr(arguments, "net", False):
+        return net_command(arguments, build, text, stream)
     stream = stream or sys.stdout
     try:
         if arguments.workers is not None and arguments.workers < 1:
@@ -443,7 +890,8 @@ def command(arguments, build=BUILD, text=COMMAND, stream=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Run each fitted Thevenin source into its capacitor in ngspice.")
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Run each fitted Thevenin source into its capacitor, or with "
+                                                               "--net into the full nets, in ngspice.")
     add_arguments(parser)
     argv = list(argv if argv is not None else sys.argv[1:])
     arguments = parser.parse_args(argv)

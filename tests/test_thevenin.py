@@ -1,14 +1,18 @@
-"""Thevenin playback into a capacitor"""
+"""Thevenin playback into a capacitor and the full net"""
 
 import math
+from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
-from onloaddelay import calculate, ceff, cells, characterise, cli, jobs, kit, liberty, spec, spice, thevenin
+from onloaddelay import calculate, ceff, cells, characterise, cli, jobs, kit, liberty, nets, playback, spec, spice, thevenin
+from onloaddelay.benches import driver_pin
 from onloaddelay.table import Table
 
 CORNER = spec.NOMINAL_CORNER
 CELL = "onloaddelay__inv_lvt_4"
+NET = "short_01"
 SLEWS = (5e-12, 20e-12, 80e-12, 320e-12)
 LOADS = (1e-15, 4e-15, 16e-15)
 
@@ -290,3 +294,213 @@ def test_every_point_within_its_bound(tmp_path):
     assert not result.no_ramps, f"{len(result.no_ramps)} points had no ramp"
     assert len(result.points) == expected
     assert not result.misses, f"{len(result.misses)} of {len(result.points)} points miss their bound"
+
+
+# full net: synthetic logs
+
+def net_log(count=4, drop=None, change=None, extra=(), tail=("finished",)):
+    """A log as the net deck prints it, with one line dropped or changed by its first words."""
+    lines = ["ngspice banner"]
+    lines += [f"case {at} {40 + at}.5E-12 {60 + at}.25E-12" for at in range(count)]
+    lines.append("window 4.56034E-10 4.17584E-13 1")
+    if drop:
+        lines = [line for line in lines if not line.startswith(drop)]
+    if change:
+        start, replacement = change
+        lines = [replacement if line.startswith(start) else line for line in lines]
+    return "\n".join([*lines, *extra, *tail]) + "\n"
+
+
+def test_net_parse_reads_every_case():
+    print("a log of four cases and the window")
+    found = thevenin.parse_net(net_log(), 4)
+    assert list(found) == ["0", "1", "2", "3", "window"]
+    assert found["3"] == pytest.approx([43.5e-12, 63.25e-12], rel=1e-12, abs=0)
+    assert found["window"] == pytest.approx([4.56034e-10, 4.17584e-13, 1], rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("drop", ["case 0 ", "case 3 ", "window "])
+def test_net_parse_fails_on_a_missing_line(drop):
+    print(f"log without '{drop.strip()}'")
+    with pytest.raises(thevenin.TheveninError, match="missing"):
+        thevenin.parse_net(net_log(drop=drop), 4)
+
+
+@pytest.mark.parametrize("start, replacement, message", [
+    ("case 1 ", "case 1 4.1E-11", "expected 4 words"),
+    ("case 1 ", "case 1 4.1E-11 6.1E-11 8.1E-11", "expected 4 words"),
+    ("case 1 ", "case 1 4.1E-11 garbled", "unreadable"),
+    ("case 1 ", "case 1 4.1E-11 nan", "expected 2 values"),
+    ("case 1 ", "case x 4.1E-11 6.1E-11", "not a point index"),
+    ("case 1 ", "case 4 4.1E-11 6.1E-11", "not a point index"),
+    ("case 1 ", "case 1 -4.1E-11 6.1E-11", "not positive"),
+    ("window ", "window 4.5E-10 4.1E-13", "expected 4 words"),
+    ("window ", "window 4.5E-10 garbled 1", "unreadable"),
+])
+def test_net_parse_fails_on_a_garbled_line(start, replacement, message):
+    print(f"log with '{replacement}'")
+    with pytest.raises((thevenin.TheveninError, characterise.CharacteriseError), match=message):
+        thevenin.parse_net(net_log(change=(start, replacement)), 4)
+
+
+@pytest.mark.parametrize("extra, message", [
+    (("case 2 4.25E-11 6.2E-11",), "case 2 twice"),
+    (("window 9.1E-10 4.1E-13 2",), "window twice"),
+])
+def test_net_parse_fails_on_a_duplicated_line(extra, message):
+    print(f"log with '{extra[0]}' added")
+    with pytest.raises(thevenin.TheveninError, match=message):
+        thevenin.parse_net(net_log(extra=extra), 4)
+
+
+@pytest.mark.parametrize("tail, message", [
+    ((), "did not finish"),
+    (("arrival_2 failed!", "finished"), "measure failed"),
+    (("unsettled", "finished"), "did not settle"),
+])
+def test_net_parse_fails_on_an_unfinished_run(tail, message):
+    print(f"log ending {tail}")
+    with pytest.raises((thevenin.TheveninError, characterise.CharacteriseError), match=message):
+        thevenin.parse_net(net_log(tail=tail), 4)
+
+
+# full net: deck
+
+def net_cases(name=NET, driver=CELL, slews=playback.SLEWS):
+    library = calculate.read_library(nets.SAMPLE_LIBRARY)
+    cell = cells.cell(driver)
+    tree = driver_pin.with_driver(nets.read_spef((nets.FOLDER / f"{name}.spef").read_text()), cell)
+    pin_capacitance = nets.pin_capacitances(library.path, tree)
+    return library, tree, pin_capacitance, thevenin.fit_net(library, cell, tree, pin_capacitance, slews)
+
+
+def test_net_deck_holds_one_tree_copy_for_each_case():
+    library, tree, pin_capacitance, cases = net_cases("short_02")
+    deck = thevenin.net_deck(library, tree, pin_capacitance, cases)
+    lines = deck.splitlines()
+    print(lines[0])
+    assert lines[0] == f"* thevenin sources of {CELL} into net short_02 at {CORNER}"
+    assert len(cases) == len(playback.SLEWS) * 2
+    assert deck.count(f".subckt {tree.name} ") == 1
+    assert sum(line.startswith("xtree") for line in lines) == len(cases)
+
+    # check each case's source, tree copy and receivers
+    for at, case in enumerate(cases):
+        source = case.found.source
+        print(f"case {at}: {case.key}, Rd {source.rd:.1f} ohm, TR {source.ramp * 1e12:.2f} ps, t0 {source.start * 1e12:.2f} ps")
+        initial, final = ("0", "1.8") if case.edge == "rise" else ("1.8", "0")
+        assert f"vsource{at} source{at} 0 pulse({initial} {final} 1e-11 {source.ramp:.9g} {source.ramp:.9g} 1 2)" in lines
+        assert f"rdrive{at} source{at} case{at}_pin {source.rd:.9g}" in lines
+        assert f"t0 {source.start:.9g} s" in deck
+        ports = " ".join(f"case{at}_{receiver.instance}" for receiver in tree.receivers)
+        assert f"xtree{at} case{at}_pin {ports} {tree.name}" in lines
+        for receiver in tree.receivers:
+            value = pin_capacitance[receiver.cell, receiver.pin]
+            assert f"ccase{at}_{receiver.instance} case{at}_{receiver.instance} 0 {value:.9g}" in lines
+        assert f"targ v(case{at}_pin) val=0.9 {case.edge}=1" in deck
+        assert f"echo case {at} $&arrival_{at} $&transition_{at}" in deck
+    assert ".include" not in deck and ".lib" not in deck
+
+
+def test_net_deck_refuses_a_case_without_a_source():
+    library, tree, pin_capacitance, cases = net_cases()
+    failed = thevenin.NetCase(CELL, tree.name, 40e-12, "rise", 3, reason="no Ceff: (reason)")
+    print("a deck of a fitted case and one without a Ceff")
+    with pytest.raises(thevenin.TheveninError, match="fitted source"):
+        thevenin.net_deck(library, tree, pin_capacitance, [cases[0], failed])
+
+
+def test_net_window_covers_a_fitted_rd_above_the_rough_drive():
+    _, tree, pin_capacitance, _ = net_cases()
+    rough = nets.ROUGH_DRIVE_OHMS[CELL]
+    base = playback.time_constant(tree, pin_capacitance, CELL)
+    total = math.fsum(nets.loaded_capacitances(tree, pin_capacitance))
+    print(f"bound {base * 1e12:.2f} ps at the rough {rough:g} ohm")
+    assert thevenin.net_time_constant(tree, pin_capacitance, CELL, rough / 2) == base
+    assert thevenin.net_time_constant(tree, pin_capacitance, CELL, rough + 1000.0) == pytest.approx(base + 1000.0 * total,
+                                                                                                    rel=1e-12, abs=0)
+
+
+# full net: report and command line
+
+def net_case(net="long_04", slew=40e-12, edge="fall", delay=60e-12, table_delay=58e-12, arrival=48e-12, transition=250e-12,
+             tree_delay=57e-12, tree_transition=150e-12):
+    fitted = ceff.Thevenin(50e-15, 640.0, 40e-12, delay - arrival, table_delay, 50e-12, False)
+    found = ceff.Ceff(50e-15, table_delay, 50e-12, fitted, ())
+    return thevenin.NetCase(CELL, net, slew, edge, 3, found, "", tree_delay, tree_transition, arrival, transition)
+
+
+def test_net_case_errors_by_hand():
+    case = net_case()
+    print(f"{case.key}: Thevenin {case.delay * 1e12:.2f} ps, table {case.found.delay * 1e12:.2f} ps, "
+          f"transistor {case.tree_delay * 1e12:.2f} ps")
+    assert case.complete
+    assert case.delay == pytest.approx(60e-12, rel=1e-12, abs=0)
+    assert case.error("delay") == pytest.approx(3e-12, rel=1e-9, abs=0)
+    assert case.percent("table_delay") == pytest.approx(100 / 57, rel=1e-9, abs=0)
+    assert case.percent("transition") == pytest.approx(100 * 100 / 150, rel=1e-9, abs=0)
+
+
+def test_net_worst_in_percent_and_in_time():
+    small = net_case(net="short_01", delay=11e-12, arrival=9e-12, tree_delay=10e-12)
+    large = net_case(net="long_04", delay=210e-12, arrival=150e-12, tree_delay=200e-12)
+    for order in ([small, large], [large, small]):
+        print(f"order {[case.net for case in order]}")
+        assert thevenin.worst_net(order, "delay").net == "short_01"
+        assert thevenin.worst_net(order, "delay", "time").net == "long_04"
+    with pytest.raises(thevenin.TheveninError, match="no complete case"):
+        thevenin.worst_net([replace(small, reason="no Ceff: (reason)")], "delay")
+
+
+def test_net_report_lists_a_case_without_a_value(monkeypatch):
+    monkeypatch.setattr(thevenin.anchors, "revision", lambda: ("abc1234", False))
+    good = net_case()
+    failed = thevenin.NetCase(CELL, "long_04", 250e-12, "rise", 3, reason="no Ceff: (reason)", tree_delay=270e-12,
+                              tree_transition=800e-12)
+    result = thevenin.NetStudy(CORNER, nets.SAMPLE_LIBRARY, (good, failed), 1, 1, 1)
+    text = thevenin.net_report(result, "onloaddelay thevenin --net --report reports/thevenin_net.md")
+    print(text)
+    assert text.splitlines()[2] == ("This report was generated by `onloaddelay thevenin --net --report reports/thevenin_net.md` "
+                                    "on commit abc1234. The working tree had no uncommitted changes.")
+    assert "| library | `lib/onloaddelay__tt_025C_1v80.lib` |" in text
+    assert "| cases without a value | 1 |" in text
+    assert f"| {CELL} | Thevenin delay | +5.26% (+3.00 ps) | long_04, 40 ps, pin fall |" in text
+    assert f"| {CELL}/long_04/250ps/rise | no Ceff: (reason) |" in text
+    assert "| long_04 | 250 ps | rise | no value | 270.00 ps |" in text
+    assert "lies within 2.00 ps (3.45%) of the table delay at Ceff" in text and "is that of the table delay" not in text
+    assert result.missing == (failed,)
+
+
+def test_net_command_line_holds_the_flag():
+    arguments = cli.parser().parse_args(["thevenin", "--net", "--workers", "4", "--report", "reports/thevenin_net.md"])
+    print(cli.thevenin_line(arguments))
+    assert cli.thevenin_line(arguments) == "onloaddelay thevenin --net --workers 4 --report reports/thevenin_net.md"
+    assert thevenin.net_library_path(arguments) == (nets.SAMPLE_LIBRARY, CORNER)
+    arguments = cli.parser().parse_args(["--build", "/tmp/b", "thevenin", "--net", "--corner", "ss_n40C_1v60"])
+    assert thevenin.net_library_path(arguments, "/tmp/b") == (Path("/tmp/b/lib/onloaddelay__ss_n40C_1v60.lib"), "ss_n40C_1v60")
+    arguments = cli.parser().parse_args(["thevenin", "--net", "--lib", "other.lib"])
+    assert thevenin.net_library_path(arguments) == (Path("other.lib"), None)
+
+
+def test_net_unknown_corner_is_one_line(capsys):
+    status = cli.main(["thevenin", "--net", "--corner", "tt_999C_9v99"])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == thevenin.STOPPED and "no corner tt_999C_9v99" in error
+
+
+# full net: a short net in ngspice
+
+@pytest.mark.spice
+def test_short_net_gives_the_table_delay_at_ceff_back(tmp_path):
+    # On a net this short the tree acts as its Ceff, so the source must give back the delay it was fitted to.
+    library, tree, pin_capacitance, cases = net_cases(NET, CELL, (40e-12,))
+    print(f"{CELL} into {tree.name} at 40 ps, {len(cases)} cases")
+    values = thevenin.parse_net(spice.run(thevenin.net_deck(library, tree, pin_capacitance, cases), tmp_path, NET), len(cases))
+    for at, case in enumerate(cases):
+        delay = case.found.source.start + values[str(at)][0]
+        error = delay - case.found.delay
+        print(f"{case.key}: Ceff {case.found.capacitance * 1e15:.3f} fF, Thevenin on the tree {delay * 1e12:.4f} ps, "
+              f"table {case.found.delay * 1e12:.4f} ps, error {error * 1e12:+.4f} ps, "
+              f"slew {values[str(at)][1] * 1e12:.3f} ps against {case.found.transition * 1e12:.3f} ps")
+        assert abs(error) <= spec.thevenin_bound(case.found.delay)
