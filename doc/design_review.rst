@@ -203,9 +203,10 @@ these rows the covering test is the planned test of that part.
      - Playback is done between indices and into the full net.
      - ``onloaddelay thevenin`` and ``tests/test_thevenin.py`` play the source
        into a capacitor at every cell centre of each arc and edge of the CI
-       sample at tt_025C_1v80.
-     - Fixed into a capacitor. The playback into the full net is not built
-       yet, on the pending list.
+       sample at tt_025C_1v80, and ``onloaddelay thevenin --net`` plays the
+       source fitted at the ladder's Ceff into the full tree of every
+       verification net beside the transistor driver (a report).
+     - Fixed.
    * - LM4
      - The plan gave no outcome where no TR of zero or more reproduces the
        table transition.
@@ -364,8 +365,10 @@ these rows the covering test is the planned test of that part.
        ``driver_pin_buf`` benches of the sign-off configuration, which
        hold the pin delay and slew within 5% or 2 ps of the transistor
        driver on the full tree at every corner.
-     - Fixed for the pin. The Thevenin playback into the full net waits for the
-       Ceff solver and is on the pending list.
+     - Fixed for the pin. The Thevenin source fitted at the ladder's Ceff, played
+       into the full net at tt_025C_1v80 (``reports/thevenin_net.md``), misses
+       the transistor driver's pin slew by up to +101% and its delay by up to
+       +6.7%, so the Thevenin slew is reported and never used.
    * - R5
      - CI and the full run sample only tt_025C_1v80, so 17 of the 18 Liberty
        files carry no ``ocv_sigma`` tables. OpenSTA applies no cell variation

@@ -47,7 +47,7 @@ The `onloaddelay` command takes these subcommands:
 | `onloaddelay gridstudy` | simulates every interval midpoint and cell centre and compares them with the bilinear lookup of the tables |
 | `onloaddelay nets` | writes the verification nets as SPEF and SPICE into `build/nets/` |
 | `onloaddelay playback` | drives the full tree and its reductions with each CI driver in ngspice (`--report FILE` writes the report) |
-| `onloaddelay thevenin` | plays the Thevenin source of every arc and edge into a capacitor between the grid indices in ngspice (`--corner`, `--report FILE`) |
+| `onloaddelay thevenin` | plays the Thevenin source of every arc and edge into a capacitor between the grid indices in ngspice (`--corner`, `--report FILE`), or with `--net` the source fitted at each verification net's Ceff into the full tree beside the transistor driver |
 | `onloaddelay calc --lib LIB --spef SPEF --driver CELL --slew 40ps [--csv FILE]` | the driver pin's delay and slew for a rising and a falling input |
 | `make bench` | times the NLDM deck of each cell, one run at a time, and the reduction of each verification net against its ngspice run |
 
@@ -256,6 +256,13 @@ The worst case is inv_lvt_4 rising from a 200 ps input on the 3 mm met1 line at 
 
 The Thevenin source into a capacitor, from `onloaddelay thevenin --report reports/thevenin_playback.md` at commit 5f830fa: 2340 points at the cell centres of every arc and edge of the five cells at tt_025C_1v80, every one with a ramp of zero or more, and the worst within 0.005 of its bound of 1% or 0.2 ps.
 
+The same source, fitted at the ladder's Ceff of each verification net, into the full tree beside the transistor driver, from `onloaddelay thevenin --net --workers 4 --report reports/thevenin_net.md` at commit 3e29da0 (96 cases at tt_025C_1v80, 40 and 250 ps inputs). Its pin delay lies within 0.38 ps of the table delay at Ceff in every case, so the delay error of Liberty-based timing is that of the table delay. Its slew is the reason the calculator takes the slew from the stage model:
+
+| driver | worst delay error | worst slew error |
+|---|---|---|
+| inv_lvt_4 | +6.69% (long_03, 250 ps, pin rise) | +101.0% (long_04, 40 ps, pin fall) |
+| buf_hvt_16 | +5.44% (long_05, 40 ps, pin rise) | +44.3% (long_04, 40 ps, pin rise) |
+
 The calculator takes 0.13 to 0.56 s a net on one core, most of it in the stage integration, which is 0.2 to 1.3 times one ngspice run of the same net with the transistor driver (`make bench` at commit f7d8f80, run while a signoff run took the other cores, so the times are rough). It is not yet faster than ngspice on these nets.
 
 ## Budget
@@ -287,5 +294,5 @@ The measured steps took 2781 s (46 minutes). That is within the 60 minutes CI al
 | `lib/` | the committed Liberty sample, the CI build of tt_025C_1v80 |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with `tests/cases/` for inputs the project writes |
-| `reports/` | the grid study, the anchor gap study, the reduction playback and the Thevenin playback |
+| `reports/` | the grid study, the anchor gap study, the reduction playback and the two Thevenin playbacks |
 | `doc/` | the design review table |
