@@ -786,34 +786,30 @@ def net_report(result, command, timing=None):
     return "\n".join(sections)
 
 
-def net_command(arguments, build=BUILD, text=COMMAND, stream=None):
+def net_command(arguments, build, text, stream):
     """Run the full net study and write its report. Returns the exit status."""
-    stream = stream or sys.stdout
-    try:
-        if arguments.workers is not None and arguments.workers < 1:
-            raise TheveninError(f"--workers {arguments.workers} is not a positive count")
-        path, corner = net_library_path(arguments, build)
-        started, before = time.monotonic(), os.times()
-        result = net_study(path, corner, workers=arguments.workers, runs=Path(build) / "runs", stream=stream)
-        after = os.times()
-        timing = {"wall": time.monotonic() - started,
-                  "cpu": after.children_user + after.children_system - before.children_user - before.children_system,
-                  "workers": arguments.workers or jobs.cores(), "cores": jobs.cores()}
-        print(f"ran {len(result.cases)} cases in {result.runs} runs in {timing['wall']:.1f} s of wall time with "
-              f"{timing['workers']} runs at a time, {result.reused} runs reused", file=stream)
-        print(net_summary(result), file=stream)
-        for case in result.missing:
-            print(f"no value: {case.key}: {case.reason or 'no value'}", file=stream)
-        if arguments.report:
-            jobs.write_atomic(arguments.report, net_report(result, text, timing))
-            print(f"wrote {arguments.report}", file=stream, flush=True)
-    except ProjectError as error:
-        print(f"thevenin: {error}", file=sys.stderr)
-        return STOPPED
-    except KeyboardInterrupt:
-        print("thevenin: interrupted, queued runs cancelled and running ngspice ended", file=sys.stderr)
-        return INTERRUPTED
+    path, corner = net_library_path(arguments, build)
+    result, timing = timed(lambda: net_study(path, corner, workers=arguments.workers, runs=Path(build) / "runs", stream=stream),
+                           arguments.workers)
+    print(f"ran {len(result.cases)} cases in {result.runs} runs in {timing['wall']:.1f} s of wall time with "
+          f"{timing['workers']} runs at a time, {result.reused} runs reused", file=stream)
+    print(net_summary(result), file=stream)
+    for case in result.missing:
+        print(f"no value: {case.key}: {case.reason or 'no value'}", file=stream)
+    if arguments.report:
+        jobs.write_atomic(arguments.report, net_report(result, text, timing))
+        print(f"wrote {arguments.report}", file=stream, flush=True)
     return MISSED if result.missing or not result.cases else PASSED
+
+
+def timed(run, workers):
+    """(what run returns, wall and ngspice CPU time of it with the worker count)."""
+    started, before = time.monotonic(), os.times()
+    result = run()
+    after = os.times()
+    return result, {"wall": time.monotonic() - started,
+                    "cpu": after.children_user + after.children_system - before.children_user - before.children_system,
+                    "workers": workers or jobs.cores(), "cores": jobs.cores()}
 
 
 # Command
@@ -828,20 +824,6 @@ def add_arguments(parser):
                              "beside the transistor driver (default library: the committed sample at the nominal corner)")
 
 
-def net_library_path(arguments, build=BUILD):
-    """(Liberty file, corner or None) of a full net study: --lib if given, else the committed sample at the nominal
-    corner and the corner's file under build/lib at any other."""
-    corner = arguments.corner
-    if corner is not None and corner not in [entry.name for entry in spec.corners()]:
-        raise TheveninError(f"{spec.LIMITS_FILE}: no corner {corner}")
-    if arguments.lib:
-        return Path(arguments.lib), corner
-    corner = corner or spec.NOMINAL_CORNER
-    if corner == spec.NOMINAL_CORNER:
-        return nets.SAMPLE_LIBRARY, corner
-    return Path(build) / "lib" / f"{liberty.library_name(corner)}.lib", corner
-
-
 def library_path(arguments, build=BUILD):
     """(Liberty file, corner or None) of the arguments; the corner's file under build/lib unless --lib names one."""
     corner = arguments.corner
@@ -853,39 +835,48 @@ def library_path(arguments, build=BUILD):
     return Path(build) / "lib" / f"{liberty.library_name(corner)}.lib", corner
 
 
+def net_library_path(arguments, build=BUILD):
+    """(Liberty file, corner or None) of a full net study: as library_path, but the committed sample at the nominal
+    corner where --lib is not given."""
+    path, corner = library_path(arguments, build)
+    if not arguments.lib and corner == spec.NOMINAL_CORNER:
+        return nets.SAMPLE_LIBRARY, corner
+    return path, corner
+
+
 def command(arguments, build=BUILD, text=COMMAND, stream=None):
-    """Run the study and write its report. Returns the exit status."""
-    if getattr(arguments, "net", False):
-        return net_command(arguments, build, text, stream)
+    """Run the study, or with --net the full net study, and write its report. Returns the exit status."""
     stream = stream or sys.stdout
     try:
         if arguments.workers is not None and arguments.workers < 1:
             raise TheveninError(f"--workers {arguments.workers} is not a positive count")
-        path, corner = library_path(arguments, build)
-        started, before = time.monotonic(), os.times()
-        result = study(path, corner, arguments.workers, Path(build) / "runs", stream)
-        after = os.times()
-        timing = {"wall": time.monotonic() - started,
-                  "cpu": after.children_user + after.children_system - before.children_user - before.children_system,
-                  "workers": arguments.workers or jobs.cores(), "cores": jobs.cores(),
-                  "reused": sum(outcome.reused for outcome in result.outcomes)}
-        print(f"ran {len(result.points)} points in {len(result.outcomes)} runs in {timing['wall']:.1f} s of wall time "
-              f"with {timing['workers']} runs at a time, {timing['reused']} runs reused", file=stream)
-        for name, reason in result.left_out.items():
-            print(f"left out as listed in signoff/pending: {name}", file=stream)
-        print(worst_table(result), file=stream)
-        print(verdict(result), file=stream)
-        for found in result.no_ramps:
-            print(f"no ramp: {found.reason}", file=stream)
-        if arguments.report:
-            jobs.write_atomic(arguments.report, report(result, text, timing))
-            print(f"wrote {arguments.report}", file=stream, flush=True)
+        if getattr(arguments, "net", False):
+            return net_command(arguments, build, text, stream)
+        return capacitor_command(arguments, build, text, stream)
     except ProjectError as error:
         print(f"thevenin: {error}", file=sys.stderr)
         return STOPPED
     except KeyboardInterrupt:
         print("thevenin: interrupted, queued runs cancelled and running ngspice ended", file=sys.stderr)
         return INTERRUPTED
+
+
+def capacitor_command(arguments, build, text, stream):
+    """Run the study into capacitors and write its report. Returns the exit status."""
+    path, corner = library_path(arguments, build)
+    result, timing = timed(lambda: study(path, corner, arguments.workers, Path(build) / "runs", stream), arguments.workers)
+    timing["reused"] = sum(outcome.reused for outcome in result.outcomes)
+    print(f"ran {len(result.points)} points in {len(result.outcomes)} runs in {timing['wall']:.1f} s of wall time "
+          f"with {timing['workers']} runs at a time, {timing['reused']} runs reused", file=stream)
+    for name in result.left_out:
+        print(f"left out as listed in signoff/pending: {name}", file=stream)
+    print(worst_table(result), file=stream)
+    print(verdict(result), file=stream)
+    for found in result.no_ramps:
+        print(f"no ramp: {found.reason}", file=stream)
+    if arguments.report:
+        jobs.write_atomic(arguments.report, report(result, text, timing))
+        print(f"wrote {arguments.report}", file=stream, flush=True)
     return MISSED if result.misses or result.no_ramps or not result.points else PASSED
 
 
