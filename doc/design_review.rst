@@ -20,7 +20,8 @@ the changed plan, which replaced the pi by a three-section ladder and the
 Thevenin source by a model of the driver's stages. G1 to G5 come from the third
 round, on the plan changed for receiver gates in the reference, the receivers'
 CCS capacitance, SPEF as extractors write it, a faster stepper and CCS driver
-tables, and were checked against a probe with the receivers as gates.
+tables, and were checked against a probe with the receivers as gates. V1 is
+the finding of that probe which started the third round.
 
 The characterisation path (cells, decks, Liberty writer and sign-off in CI) is
 built. It was then read and run with bad input of every kind, and the faults
@@ -462,6 +463,24 @@ these rows the covering test is the planned test of that part.
      - ``tests/test_ladder.py``: the poles are roots of D(s) + Rd s N(s), and
        the dominant pole slows as Rd rises.
      - Fixed.
+   * - V1
+     - With every receiver of a verification net as its own transistor
+       netlist, the calculator, which matched ngspice to 0.06 of the bound
+       with capacitor receivers, missed 10 of 96 driver-pin delays at
+       tt_025C_1v80 (worst +14.4%, medium_03, inv_lvt_4, 30 ps input, pin
+       falling) and 14 of 96 slews (worst -10.8%, short_01), because a
+       receiver's input capacitance changes over its edge and with its Miller
+       charge.
+     - serious
+     - The driver-pin benches run the receivers as gates, each output loaded
+       by four times its pin capacitance. The calculator steps the driver,
+       the net and every receiver's own stages together, on the whole tree or
+       on a reduction that keeps the pin and the sinks as node voltages.
+       Liberty carries each input pin's CCS receiver capacitance.
+     - The driver-pin benches with gates at every corner, and
+       ``tests/test_receiverstudy.py`` (the receiver model alone).
+     - Fixed. Worst pin delay 0.26 and slew 0.18 of the bound over both
+       drivers and all corners.
    * - G1
      - medium_03 with inv_lvt_4, 30 ps input, pin falling: 87.5 ps with the
        receivers as gates and 100.1 ps with capacitors of their pin
@@ -469,11 +488,14 @@ these rows the covering test is the planned test of that part.
        12.6 ps high, 1.44 of the 10% or 4 ps class bound.
      - serious
      - The notes' iteration takes every sink at its first receiver
-       capacitance. The pin-capacitance figure, which is OpenSTA's, goes to
-       the correlation study.
-     - Ceff row of the driver-pin benches with gates, on short_01 and
-       medium_03.
-     - Open, not built yet, and listed on the pending list.
+       capacitance (``receiver_capacitance1`` of the pin's edge at the sink's
+       slew). The pin-capacitance figure, which is OpenSTA's, goes to the
+       correlation study.
+     - Ceff row of the driver-pin benches with gates on every verification
+       net, short_01 and medium_03 among them.
+     - Fixed. The case measured 1.48 of the class bound with pin
+       capacitances and the worst Ceff share with first capacitances is 0.80
+       over both drivers and all corners.
    * - G2
      - With CCS driver tables, OpenSTA 3.1.0's ``ccs_ceff`` and ``prima``
        stop with error 1700 or 1720, because the kit header declares no
@@ -493,8 +515,10 @@ these rows the covering test is the planned test of that part.
        characterises kit receivers from the kit's netlists.
      - ``calc`` on a fixture net showing the flag or the characterised value
        at every sink, and a receiver cell named nokit failing.
-     - Open. ``--receiver-lib`` is built (E6), the receiver capacitance is
-       not, and the finding is listed on the pending list.
+     - Open. The flag is built and ``tests/test_fixture.py`` shows it at every
+       kit receiver of the fixture nets, and a receiver cell nokit fails by
+       name (``tests/test_calc_options.py``). ``onloaddelay receivers`` is
+       not built, and the finding stays on the pending list.
    * - G4
      - From the measured 2781 s, a twenty times faster calculator, a one-net
        fault row and the S2P bench bring CI back to about 2780 s before the
@@ -511,10 +535,15 @@ these rows the covering test is the planned test of that part.
        test isolated it.
      - serious
      - The stage model's share is cut to 2.5% and the receiver model gets
-       1.0%, held by ngspice with the gates against the gates replaced by
-       their two-part capacitance as charge-defined elements.
-     - The receiver-model study with gates.
-     - Open, not built yet, and listed on the pending list.
+       1.0%. The review proposed to hold it with charge-defined elements in
+       ngspice, but the receiver model that meets the bound is the receivers'
+       own stages, which ngspice cannot take as such an element. Both sides
+       are therefore driven by the same resistor from an ideal ramp: ngspice
+       with the gates, and the calculator with its receiver model.
+     - ``tests/test_receiverstudy.py``, every verification net at
+       tt_025C_1v80, two resistors, 30 and 200 ps, both edges, pin and sinks.
+     - Fixed. Worst 0.82 of the receiver share (sink slew of short_01 behind
+       600 ohm, 30 ps, rising, -1.00%).
    * - C1
      - Found while sizing the grids. An x16 hvt inverter (one nfet_01v8 and one
        pfet_01v8_hvt, ``m=16``) at ff_n40C_1v80 on a 12 x 18 geometric grid

@@ -12,7 +12,9 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 
-from . import ceff, cells, characterise, drive, jobs, kit, ladder, liberty, moments, nets, stages
+import numpy as np
+
+from . import ceff, cells, characterise, drive, jobs, kit, ladder, liberty, moments, nets, network, stages
 from .spef import SeveralNets, read_spef
 from .table import Table, TableError
 from .errors import ProjectError
@@ -24,6 +26,13 @@ SECTIONS = 3
 LOWER_ORDER = "lower-order ladder"
 COUPLING = "coupling grounded"
 EXTRAPOLATED = "extrapolated"
+PIN_CAPACITANCE_RECEIVER = "pin-capacitance receiver"
+# receiver models, best first
+STAGE_RECEIVER = "stage model"
+TWO_PART_RECEIVER = "receiver capacitance"
+PIN_RECEIVER = "pin capacitance"
+# volts past each rail, as a share of the supply, over which a two-part receiver keeps its end capacitance
+TWO_PART_MARGIN = 0.5
 COLUMNS = ("node", "edge", "driver_delay_ps", "driver_slew_ps", "ceff_pi_ff", "ceff_ladder_ff", "ceff_delay_ps",
            "ceff_slew_ps", "ceff_pi_passes", "ceff_ladder_passes", "flags")
 NOT_COMPUTED = ("elmore_ps", "s2p_ps", "arrival_ps", "slew_ps", "sigma_ps")
@@ -67,6 +76,17 @@ class Row:
 
 
 @dataclass(frozen=True)
+class Sink:
+    """How the calculator models one receiver: its pin, the model's name and, for Ceff, its Liberty tables."""
+
+    pin: nets.Pin
+    kind: str
+    model: object = None
+    capacitance: float = 0.0
+    tables: dict = None
+
+
+@dataclass(frozen=True)
 class Result:
     net: str
     driver: str
@@ -74,6 +94,8 @@ class Result:
     slew: float
     load: ladder.Ladder
     rows: tuple
+    sinks: tuple = ()
+    stepped: object = None
 
 
 # Input slew
@@ -188,17 +210,53 @@ def driver_model(library, cell, folder=None):
     """The stage model of the driver, its tables checked against the library's corner and supply."""
     folder = stage_folder(library, folder)
     path = stages.stage_path(folder, cell)
-    if not path.is_file():
+    if not path.is_file() or not _drives(cell):
         raise CalculateError(missing_stages(library, cell, path))
-    try:
-        found = stages.read_stage_tables(folder, cell)
-    except stages.StageError as error:
-        raise CalculateError(str(error)) from None
+    found, model = stage_model(folder, cell)
     if found.corner != library.corner:
         raise CalculateError(f"{path} holds corner {found.corner}, but {library.path} is {library.corner}")
     if not math.isclose(found.vdd, library.vdd, rel_tol=1e-9, abs_tol=0.0):
         raise CalculateError(f"{path} is at {found.vdd:g} V, but {library.path} is at {library.vdd:g} V")
-    return drive.Model(found)
+    return model
+
+
+def _drives(cell):
+    """Whether the stage model may drive a net from cell: a cell unknown here is judged by its tables alone."""
+    try:
+        return stages.modelled(cells.cell(cell))
+    except ProjectError:
+        return True
+
+
+def stage_model(folder, cell, pin=None):
+    """(StageTables, drive.Model) of one arc of a cell: of pin, or of the only arc where pin is not given."""
+    path = stages.stage_path(folder, cell)
+    arcs = stage_arcs(folder, cell)
+    if pin is None:
+        if len(arcs) != 1:
+            raise CalculateError(f"{path}: holds the arcs of {', '.join(map(str, arcs))}; name the input")
+        return next(iter(arcs.values()))
+    if pin not in arcs:
+        raise CalculateError(f"{path}: no arc from {pin}")
+    return arcs[pin]
+
+
+def stage_arcs(folder, cell):
+    """{input pin: (StageTables, drive.Model)} of a cell's stage file, read once for each version of it."""
+    path = stages.stage_path(folder, cell)
+    try:
+        status = path.stat()
+    except OSError as error:
+        raise CalculateError(f"{path}: {error.strerror or error}") from None
+    return _stage_arcs(str(path.resolve()), status.st_mtime_ns, status.st_size, cell)
+
+
+@lru_cache(maxsize=32)
+def _stage_arcs(path, mtime_ns, size, cell):
+    try:
+        return {pin: (found, drive.Model(found)) for pin, found in stages.read_arcs(Path(path).parent, cell).items()}
+    except (stages.StageError, drive.DriveError) as error:
+        raise CalculateError(str(error)) from None
 
 
 def missing_stages(library, cell, path):
@@ -235,9 +293,9 @@ def check_driver(library, tree, cell, replace=False):
     return tree.driver.pin
 
 
-def net_flags(tree, load, cell, replace):
-    """The flags of every row of a net: its ladder, coupling, replaced driver and ports without a load."""
-    flags = [LOWER_ORDER] if load.flagged else []
+def net_flags(tree, cell, replace):
+    """The flags of every row of a net: coupling, replaced driver and ports without a load."""
+    flags = []
     if tree.coupling:
         flags.append(COUPLING)
     if replace and tree.driver.cell != cell:
@@ -246,11 +304,160 @@ def net_flags(tree, load, cell, replace):
     return flags
 
 
-def reduce(tree, pin_capacitance):
-    """(pi, three-section ladder) of the wire with every receiver's pin capacitance added once."""
-    loaded = nets.loaded_capacitances(tree, pin_capacitance)
+def reduce(tree, loaded):
+    """(pi, three-section ladder) of the wire with node capacitances loaded."""
     admittance = moments.admittance(tree.parents, tree.resistances, loaded, order=ORDER)
     return moments.pi_model(admittance), ladder.ladder(admittance, sections=SECTIONS)
+
+
+# Receivers
+
+@dataclass(frozen=True)
+class Units:
+    """The time and capacitance units of a Liberty file, as receiver_arrays takes them."""
+
+    seconds_per_time_unit: float
+    farads_per_capacitance_unit: float
+
+
+@lru_cache(maxsize=8)
+def _receiver_library(path, mtime_ns, size):
+    """({cell: group}, templates, group) of a Liberty file, its timing groups left out to read it fast."""
+    try:
+        group = parse_liberty(nets.without_groups(nets.read_text(path), path))
+    except LibertyParserError as error:
+        raise CalculateError(f"cannot parse {path}: {error}") from None
+    cells_of = {_text(cell.args[0]): cell for cell in group.get_groups("cell")}
+    return cells_of, liberty.table_templates(group), group
+
+
+def units(path, group):
+    """The Units of a parsed Liberty group, which must name both."""
+    time_unit, load_unit = group.get("time_unit"), group.get("capacitive_load_unit")
+    seconds = kit._magnitude(_text(time_unit), "s") if time_unit is not None else None
+    farads = None
+    if isinstance(load_unit, list) and len(load_unit) == 2 and isinstance(load_unit[0], (int, float)):
+        magnitude = kit._magnitude(_text(load_unit[1]), "f")
+        farads = None if magnitude is None else float(load_unit[0]) * magnitude
+    if seconds is None or farads is None:
+        raise CalculateError(f"{path}: time_unit {time_unit} or capacitive_load_unit {load_unit} is not a unit of "
+                             "time or capacitance, so its receiver_capacitance cannot be read")
+    return Units(seconds, farads)
+
+
+def receiver_tables(paths, cell, pin):
+    """The receiver_capacitance tables of a cell's pin in the first Liberty file that holds the cell, or None."""
+    for path in paths:
+        status = Path(path).stat()
+        cells_of, templates, group = _receiver_library(str(Path(path).resolve()), status.st_mtime_ns, status.st_size)
+        if cell in cells_of:
+            try:
+                found = [pin_group for pin_group in cells_of[cell].get_groups("pin")
+                         if pin_group.args and _text(pin_group.args[0]) == pin]
+                if found and not found[0].get_groups(liberty.RECEIVER_GROUP):
+                    return None
+                return liberty.receiver_arrays(cells_of[cell], pin, units(path, group), templates)
+            except liberty.LibertyError as error:
+                raise CalculateError(f"{path}: {error}") from None
+    return None
+
+
+def receiver_stages(library, folder, cell, pin):
+    """The drive.Model of a receiver cell's stages from pin, or None where the folder holds no stage tables of it."""
+    path = stages.stage_path(folder, cell)
+    if not path.is_file():
+        return None
+    if pin not in stage_arcs(folder, cell):
+        return None
+    found, model = stage_model(folder, cell, pin)
+    if found.corner != library.corner or not math.isclose(found.vdd, library.vdd, rel_tol=1e-9, abs_tol=0.0):
+        raise CalculateError(f"{path} holds {found.corner} at {found.vdd:g} V, but {library.path} is {library.corner} "
+                             f"at {library.vdd:g} V")
+    return model
+
+
+def sinks_of(library, tree, paths, folder, pin_capacitance):
+    """The Sink of every receiver that is a cell: its stages where the folder holds them, else its Liberty receiver
+    capacitance, else a capacitor of its pin capacitance."""
+    found = []
+    for receiver in tree.receivers:
+        if receiver.port:
+            continue
+        capacitance = pin_capacitance[receiver.cell, receiver.pin]
+        tables = receiver_tables(paths, receiver.cell, receiver.pin)
+        model = receiver_stages(library, folder, receiver.cell, receiver.pin)
+        if model is not None:
+            found.append(Sink(receiver, STAGE_RECEIVER, network.StageReceiver(model, cells.RECEIVER_LOAD * capacitance),
+                              capacitance, tables))
+        elif tables is not None:
+            found.append(Sink(receiver, TWO_PART_RECEIVER, None, capacitance, tables))
+        else:
+            found.append(Sink(receiver, PIN_RECEIVER, None, capacitance, None))
+    return found
+
+
+def first_capacitance(sink, edge, slew):
+    """The receiver's capacitance over the first part of an edge at the sink's slew, else its pin capacitance."""
+    if not sink.tables:
+        return sink.capacitance
+    slews, values = sink.tables[f"receiver_capacitance1_{edge}"]
+    return float(_lookup(slews, values, slew))
+
+
+def _lookup(slews, values, slew):
+    """Linear in the input transition, the end intervals extended past the table."""
+    at = min(max(int(np.searchsorted(slews, slew)) - 1, 0), len(slews) - 2) if len(slews) > 1 else 0
+    if len(slews) == 1:
+        return values[0]
+    return values[at] + (values[at + 1] - values[at]) * (slew - slews[at]) / (slews[at + 1] - slews[at])
+
+
+def two_part(sink, header, vdd, slews):
+    """The charge curves {edge: charges} of a Liberty receiver_capacitance model at the sink's slew of each edge."""
+    curves = {}
+    for edge in drive.EDGES:
+        first = float(_lookup(*sink.tables[f"receiver_capacitance1_{edge}"], slews[edge]))
+        second = float(_lookup(*sink.tables[f"receiver_capacitance2_{edge}"], slews[edge]))
+        threshold = header.thresholds(edge).input * vdd
+        volts = np.array([-TWO_PART_MARGIN * vdd, threshold, vdd * (1 + TWO_PART_MARGIN)])
+        if edge == "rise":
+            charges = np.where(volts <= threshold, first * volts, first * threshold + second * (volts - threshold))
+        else:
+            charges = np.where(volts >= threshold, -first * (vdd - volts),
+                               -first * (vdd - threshold) - second * (threshold - volts))
+        curves[edge] = (volts, charges)
+    return network.ChargeReceiver(curves)
+
+
+def load_network(tree, sinks, reduce=True):
+    """The network of the wire with every sink that has no model of its own as a capacitor at its node."""
+    loaded = list(tree.capacitances)
+    for receiver in tree.receivers:
+        if receiver.port:
+            loaded[tree.nodes.index(receiver.node)] += receiver.load or 0.0
+    modelled = []
+    for sink in sinks:
+        node = tree.nodes.index(sink.pin.node)
+        if sink.kind == PIN_RECEIVER:
+            loaded[node] += sink.capacitance
+        else:
+            modelled.append((sink, node))
+    build = network.reduced if reduce else network.full
+    try:
+        return build(tree, loaded, [node for _, node in modelled]), [sink for sink, _ in modelled]
+    except network.NetworkError as error:
+        raise CalculateError(str(error)) from None
+
+
+def first_load(tree, sinks, edge, slews):
+    """Node capacitances with every sink at its first receiver capacitance of the edge (a port at its *L load)."""
+    loaded = list(tree.capacitances)
+    for receiver in tree.receivers:
+        if receiver.port:
+            loaded[tree.nodes.index(receiver.node)] += receiver.load or 0.0
+    for sink in sinks:
+        loaded[tree.nodes.index(sink.pin.node)] += first_capacitance(sink, edge, slews.get(sink.pin.node, 0.0))
+    return loaded
 
 
 def timing_arc(library, cell, related, output, edge):
@@ -277,32 +484,63 @@ def effective(found_arc, slew, pi, load):
     return (*results, tuple(flags))
 
 
-def calculate(liberty_path, spef, driver_cell, slew, tables=None, net=None, receiver_libraries=(), replace_driver=False):
+def calculate(liberty_path, spef, driver_cell, slew, tables=None, net=None, receiver_libraries=(), replace_driver=False,
+              reduce=True):
     """The Result of the driver pin for a rising and a falling input.
 
     spef is a SPEF text or a nets.Tree, net the name of the net to time in a SPEF of several, and tables the folder
-    of the driver's stage tables. A receiver's pin capacitance comes from the first of the library and the
-    receiver_libraries that holds its cell. With replace_driver, driver_cell drives the net in place of the cell
-    that the SPEF names.
+    of the corner's stage tables. A receiver's pin data comes from the first of the library and the
+    receiver_libraries that holds its cell, and its stages, where it has them, from tables. With replace_driver,
+    driver_cell drives the net in place of the cell that the SPEF names. Without reduce, the whole tree is stepped.
     """
     library = read_library(liberty_path)
     tree = spef if isinstance(spef, nets.Tree) else read_spef(spef, net)
     pin = check_driver(library, tree, driver_cell, replace_driver)
-    pin_capacitance = nets.pin_capacitances([library.path, *receiver_libraries], tree)
+    paths = [library.path, *receiver_libraries]
+    pin_capacitance = nets.pin_capacitances(paths, tree)
     model = driver_model(library, driver_cell, tables)
+    folder = stage_folder(library, tables)
+    sinks = sinks_of(library, tree, paths, folder, pin_capacitance)
+    flags = net_flags(tree, driver_cell, replace_driver)
+    if any(sink.kind == PIN_RECEIVER for sink in sinks):
+        flags.append(PIN_CAPACITANCE_RECEIVER)
 
-    # reduce, then drive the ladder from the stages
-    pi, load = reduce(tree, pin_capacitance)
-    flags = net_flags(tree, load, driver_cell, replace_driver)
+    # step the driver into the net with its receivers, twice where a receiver's tables need the sinks' slews
+    load, modelled = load_network(tree, sinks, reduce)
+    slews = {sink.pin.node: {edge: slew for edge in drive.EDGES} for sink in sinks}
     rows = []
-    for input_edge, found in drive.both_edges(model, load, slew, library.header).items():
+    for input_edge in drive.EDGES:
+        found = _step(model, load, modelled, slews, slew, input_edge, library)
+        if any(sink.kind == TWO_PART_RECEIVER for sink in modelled):
+            for sink, sink_slew in zip(modelled, found.sink_slews):
+                slews[sink.pin.node][found.edge] = sink_slew
+            found = _step(model, load, modelled, slews, slew, input_edge, library)
+        for sink, sink_slew in zip(modelled, found.sink_slews):
+            slews[sink.pin.node][found.edge] = sink_slew
+
+        # the notes' Ceff with every sink at its first capacitance
+        pi, reduced = reduce_first(tree, sinks, found.edge, slews)
         found_arc = timing_arc(library, driver_cell, model.pin, pin, found.edge)
-        on_pi, on_ladder, failed = effective(found_arc, slew, pi, load)
+        on_pi, on_ladder, failed = effective(found_arc, slew, pi, reduced)
         outside = found.extrapolated or any(result.extrapolated for result in (on_pi, on_ladder) if result)
-        row_flags = (*flags, *((EXTRAPOLATED,) if outside else ()), *failed)
+        row_flags = (*flags, *((LOWER_ORDER,) if reduced.flagged else ()), *((EXTRAPOLATED,) if outside else ()), *failed)
         rows.append(Row(tree.driver.node, found.edge, input_edge, found.delay, found.slew, row_flags, on_pi, on_ladder))
     rows.sort(key=lambda row: drive.EDGES.index(row.edge))
-    return Result(tree.name, driver_cell, library.corner, slew, load, tuple(rows))
+    return Result(tree.name, driver_cell, library.corner, slew, reduced, tuple(rows), tuple(sinks), load)
+
+
+def reduce_first(tree, sinks, edge, slews):
+    """(pi, ladder) of the wire with every sink at its first receiver capacitance of the edge."""
+    return reduce(tree, first_load(tree, sinks, edge, {node: found[edge] for node, found in slews.items()}))
+
+
+def _step(model, load, modelled, slews, slew, input_edge, library):
+    receivers = [sink.model if sink.kind == STAGE_RECEIVER else
+                 two_part(sink, library.header, library.vdd, slews[sink.pin.node]) for sink in modelled]
+    try:
+        return network.integrate(model, load, receivers, slew, input_edge, library.header)
+    except (network.NetworkError, drive.DriveError) as error:
+        raise CalculateError(f"{model.cell} into {load.size} coordinates: {error}") from None
 
 
 # Output
@@ -325,10 +563,30 @@ def settled(result):
     return all(row.ceff_pi and row.ceff_ladder for row in result.rows)
 
 
+def stepped(result):
+    """What the driver was stepped into, as the table's first line names it."""
+    found = result.stepped
+    if found is None:
+        return "the net"
+    modelled = len(found.sinks)
+    kept = f", the pin and {modelled} sink{'' if modelled == 1 else 's'} kept" if found.reduced else ""
+    return f"a reduction of {found.size} coordinates{kept}" if found.reduced else f"the whole tree of {found.size} nodes"
+
+
+def receiver_lines(result):
+    """One line a receiver: the model the calculator took for it."""
+    names = {STAGE_RECEIVER: f"its stages, output loaded by {cells.RECEIVER_LOAD} times its pin capacitance",
+             TWO_PART_RECEIVER: "its Liberty receiver_capacitance, switched at the input threshold",
+             PIN_RECEIVER: f"its pin capacitance ({PIN_CAPACITANCE_RECEIVER})"}
+    return [f"receiver {sink.pin.node} ({sink.pin.cell} {sink.pin.pin}): {names[sink.kind]}" for sink in result.sinks]
+
+
 def table(result):
     """The printed table of a Result, with what it leaves out named."""
     lines = [f"net {result.net}, driver {result.driver}, corner {result.corner}, input slew {result.slew * 1e12:g} ps, "
-             f"timed on a ladder of {result.load.sections} section{'' if result.load.sections == 1 else 's'}",
+             f"stepped into {stepped(result)}; Ceff on a ladder of {result.load.sections} "
+             f"section{'' if result.load.sections == 1 else 's'} with each receiver at its first capacitance",
+             *receiver_lines(result),
              f"{'node':24} {'edge':5} " + " ".join(f"{name:>{len(name)}}" for name in COLUMNS[2:-1]) + "  flags"]
     for row in result.rows:
         found = cells_of(row)

@@ -44,6 +44,9 @@ WIDTH_STEP = 0.01
 CALIBRATION_STEPS = 40
 
 SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
+
+# a receiver's output load, in multiples of its input pin capacitance
+RECEIVER_LOAD = 4
 SIZES = (4, 8, 16)
 
 # cells that CI characterises at every corner, and whose Verilog models carry specify delays

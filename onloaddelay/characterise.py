@@ -29,10 +29,18 @@ POINTS_PER_EDGE = 20
 LEAST_STEP = 0.02e-12
 SETTLE_FRACTION = 0.01
 PIN_CAP_SLEW = 50e-12
+PIN_CAP_WINDOW = 4e-9
+# Settle each receiver half for 1 ns: its output load is only four pin capacitances, and against 4 ns no
+# receiver capacitance moved by more than 0.23% while the deck ran 30% to 40% faster.
+RECEIVER_WINDOW = 1e-9
+
+# Step the receiver's charge record by 0.05 V, which divides both supplies (1.80 V and 1.60 V) into whole steps.
+CHARGE_STEP = 0.05
+RECEIVER_TABLES = ("capacitance1_rise", "capacitance1_fall", "capacitance2_rise", "capacitance2_fall")
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
 
 # Raise this when a parser below changes what it returns, so finished runs are parsed again.
-PARSER_VERSION = 1
+PARSER_VERSION = 2
 
 
 class CharacteriseError(ProjectError):
@@ -186,14 +194,33 @@ def ramp_per_slew(header):
     return header.slew_derate_from_library / (rise.slew_upper - rise.slew_lower)
 
 
+def level_count(vdd):
+    """Steps of the charge record from rail to rail."""
+    count = round(vdd / CHARGE_STEP)
+    if count < 1 or not math.isclose(count * CHARGE_STEP, vdd, rel_tol=1e-9):
+        raise CharacteriseError(f"a supply of {vdd:g} V is not a whole number of {CHARGE_STEP:g} V steps")
+    return count
+
+
+def charge_volts(vdd):
+    """The input levels of the charge record, from ground to the supply."""
+    count = level_count(vdd)
+    return [vdd * k / count for k in range(count + 1)]
+
+
 def pin_cap_deck(cell, corner, grid, header, pin=None):
+    """Pin capacitance at one slew and light load, then the receiver runs at every slew of the grid."""
     pin = pin or cell.inputs[0]
     ramp = PIN_CAP_SLEW * ramp_per_slew(header)
-    window = 4e-9
+    window = PIN_CAP_WINDOW
     mapping = common(cell, corner, header, pin) | {
         "start": f"{START:g}", "ramp": f"{ramp:.6g}", "window": f"{window:g}", "load": f"{grid.loads[0]:.6g}",
         "step": f"{ramp / POINTS_PER_EDGE:.6g}", "middle": f"{START + ramp + window:.6g}",
         "stop": f"{START + 2 * (ramp + window):.6g}",
+        "load_factor": cells.RECEIVER_LOAD, "slews": " ".join(f"{value:.6g}" for value in grid.slews),
+        "ramp_per_slew": f"{ramp_per_slew(header):.9g}", "points_per_edge": POINTS_PER_EDGE, "least_step": f"{LEAST_STEP:g}",
+        "rise_threshold": f"{header.thresholds('rise').input:.9g}", "fall_threshold": f"{header.thresholds('fall').input:.9g}",
+        "level_count": level_count(corner.vdd), "receiver_window": f"{RECEIVER_WINDOW:g}",
     }
     return fill((DECKS / "pin_cap.sp").read_text(), mapping)
 
@@ -247,13 +274,40 @@ def parse_nldm(text, shape):
     return {f"{i} {j}": values for (i, j), values in sorted(points.items())}
 
 
-def parse_pin_cap(text):
+def parse_pin_cap(text, slew_count, volt_count):
+    """The whole-swing charges, the receiver load and, for each slew, the receiver's split charges, output ends
+    and charge records, as ngspice signs them."""
     check_finished(text)
     lines = [line.split() for line in text.splitlines() if line.startswith("capacitance ")]
     if len(lines) != 1:
         raise CharacteriseError("no capacitance line")
     rise, fall, first_end, second_end = read_numbers(lines[0][1:], 4, " ".join(lines[0]))
-    return {"rise_charge": rise, "fall_charge": fall, "first_end": first_end, "second_end": second_end}
+    loads = [line.split() for line in text.splitlines() if line.startswith("receiver_load ")]
+    if len(loads) != 1:
+        raise CharacteriseError("no single receiver_load line")
+    [load] = read_numbers(loads[0][1:], 1, " ".join(loads[0]))
+
+    # gather each slew's lines
+    rows = {"receiver": {}, "record_rise": {}, "record_fall": {}}
+    counts = {"receiver": 7, "record_rise": 1 + volt_count, "record_fall": 1 + volt_count}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0] in rows:
+            values = read_numbers(words[1:], counts[words[0]], line)
+            at = int(values[0])
+            if at in rows[words[0]]:
+                raise CharacteriseError(f"{words[0]} of slew {at} twice")
+            rows[words[0]][at] = values[1:]
+    for kind, found in rows.items():
+        missing, extra = sorted(set(range(slew_count)) - set(found)), sorted(set(found) - set(range(slew_count)))
+        if missing:
+            raise CharacteriseError(f"{kind} lines missing for {len(missing)} slews, first {missing[:3]}")
+        if extra:
+            raise CharacteriseError(f"{kind} line of slew {extra[0]}, beyond the {slew_count} slews of the grid")
+    return {"rise_charge": rise, "fall_charge": fall, "first_end": first_end, "second_end": second_end,
+            "receiver_load": load, "receiver": [rows["receiver"][at] for at in range(slew_count)],
+            "record_rise": [rows["record_rise"][at] for at in range(slew_count)],
+            "record_fall": [rows["record_fall"][at] for at in range(slew_count)]}
 
 
 def parse_leakage(text, count=2):
@@ -275,16 +329,17 @@ def make_jobs(cell, corner, grid, header):
         found += [
             jobs.Job("characterise", cell.name, corner.name, f"nldm_{pin}", nldm_deck(cell, corner, grid, header, pin),
                      partial(parse_nldm, shape=shape)),
-            jobs.Job("characterise", cell.name, corner.name, f"pin_cap_{pin}", pin_cap_deck(cell, corner, grid, header, pin), parse_pin_cap),
+            jobs.Job("characterise", cell.name, corner.name, f"pin_cap_{pin}", pin_cap_deck(cell, corner, grid, header, pin),
+                     partial(parse_pin_cap, slew_count=len(grid.slews), volt_count=len(charge_volts(corner.vdd)))),
         ]
     found.append(jobs.Job("characterise", cell.name, corner.name, "leakage", leakage_deck(cell, corner, grid, header),
                           partial(parse_leakage, count=2 ** len(cell.inputs))))
     return found
 
 
-def assemble(cell, corner, grid, values):
+def assemble(cell, corner, grid, values, header=None):
     """Liberty quantities of one cell and corner, in seconds, farads, joules and watts: ({pin: rows}, scalars)."""
-    vdd = corner.vdd
+    vdd, header = corner.vdd, header or kit.read_header()
     leakage = {}
     for at, (when, levels) in enumerate(states(cell)):
         entry = values["leakage"][str(at)]
@@ -292,7 +347,7 @@ def assemble(cell, corner, grid, values):
             raise CharacteriseError(f"output at {entry['output']:.3g} V in state {when}")
         leakage[when] = entry["power"]
 
-    arcs, capacitance = {}, {}
+    arcs, capacitance, receiver = {}, {}, {}
     for pin in cell.inputs:
         falling, sides = inverting(cell, pin), side_levels(cell, pin)
         cap = values[f"pin_cap_{pin}"]
@@ -305,6 +360,7 @@ def assemble(cell, corner, grid, values):
             raise CharacteriseError(f"pin capacitance run of {pin}: charge of the wrong sign "
                                     f"(rise {cap['rise_charge']:.4g} C, fall {cap['fall_charge']:.4g} C)")
         capacitance[pin] = {"rise": -cap["rise_charge"] / vdd, "fall": cap["fall_charge"] / vdd}
+        receiver[pin] = receiver_entry(cell, corner, grid, header, pin, cap, capacitance[pin])
 
         # leakage of the states reached after the input rises and after it falls
         after_rise = leakage[next(when for when, levels in states(cell) if levels == sides | {pin: 1})]
@@ -324,7 +380,125 @@ def assemble(cell, corner, grid, values):
             rows.append({"slew": slew, "load": load, "cell_rise": rise[0], "cell_fall": fall[0], "rise_transition": rise[1],
                          "fall_transition": fall[1], "rise_energy": rise[2], "fall_energy": fall[2]})
         arcs[pin] = rows
-    return arcs, {"capacitance": capacitance, "leakage": leakage}
+    return arcs, {"capacitance": capacitance, "leakage": leakage, "receiver": receiver}
+
+
+def receiver_entry(cell, corner, grid, header, pin, cap, capacitance):
+    """The stored receiver model of one pin from its pin capacitance run, in seconds, farads and coulombs."""
+    vdd, falling = corner.vdd, inverting(cell, pin)
+    where = f"receiver run of {pin}"
+    expected = cells.RECEIVER_LOAD * (capacitance["rise"] + capacitance["fall"]) / 2
+    if not math.isclose(cap["receiver_load"], expected, rel_tol=1e-4):
+        raise CharacteriseError(f"{where}: load {cap['receiver_load']:.4g} F, not {cells.RECEIVER_LOAD} times the pin "
+                                f"capacitance ({expected:.4g} F)")
+    rise_step, fall_step = header.thresholds("rise").input * vdd, (1 - header.thresholds("fall").input) * vdd
+    volts = charge_volts(vdd)
+    if len(cap["receiver"]) != len(grid.slews):
+        raise CharacteriseError(f"{where}: {len(cap['receiver'])} slews for a grid of {len(grid.slews)}")
+
+    tables = {name: [] for name in RECEIVER_TABLES}
+    charge_rise, charge_fall = [], []
+    for slew, row, record_rise, record_fall in zip(grid.slews, cap["receiver"], cap["record_rise"], cap["record_fall"]):
+        rise_first, rise_second, fall_first, fall_second, rise_end, fall_end = row
+        at = f"{where} at {slew * 1e12:.4g} ps"
+        if abs(rise_end - (0 if falling else vdd)) > SETTLE_FRACTION * vdd or abs(fall_end - (vdd if falling else 0)) > SETTLE_FRACTION * vdd:
+            raise CharacteriseError(f"{at} did not settle (output {rise_end:.4g} V and {fall_end:.4g} V)")
+
+        # The rising input's charges are negative and the falling input's positive, as in the pin capacitance run.
+        if max(rise_first, rise_second) >= 0 or min(fall_first, fall_second) <= 0:
+            raise CharacteriseError(f"{at}: charge of the wrong sign (rise {rise_first:.4g} C and {rise_second:.4g} C, "
+                                    f"fall {fall_first:.4g} C and {fall_second:.4g} C)")
+        tables["capacitance1_rise"].append(-rise_first / rise_step)
+        tables["capacitance2_rise"].append(-rise_second / (vdd - rise_step))
+        tables["capacitance1_fall"].append(fall_first / fall_step)
+        tables["capacitance2_fall"].append(fall_second / (vdd - fall_step))
+
+        # check the charge records
+        if len(record_rise) != len(volts) or len(record_fall) != len(volts):
+            raise CharacteriseError(f"{at}: charge records of {len(record_rise)} and {len(record_fall)} levels, not {len(volts)}")
+        if record_rise[0] != 0 or record_fall[-1] != 0 or max(record_rise[1:]) >= 0 or min(record_fall[:-1]) <= 0:
+            raise CharacteriseError(f"{at}: charge record of the wrong sign")
+        charge_rise.append([-value for value in record_rise])
+        charge_fall.append(list(record_fall))
+    return {"slews": list(grid.slews), "load": cap["receiver_load"], **tables, "volts": volts,
+            "charge_rise": charge_rise, "charge_fall": charge_fall}
+
+
+@dataclass(frozen=True, eq=False)
+class Receiver:
+    """The CCS receiver model of one input pin at one corner, in seconds, farads, volts and coulombs.
+
+    capacitance1 holds the charge into the pin from the start of the edge to the input's delay threshold over
+    that voltage step, capacitance2 the charge from there to the end of the settled half over the rest of the
+    swing, one entry a slew. charge_rise[i, k] is the charge into the pin from the start of a rising input at
+    slews[i] until the input reaches volts[k], and charge_fall[i, k] the charge out of the pin from the start of a
+    falling input until it falls to volts[k]; the last level of each edge is taken at the end of the ramp, so
+    the charge that still flows while the output settles is left out. load is the output load of the runs.
+    """
+
+    slews: np.ndarray
+    load: float
+    capacitance1_rise: np.ndarray
+    capacitance1_fall: np.ndarray
+    capacitance2_rise: np.ndarray
+    capacitance2_fall: np.ndarray
+    volts: np.ndarray
+    charge_rise: np.ndarray
+    charge_fall: np.ndarray
+
+
+def receiver_tables(scalars, cell_name, pin):
+    """The Receiver of one input pin from a cell's scalars (read_tables), after checking every table."""
+    where = f"{cell_name} pin {pin}"
+    entry = (scalars.get("receiver") or {}).get(pin)
+    if not isinstance(entry, dict):
+        raise CharacteriseError(f"{where}: no receiver tables")
+
+    def numbers(name, dimensions):
+        if name not in entry:
+            raise CharacteriseError(f"{where}: receiver table {name} is missing")
+        try:
+            found = np.array(entry[name], dtype=float)
+        except (TypeError, ValueError):
+            raise CharacteriseError(f"{where}: receiver table {name} holds something other than numbers") from None
+        if found.ndim != dimensions or found.size == 0:
+            raise CharacteriseError(f"{where}: receiver table {name} is not a {'list' if dimensions == 1 else 'table'} of numbers")
+        if not np.isfinite(found).all():
+            raise CharacteriseError(f"{where}: receiver table {name} holds a number that is not finite")
+        return found
+
+    # axes and load
+    slews, volts = numbers("slews", 1), numbers("volts", 1)
+    load = numbers("load", 0)
+    if (slews <= 0).any() or (np.diff(slews) <= 0).any():
+        raise CharacteriseError(f"{where}: receiver table slews does not rise from above zero")
+    if len(volts) < 2 or volts[0] != 0 or (np.diff(volts) <= 0).any():
+        raise CharacteriseError(f"{where}: receiver table volts does not rise from zero")
+    if load <= 0:
+        raise CharacteriseError(f"{where}: receiver table load is {float(load):.4g} F, not positive")
+
+    # capacitance tables, one entry a slew
+    tables = {}
+    for name in RECEIVER_TABLES:
+        found = numbers(name, 1)
+        if len(found) != len(slews):
+            raise CharacteriseError(f"{where}: receiver table {name} has {len(found)} entries for {len(slews)} slews")
+        if (found <= 0).any():
+            raise CharacteriseError(f"{where}: receiver table {name} holds a capacitance that is not positive")
+        tables[name] = found
+
+    # charge records, zero at the start of each edge
+    records = {}
+    for name, start in (("charge_rise", 0), ("charge_fall", -1)):
+        found = numbers(name, 2)
+        if found.shape != (len(slews), len(volts)):
+            raise CharacteriseError(f"{where}: receiver table {name} is {found.shape[0]} x {found.shape[1]}, "
+                                    f"not {len(slews)} slews x {len(volts)} volts")
+        rest = np.delete(found, start, axis=1)
+        if (found[:, start] != 0).any() or (rest <= 0).any():
+            raise CharacteriseError(f"{where}: receiver table {name} is not zero at the start of the edge and positive after it")
+        records[name] = found
+    return Receiver(slews, float(load), volts=volts, **tables, **records)
 
 
 def grid_arrays(name, grid, rows, quantities=QUANTITIES):
@@ -389,7 +563,7 @@ def characterise(names, corner_names, workers=None, tables=None, runs=None):
         if not errors:
             values = {job.name: by_job[name, corner_name, job.name].values for job in found}
             try:
-                arcs, scalars = assemble(cell, corner, all_grids[name], values)
+                arcs, scalars = assemble(cell, corner, all_grids[name], values, header)
                 write_tables(folder, name, arcs, scalars)
             except CharacteriseError as error:
                 errors.append(str(error))

@@ -58,7 +58,7 @@ def characterise_all(names, corners, workers=None, folder=BUILD, stream=None):
     started = time.monotonic()
     stage_failures, unmodelled = stages.build_stage_tables(names, corners, workers, folder / "tables", folder / "runs", stream)
     stages.merge_failures(failures, stage_failures)
-    print(f"built the stage tables of {len(names) - len(unmodelled)} cells at {len(corners)} corners in "
+    print(f"built the stage tables of {len(names)} cells at {len(corners)} corners in "
           f"{time.monotonic() - started:.0f} s", file=stream, flush=True)
     for name, why in unmodelled.items():
         print(f"no ccsn groups for {name}: {why}", file=stream, flush=True)
@@ -110,7 +110,8 @@ NET_COLUMNS = ("net", "driver", "edge", "driver_delay_ps", "driver_slew_ps", "ce
 
 
 def net_table(corner, folder=BUILD, slew=40e-12, stream=None):
-    """Time every example net of tests/cases/nets with its own driver, and print the driver pin's rows.
+    """Time every example net of tests/cases/nets with its own driver, and print the driver pin's rows and the
+    receiver model of each sink.
 
     The columns carry the names of calc's CSV, with the net, its driver and the calculator's time added.
     """
@@ -130,6 +131,8 @@ def net_table(corner, folder=BUILD, slew=40e-12, stream=None):
                              found["ceff_ladder_ff"] or "-", found["ceff_delay_ps"] or "-", f"{milliseconds:.0f}")
             print(" ".join(f"{value:{'<' if at < 3 else '>'}{width}}" for at, (value, width) in enumerate(zip(cells_printed, widths)))
                   + f"  {found['flags'] or '-'}", file=stream)
+        for line in calculate.receiver_lines(result):
+            print(f"  {line}", file=stream)
     print(f"input slew {slew * 1e12:g} ps; edge is the driver pin's; sink rows are not computed yet", file=stream, flush=True)
 
 

@@ -177,10 +177,14 @@ def run_one(job, runs=None):
 
 
 def excerpt(job, runs=None, lines=12):
-    log = job.folder(runs) / f"{job.name}.log"
+    """The last lines of a run's output, then of ngspice's messages where it gave any."""
+    log, notes = job.folder(runs) / f"{job.name}.log", job.folder(runs) / f"{job.name}.err"
     if not log.is_file():
         return "(no log)"
-    return "\n".join(log.read_text(errors="replace").splitlines()[-lines:])
+    found = log.read_text(errors="replace").splitlines()[-lines:]
+    if notes.is_file() and notes.read_text(errors="replace").strip():
+        found += ["ngspice messages:", *notes.read_text(errors="replace").splitlines()[-lines:]]
+    return "\n".join(found)
 
 
 def cores():

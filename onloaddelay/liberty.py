@@ -17,6 +17,8 @@ PREFIX = "onloaddelay__"
 DIGITS = 7
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
+RECEIVER_GROUP = "receiver_capacitance"
+RECEIVER_TABLES = tuple(f"receiver_{name}" for name in characterise.RECEIVER_TABLES)
 
 # Write dc_current on the 0.1 V grid of the capacitance tables, every fourth point of the 25 mV sweep,
 # with the 0.5 V margins past each rail kept: the kit's own CCS noise tables also run past the rails.
@@ -114,6 +116,59 @@ def arc_arrays(cell_group, output, related, header, quantities, templates):
     return tables
 
 
+def receiver_arrays(cell_group, pin, header, templates):
+    """{table: (input transitions, values)} of the receiver_capacitance group of an input pin of a parsed cell group,
+    with the tables named as Liberty names them (receiver_capacitance1_rise and so on), or None where the pin
+    has no such group.
+
+    Times are in seconds and capacitances in farads, scaled by the units of header (a kit.Header). templates maps
+    each name to its lu_table_template group (table_templates). A group that is there but cannot be read raises.
+    """
+    cell = _name(cell_group.args[0]) if cell_group.args else "(unnamed cell)"
+    pins = [found for found in cell_group.get_groups("pin") if found.args and _name(found.args[0]) == pin]
+    if len(pins) != 1:
+        raise LibertyError(f"{cell} has no single pin {pin}")
+    groups = pins[0].get_groups(RECEIVER_GROUP)
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise LibertyError(f"{cell} pin {pin}: {len(groups)} {RECEIVER_GROUP} groups")
+
+    seconds, farads = header.seconds_per_time_unit, header.farads_per_capacitance_unit
+    tables = {}
+    for quantity in RECEIVER_TABLES:
+        where = f"{cell} pin {pin}: the {quantity} table"
+        found = groups[0].get_groups(quantity)
+        if len(found) != 1:
+            raise LibertyError(f"{where} is missing" if not found else f"{where} is there {len(found)} times")
+        table = found[0]
+        if not table.args:
+            raise LibertyError(f"{where} names no template")
+        name = _name(table.args[0])
+        if name not in templates:
+            raise LibertyError(f"{where}'s template {name} is not in the library")
+        template = templates[name]
+        variables = [_name(value) for number in (1, 2, 3) if (value := template.get(f"variable_{number}")) is not None]
+        if variables != [SLEW_VARIABLE]:
+            raise LibertyError(f"{where}'s template {name} has {', '.join(variables) or 'no variable'}, not {SLEW_VARIABLE} alone")
+
+        # take the index from the table, or else from its template
+        source = table if table.get("index_1") is not None else template
+        try:
+            slews = np.ravel(source.get_array("index_1")) * seconds
+            values = np.ravel(table.get_array("values")) * farads
+        except (TypeError, ValueError, KeyError, AttributeError) as error:
+            raise LibertyError(f"{where} cannot be read: {error}") from None
+        if len(values) != len(slews):
+            raise LibertyError(f"{where} holds {len(values)} values for {len(slews)} input transitions")
+        if not (np.isfinite(values).all() and np.isfinite(slews).all()):
+            raise LibertyError(f"{where} holds a number that is not finite")
+        if (values <= 0).any():
+            raise LibertyError(f"{where} holds a capacitance that is not positive")
+        tables[quantity] = (slews, values)
+    return tables
+
+
 def _number(value):
     return f"{value:.{DIGITS}g}"
 
@@ -193,6 +248,25 @@ def area_of(cell):
     return cell.area_um2 if cell.area_um2 is not None else kit.cell_area(cell.name)
 
 
+def _vector(kind, template, values, indent):
+    pad = " " * indent
+    return [f'{pad}{kind} ("{template}") {{', f'{pad}  values ("{_row(values)}");', f"{pad}}}"]
+
+
+def receivers_of(cell, grid, scalars):
+    """{input pin: characterise.Receiver}, each on the cell's own slews."""
+    found = {}
+    for pin in cell.inputs:
+        try:
+            receiver = characterise.receiver_tables(scalars, cell.name, pin)
+        except characterise.CharacteriseError as error:
+            raise LibertyError(str(error)) from None
+        if len(receiver.slews) != len(grid.slews) or not np.allclose(receiver.slews, grid.slews, rtol=1e-6, atol=0):
+            raise LibertyError(f"{cell.name} pin {pin}: receiver tables on other slews than the cell's grid")
+        found[pin] = receiver
+    return found
+
+
 def _tables(cell, grid, rows):
     tables = characterise.grid_arrays(cell.name, grid, rows)
     if (tables["rise_transition"] <= 0).any() or (tables["fall_transition"] <= 0).any():
@@ -208,7 +282,8 @@ def cell_lines(cell, grid, arcs, scalars, units, stage_tables=None):
     if sorted(arcs) != sorted(cell.inputs) or sorted(scalars["capacitance"]) != sorted(cell.inputs):
         raise LibertyError(f"{cell.name}: tables for {sorted(arcs)}, inputs {list(cell.inputs)}")
     tables = {pin: _tables(cell, grid, rows) for pin, rows in arcs.items()}
-    template, energy_template = f"delay_{cell.name}", f"energy_{cell.name}"
+    receivers = receivers_of(cell, grid, scalars)
+    template, energy_template, receiver_template = f"delay_{cell.name}", f"energy_{cell.name}", f"receiver_{cell.name}"
     leakage = scalars["leakage"]
 
     lines = [
@@ -223,6 +298,10 @@ def cell_lines(cell, grid, arcs, scalars, units, stage_tables=None):
         '    variable_2 : total_output_net_capacitance;',
         f'    index_1 ("{_row(slews)}");',
         f'    index_2 ("{_row(loads)}");',
+        "  }",
+        f'  lu_table_template ("{receiver_template}") {{',
+        f"    variable_1 : {SLEW_VARIABLE};",
+        f'    index_1 ("{_row(slews)}");',
         "  }",
     ]
     noise = stage_groups(cell, stage_tables, units) if stage_tables is not None else None
@@ -251,8 +330,11 @@ def cell_lines(cell, grid, arcs, scalars, units, stage_tables=None):
             f"      max_transition : {_number(slews[-1])};",
             '      related_power_pin : "VPWR";',
             '      related_ground_pin : "VGND";',
-            "    }",
+            f"      {RECEIVER_GROUP} () {{",
         ]
+        for quantity, source in zip(RECEIVER_TABLES, characterise.RECEIVER_TABLES):
+            lines += _vector(quantity, receiver_template, getattr(receivers[pin], source) / units.capacitance, 8)
+        lines += ["      }", "    }"]
 
     # output pin with one arc for each input
     lines += [
@@ -432,7 +514,9 @@ class Written:
 def write_library(corner_name, names, tables=None, folder=None, pending=PENDING):
     """Write one corner's library from the tables that exist. A corner with no tables keeps its earlier library.
 
-    A cell the stage model covers needs its stage tables as well, and is left out without them.
+    Every cell needs its stage tables as well, because the calculator models a receiver by them, and is left out
+    without them; only a cell the stage model covers as a driver carries them as ccsn groups. A cell without
+    usable receiver tables is left out too.
     """
     tables = Path(tables or ROOT / characterise.TABLES) / corner_name
     folder = Path(folder or ROOT / LIBRARIES)
@@ -448,20 +532,26 @@ def write_library(corner_name, names, tables=None, folder=None, pending=PENDING)
             continue
         cell = cells.cell(name)
 
-        # read and check the stage tables of a modelled cell
-        if stages.modelled(cell):
-            try:
-                found = stages.read_arcs(tables, name)
-                for arc in found.values():
-                    if arc.corner != corner_name or not math.isclose(arc.vdd, corner.vdd):
-                        raise LibertyError(f"{stages.stage_path(tables, name)}: holds {arc.corner} at {arc.vdd:g} V")
+        # read and check the stage tables, which every cell needs as a receiver and a modelled one as a driver
+        try:
+            found = stages.read_arcs(tables, name)
+            for arc in found.values():
+                if arc.corner != corner_name or not math.isclose(arc.vdd, corner.vdd):
+                    raise LibertyError(f"{stages.stage_path(tables, name)}: holds {arc.corner} at {arc.vdd:g} V")
+            if stages.modelled(cell):
                 stage_groups(cell, found, units)
-            except (stages.StageError, LibertyError) as error:
-                left_out[name] = f"no usable stage tables: {error}"
-                continue
+        except (stages.StageError, LibertyError) as error:
+            left_out[name] = f"no usable stage tables: {error}"
+            continue
+        if stages.modelled(cell):
             stage_tables[name] = found
 
         arcs, scalars = characterise.read_tables(tables, name)
+        try:
+            receivers_of(cell, grids[name], scalars)
+        except LibertyError as error:
+            left_out[name] = f"no usable receiver tables: {error}"
+            continue
         entries.append((cell, grids[name], arcs, scalars))
     path = folder / f"{library_name(corner_name)}.lib"
     if entries:

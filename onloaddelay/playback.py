@@ -31,6 +31,9 @@ PIN = "pin"
 WINDOW_TIME_CONSTANTS = 5
 DIGITS = 9
 
+# farads of a charge-defined receiver's sense capacitor, so its source sits within a few volts
+CHARGE_SCALE = 1e-14
+
 # Raise this when parse_net changes what it returns, so finished runs are parsed again.
 PARSER_VERSION = 1
 
@@ -45,27 +48,91 @@ class PlaybackError(ProjectError):
 
 @dataclass(frozen=True)
 class Load:
-    """One load of the deck: its subcircuit, whose first port is the driver pin, and the receivers on its other ports."""
+    """One load of the deck: its subcircuit, whose first port is the driver pin, and the receivers on its other ports.
+
+    receivers holds (instance, pin capacitance) of each receiver. Where gates holds (cell, pin) of each, the receivers
+    are their own transistor netlists; where charges holds (volts, first charges, second charges) of each, they are
+    charge-defined elements that follow the first curve over the first input edge and the second over the second;
+    else they are capacitors of their pin capacitance.
+    """
 
     kind: str
     name: str
     text: str
     receivers: tuple
+    gates: tuple = ()
+    charges: tuple = ()
 
     @property
     def nodes(self):
         return (f"{self.kind}_{PIN}", *(f"{self.kind}_{instance}" for instance, _ in self.receivers))
 
 
-def tree_load(tree, pin_capacitance):
-    """The full tree, wire only, with each receiver's pin capacitance as a capacitor at its node in the deck."""
-    receivers = []
+def tree_load(tree, pin_capacitance, gates=False):
+    """The full tree, wire only. Each receiver is a capacitor of its pin capacitance at its node in the deck, or with
+    gates its own cell, whose output carries the receiver load."""
+    receivers, found_gates = [], []
     for receiver in tree.receivers:
         key = (receiver.cell, receiver.pin)
         if key not in pin_capacitance:
             raise PlaybackError(f"{tree.name}: no pin capacitance for {receiver.cell} {receiver.pin} ({receiver.instance})")
         receivers.append((receiver.instance, pin_capacitance[key]))
-    return Load("tree", tree.name, nets.write_spice(tree), tuple(receivers))
+        found_gates.append(key)
+    return Load("tree", tree.name, nets.write_spice(tree), tuple(receivers), tuple(found_gates) if gates else ())
+
+
+def gate_ports(cell, text, node, output):
+    """Instance nodes of a receiver gate: pin on node, the other inputs at the levels where the output follows it."""
+    cell_of, pin = cell
+    found = re.search(rf"^\.subckt\s+{re.escape(cell_of.name)}\s+(.*)$", text, re.M | re.I)
+    if not found:
+        raise PlaybackError(f"no .subckt {cell_of.name}")
+    if pin not in cell_of.inputs:
+        raise PlaybackError(f"{cell_of.name} has no input {pin}")
+    nodes = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr", cell_of.output: output, pin: node}
+    nodes |= {other: "vpwr" if level else "0" for other, level in characterise.side_levels(cell_of, pin).items()}
+    unknown = [port for port in found[1].split() if port not in nodes]
+    if unknown:
+        raise PlaybackError(f"{cell_of.name}: port {', '.join(unknown)} is not connected")
+    return " ".join(nodes[port] for port in found[1].split())
+
+
+def charge_lines(load):
+    """Instance lines of a load's charge-defined receivers.
+
+    Each element's charge is a voltage source of Q(V) / CHARGE_SCALE across a capacitor of CHARGE_SCALE farads, whose
+    current a controlled source draws from the receiver's node. The node edge (0 over the first input edge, 1 over the
+    second) picks the curve, and it switches while the net is static.
+    """
+    lines = []
+    for node, (volts, first, second) in zip(load.nodes[1:], load.charges):
+        curves = []
+        for charges in (first, second):
+            points = ", ".join(f"{volt:.6g}, {charge / CHARGE_SCALE:.9g}" for volt, charge in zip(volts, charges))
+            curves.append(f"pwl(v({node}), {points})")
+        lines += [f"b{node}_q {node}_q 0 v={{{curves[0]} * (1 - v(edge)) + {curves[1]} * v(edge)}}",
+                  f"v{node}_q {node}_q {node}_qs 0",
+                  f"c{node}_qs {node}_qs 0 {CHARGE_SCALE:g}",
+                  f"f{node}_q {node} 0 v{node}_q 1"]
+    return lines
+
+
+def gate_lines(load, driver, text):
+    """(subcircuit texts, instance lines) of a load's receiver gates; the driver's own cell is already in the deck."""
+    subcircuits, lines = {}, []
+    for node, (instance, capacitance), (name, pin) in zip(load.nodes[1:], load.receivers, load.gates):
+        try:
+            cell = cells.cell(name)
+        except ProjectError as error:
+            raise PlaybackError(f"{load.name}: receiver {instance}: {error}") from None
+        if name == driver.name:
+            body = text
+        else:
+            body = subcircuits.setdefault(name, characterise.netlist(cell))
+        output = f"{node}_out"
+        lines += [f"xgate_{node} {gate_ports((cell, pin), body, node, output)} {name}",
+                  f"c{output} {output} 0 {cells.RECEIVER_LOAD * capacitance:.{DIGITS}g}"]
+    return list(subcircuits.values()), lines
 
 
 def reduced_load(kind, name, reduction):
@@ -145,11 +212,12 @@ def labels(found_loads):
     return tuple(f"{load.kind} {node}" for load in found_loads for node in (PIN, *(instance for instance, _ in load.receivers)))
 
 
-def net_deck(cell, corner, header, net, found_loads, slews, constant, text=None):
+def net_deck(cell, corner, header, net, found_loads, slews, constant, text=None, settle_fraction=characterise.SETTLE_FRACTION):
     """The net deck: every load behind its own copy of the driver, all under one input ramp.
 
     Receivers are capacitors at their nodes of the full tree, and none is driven. A reduced load holds their
-    capacitance inside it and has the pin as its only node.
+    capacitance inside it and has the pin as its only node. Each half ends once every node lies within settle_fraction of
+    the supply from its rail.
     """
     vdd = corner.vdd
     text = text or characterise.netlist(cell)
@@ -165,12 +233,19 @@ def net_deck(cell, corner, header, net, found_loads, slews, constant, text=None)
         start, end = (output.slew_lower, output.slew_upper) if edge == "rise" else (output.slew_upper, output.slew_lower)
         return [f"{fraction * vdd:.6g}" for fraction in (source.input, output.output, start, end)]
 
-    # place each load behind its driver
-    instances = []
+    # place each load behind its driver, with its receivers as gates or capacitors
+    instances, subcircuits = [], list(dict.fromkeys(load.text for load in found_loads))
     for load in found_loads:
         instances += [f"xdriver_{load.kind} {instance_ports(cell, text, load.nodes[0])} {cell.name}",
                       f"xload_{load.kind} {' '.join(load.nodes)} {load.name}"]
-        instances += [f"c{node} {node} 0 {value:.{DIGITS}g}" for node, (_, value) in zip(load.nodes[1:], load.receivers)]
+        if load.gates:
+            texts, lines = gate_lines(load, cell, text)
+            subcircuits += [body for body in texts if body not in subcircuits]
+            instances += lines
+        elif load.charges:
+            instances += charge_lines(load)
+        else:
+            instances += [f"c{node} {node} 0 {value:.{DIGITS}g}" for node, (_, value) in zip(load.nodes[1:], load.receivers)]
 
     # check every node at the end of each half
     nodes = [node for load in found_loads for node in load.nodes]
@@ -181,7 +256,7 @@ def net_deck(cell, corner, header, net, found_loads, slews, constant, text=None)
     for at in range(len(nodes)):
         for half in ("first", "second"):
             settle += [f"    let gap = abs(tran1.end_{half}_{at} - {rails[half]:g})",
-                       f"    if gap > {characterise.SETTLE_FRACTION * vdd:.6g}", "      let settled = 0", "    end"]
+                       f"    if gap > {settle_fraction * vdd:.6g}", "      let settled = 0", "    end"]
 
     # measure delay from the input and transition at every node
     measures = []
@@ -199,14 +274,21 @@ def net_deck(cell, corner, header, net, found_loads, slews, constant, text=None)
         for half in ("first", "second"):
             fastest += [f"    if tran1.slew_{half}_{at} < fastest", f"      let fastest = tran1.slew_{half}_{at}", "    end"]
 
+    # switch the charge curves with the input edges
+    alters = ""
+    if any(load.charges for load in found_loads):
+        instances.append("vedge edge 0 pulse(1 0 0 1p 1p 1n 1)")
+        alters = "\n".join(["    let edge_width = ramp + window - 1e-12",
+                            "    alter @vedge[pulse] = [ 1 0 $&start 1p 1p $&edge_width 1 ]"])
+
     mapping = characterise.common(cell, corner, header, cell.inputs[0], text) | {
-        "net": net, "subcircuits": "\n".join(load.text for load in found_loads), "instances": "\n".join(instances),
+        "net": net, "subcircuits": "\n".join(subcircuits), "instances": "\n".join(instances),
         "slews": " ".join(f"{value:.6g}" for value in slews),
         "windows": " ".join(f"{value:.6g}" for value in windows(slews, header, constant)),
         "guess": f"{characterise.FIRST_GUESS:g}", "start": f"{characterise.START:g}",
         "ramp_per_slew": f"{characterise.ramp_per_slew(header):.9g}", "points_per_edge": characterise.POINTS_PER_EDGE,
         "least_step": f"{characterise.LEAST_STEP:g}",
-        "settle": "\n".join(settle), "measures": "\n".join(measures), "fastest": "\n".join(fastest),
+        "alters": alters, "settle": "\n".join(settle), "measures": "\n".join(measures), "fastest": "\n".join(fastest),
     }
     return characterise.fill((characterise.DECKS / "net.sp").read_text(), mapping)
 
@@ -501,7 +583,8 @@ def report(found, command, timing=None):
         f"The drivers are {' and '.join(drivers)}, the nets are the {len(net_names)} verification nets read from their "
         f"committed SPEF, the corner is {corners} and the input slews are {slews} ps. Each driver under test replaces the driver that the SPEF "
         "names, and the receivers stay. The receivers are capacitors of their pin capacitance in the committed Liberty "
-        "sample; no receiver is driven. The reductions are computed from the loaded admittance, wire plus receiver pin "
+        "sample, not the gates of the driver-pin benches, because the study isolates the ladder: the reduced loads "
+        "cannot hold a receiver gate, so both sides take the same capacitors, and no receiver is driven. The reductions are computed from the loaded admittance, wire plus receiver pin "
         "capacitance, so the reduced loads hold the receivers' capacitance and have the pin as their only node, while the "
         "full tree carries each receiver's capacitance at its node.\n",
     ]

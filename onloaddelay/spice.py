@@ -35,12 +35,15 @@ def run(deck_text, folder, name="deck"):
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        code = _wait(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                     env=_environment(folder))
+    log, notes = folder / f"{name}.log", folder / f"{name}.err"
+
+    # Keep ngspice's messages apart from its output: written to one file, a note such as the start of gmin
+    # stepping lands in the middle of a buffered echo line and garbles it.
+    with open(log, "w") as stream, open(notes, "w") as errors:
+        code = _wait(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=errors, env=_environment(folder))
     text = log.read_text(errors="replace")
-    problems = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    messages = notes.read_text(errors="replace")
+    problems = [line.strip() for line in (text + "\n" + messages).splitlines() if ERROR.search(line)]
     if code != 0 or problems:
         raise SpiceError(f"ngspice failed on {deck}: " + ("; ".join(problems[:3]) or f"exit code {code}"))
     return text

@@ -415,14 +415,14 @@ def modelled(cell):
 def build_stage_tables(names, corner_names, workers=None, tables=None, runs=None, stream=None):
     """({corner: {cell: error}}, {cell: why}) of the stage tables of a build, written under tables/CORNER.
 
-    Cells the model does not cover yet are not run and come back in the second map, not as failures.
+    Every cell is run, because the calculator models a receiver by its stages. Cells the model does not cover as
+    drivers come back in the second map, so that the build names why their Liberty carries no ccsn groups.
     """
     found = [cells.cell(name) for name in names]
     unmodelled = {cell.name: NOT_MODELLED for cell in found if not modelled(cell)}
-    chosen = [cell.name for cell in found if modelled(cell)]
-    if not chosen:
+    if not found:
         return {}, unmodelled
-    _, failures = characterise_stages(chosen, corner_names, workers, tables, runs, stream=stream)
+    _, failures = characterise_stages(names, corner_names, workers, tables, runs, stream=stream)
     return failures, unmodelled
 
 

@@ -473,7 +473,7 @@ class NetStudy:
 
 def fit_net(library, cell, tree, pin_capacitance, slews=playback.SLEWS):
     """NetCases of every input slew and pin edge, each with its Ceff on the ladder or the reason it has none."""
-    _, load = calculate.reduce(tree, pin_capacitance)
+    _, load = calculate.reduce(tree, nets.loaded_capacitances(tree, pin_capacitance))
     found = []
     for slew in slews:
         for edge in playback.edges(cell):

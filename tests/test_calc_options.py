@@ -1,13 +1,15 @@
 """Calculator flags, options and one-line errors"""
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from onloaddelay import calculate, ceff, drive, jobs, ladder, moments, nets, spef, stages
-from test_calculate import CORNER, DRIVER, HEADER_LINES, LIBRARY, RECEIVER, hand_spef, linear_folder, linear_tables, run_main
+from test_calculate import (CORNER, DRIVER, HEADER_LINES, LIBRARY, RECEIVER, hand_spef, linear_folder, linear_tables,
+                            pin_receivers, run_main)
 
 SECOND = "onloaddelay__buf_hvt_16"
 
@@ -83,7 +85,7 @@ def test_bilinear_holds_its_edges_and_nothing_past_them():
 
 # the ladder's order
 
-def test_a_net_whose_three_section_ladder_is_not_positive_is_flagged(linear_folder):
+def test_a_net_whose_three_section_ladder_is_not_positive_is_flagged(linear_folder, pin_receivers):
     # four capacitors on a line with time constants eight decades apart, found by a seeded search:
     # the three-section fit of its moments does not give them back, and neither does any lower one
     capacitors = [("driver:Y", 0.007), ("hand:1", 160.0), ("hand:2", 0.0014), ("r1:A", 2500.0)]
@@ -118,7 +120,7 @@ def test_a_series_resistor_at_a_bare_pin_is_one_exact_section(linear_folder):
     tree = spef.read_spef(series_net())
     pin_capacitance = nets.pin_capacitances(LIBRARY, tree)
     total = SERIES_FF * 1e-15 + pin_capacitance[RECEIVER]
-    pi, load = calculate.reduce(tree, pin_capacitance)
+    pi, load = calculate.reduce(tree, nets.loaded_capacitances(tree, pin_capacitance))
     print(f"pi C1 {pi.c1:g} F, R {pi.r:g} ohm, C2 {pi.c2 * 1e15:.4f} fF; ladder {load}")
     assert pi.c1 == 0.0 and not pi.lumped
     assert pi.r == pytest.approx(SERIES_OHMS, rel=1e-9) and pi.c2 == pytest.approx(total, rel=1e-9)
@@ -148,13 +150,13 @@ def test_the_pin_of_a_series_resistor_by_hand(rd):
         assert response.at(time, ramp) == pytest.approx(expected, rel=1e-12)
 
 
-def test_ceff_and_the_stage_model_agree_on_a_series_resistor(linear_folder):
+def test_ceff_and_the_stage_model_agree_on_a_series_resistor(linear_folder, pin_receivers):
     result = calculate.calculate(LIBRARY, series_net(), DRIVER, 40e-12, linear_folder)
     library = calculate.read_library(LIBRARY)
     header = library.header
     load = result.load
     print(f"timed on {load.sections} section with C1 {load.capacitances[0]:g} F")
-    assert load.sections == 1 and all(row.flags == () for row in result.rows)
+    assert load.sections == 1 and all(row.flags == (calculate.PIN_CAPACITANCE_RECEIVER,) for row in result.rows)
 
     # the linear stand-in is a source behind 2 kohm, so its pin follows the Response through that Rd
     from test_calculate import STAGE_OHMS
@@ -234,6 +236,12 @@ def test_receiver_libraries_give_pin_capacitance_in_their_order(tmp_path, linear
 
     print("the project library comes first for a cell it holds")
     assert nets.pin_capacitances([LIBRARY, small], spef.read_spef(hand_spef())) == nets.pin_capacitances(LIBRARY, spef.read_spef(hand_spef()))
+
+
+def test_a_receiver_of_no_library_fails_by_name(linear_folder):
+    print("a receiver cell nokit that neither the project library nor a receiver library holds")
+    with pytest.raises(nets.NetError, match="no cell nokit"):
+        calculate.calculate(LIBRARY, one_net(receiver="nokit"), DRIVER, 40e-12, linear_folder)
 
 
 def test_a_missing_receiver_library_fails_by_name(tmp_path, linear_folder, capsys):
@@ -372,3 +380,29 @@ def test_a_pin_capacitor_of_rounding_noise_is_none(share, kept):
         assert found is None
     else:
         assert found[0][0] == pytest.approx(kept, rel=1e-3, abs=1e-30)
+
+
+# receiver models
+
+def test_a_receiver_with_stage_tables_is_stepped_by_them(linear_folder, capsys):
+    print("the nand2 receiver's stage tables beside the driver's: the sink takes its stages")
+    stages.write_stage_tables(linear_folder, linear_tables(cell=RECEIVER[0]))
+    result = calculate.calculate(LIBRARY, hand_spef(), DRIVER, 40e-12, linear_folder)
+    print(calculate.receiver_lines(result))
+    assert [sink.kind for sink in result.sinks] == [calculate.STAGE_RECEIVER]
+    assert all(calculate.PIN_CAPACITANCE_RECEIVER not in row.flags for row in result.rows)
+
+
+def test_receiver_stage_tables_of_another_corner_fail_by_name(linear_folder):
+    stages.write_stage_tables(linear_folder, linear_tables(cell=RECEIVER[0], corner="ss_n40C_1v60", vdd=1.6))
+    with pytest.raises(calculate.CalculateError, match=f"{RECEIVER[0]}_stages.json holds ss_n40C_1v60 at 1.6 V"):
+        calculate.calculate(LIBRARY, hand_spef(), DRIVER, 40e-12, linear_folder)
+
+
+def test_a_receiver_stage_file_without_its_pin_falls_back(linear_folder, pin_receivers):
+    print("stage tables of the nand2's input B only: the sink on A takes its pin capacitance, flagged")
+    tables = linear_tables(cell=RECEIVER[0])
+    stages.write_stage_tables(linear_folder, replace(tables, stages=(replace(tables.stages[0], input="B"),)))
+    result = calculate.calculate(LIBRARY, hand_spef(), DRIVER, 40e-12, linear_folder)
+    assert [sink.kind for sink in result.sinks] == [calculate.PIN_RECEIVER]
+    assert all(calculate.PIN_CAPACITANCE_RECEIVER in row.flags for row in result.rows)

@@ -40,6 +40,12 @@ def linear_tables(cell=DRIVER, corner=CORNER.name, vdd=CORNER.vdd, resistance=ST
 
 
 @pytest.fixture
+def pin_receivers(monkeypatch):
+    """Receivers at their pin capacitance, whatever receiver tables the sample library holds."""
+    monkeypatch.setattr(calculate, "receiver_tables", lambda paths, cell, pin: None)
+
+
+@pytest.fixture
 def linear_folder(tmp_path):
     folder = tmp_path / "tables" / CORNER.name
     stages.write_stage_tables(folder, linear_tables())
@@ -63,7 +69,7 @@ def closed_form(slew, constant, vdd=CORNER.vdd):
 # one net by hand
 
 @pytest.mark.parametrize("slew", [40e-12, 250e-12])
-def test_linear_stage_into_a_lumped_net_matches_the_closed_form(linear_folder, slew):
+def test_linear_stage_into_a_lumped_net_matches_the_closed_form(linear_folder, pin_receivers, slew):
     header = calculate.read_library(LIBRARY).header
     print("the sample Liberty's thresholds are 50%, 20% and 80% with no derate")
     assert [header.input_threshold_pct_rise, header.output_threshold_pct_fall, header.slew_lower_threshold_pct_rise,
@@ -87,7 +93,7 @@ def test_linear_stage_into_a_lumped_net_matches_the_closed_form(linear_folder, s
               f"{shares[0]:.4f} and {shares[1]:.4f}")
         assert row.node == "driver:Y"
         assert row.input_edge == row.edge
-        assert row.flags == ()
+        assert row.flags == (calculate.PIN_CAPACITANCE_RECEIVER,)
         assert max(shares) < drive.REFINE_SHARE
         assert abs(row.driver_delay - twice[0]) > 10 * drive.REFINE_SHARE * spec.arc_bound(delay)
 
@@ -209,7 +215,7 @@ def test_corner_from_the_library_name_and_a_conflict(tmp_path):
 
 # output
 
-def test_csv_holds_the_driver_pin_rows_and_the_computed_columns(tmp_path, linear_folder, capsys):
+def test_csv_holds_the_driver_pin_rows_and_the_computed_columns(tmp_path, linear_folder, pin_receivers, capsys):
     target = tmp_path / "out.csv"
     assert run_main(tmp_path, hand_spef(), tables=linear_folder, extra=["--csv", str(target)]) == 0
     printed = capsys.readouterr().out
@@ -218,7 +224,11 @@ def test_csv_holds_the_driver_pin_rows_and_the_computed_columns(tmp_path, linear
         reader = csv.DictReader(stream)
         rows = list(reader)
     assert tuple(reader.fieldnames) == calculate.COLUMNS
-    assert [(row["node"], row["edge"], row["flags"]) for row in rows] == [("driver:Y", "rise", ""), ("driver:Y", "fall", "")]
+    flag = calculate.PIN_CAPACITANCE_RECEIVER
+    assert [(row["node"], row["edge"], row["flags"]) for row in rows] == [("driver:Y", "rise", flag), ("driver:Y", "fall", flag)]
+
+    print("the printout names the receiver model of each sink")
+    assert f"receiver r1:A ({RECEIVER[0]} A): its pin capacitance ({flag})" in printed
     assert all(float(row["driver_delay_ps"]) > 0 and float(row["driver_slew_ps"]) > 0 for row in rows)
 
     print("the printout says what is not computed")
@@ -233,11 +243,16 @@ def test_ceff_columns_of_an_unshielded_net_by_hand(tmp_path, linear_folder):
     with open(target, newline="") as stream:
         rows = {row["edge"]: row for row in csv.DictReader(stream)}
 
-    # a milliohm shields nothing, so Ceff is the wire and the receiver pin
-    tree = spef.read_spef(hand_spef())
-    total = sum(WIRE) + sum(nets.pin_capacitances(LIBRARY, tree).values())
+    # A milliohm shields nothing, so Ceff is the wire and the receiver's first capacitance of the pin's edge at
+    # the pin's slew, which the sink shares.
+    tables = calculate.receiver_tables([LIBRARY], *RECEIVER)
     library = calculate.read_library(LIBRARY)
     for edge, row in rows.items():
+        first = tables[f"receiver_capacitance1_{edge}"] if tables else None
+        receiver = (np.interp(float(row["driver_slew_ps"]) * 1e-12, *first) if first
+                    else nets.pin_capacitances(LIBRARY, spef.read_spef(hand_spef()))[RECEIVER])
+        total = sum(WIRE) + receiver
+        print(f"{edge}: receiver {receiver * 1e15:.3f} fF ({'first capacitance' if first else 'pin capacitance'})")
         arc = calculate.timing_arc(library, DRIVER, "A", "Y", edge)
         delay = arc.delay.lookup(40e-12, total).value
         transition = arc.transition.lookup(40e-12, total).value

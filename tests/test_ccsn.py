@@ -315,14 +315,14 @@ def test_sign_matches_the_kit():
 
 @pytest.fixture
 def tables_folder(tmp_path, monkeypatch):
-    """Synthetic NLDM tables of the five sample cells and stage tables of the modelled ones at one corner."""
+    """Synthetic NLDM and stage tables of the five sample cells at one corner."""
     folder = tmp_path / "tables"
     grids = {}
     for name in SAMPLE:
         cell, grid, arcs, scalars = synthetic(name)
         characterise.write_tables(folder / CORNER.name, name, arcs, scalars)
         grids[name] = grid
-    for name in MODELLED:
+    for name in SAMPLE:
         stages.write_stage_tables(folder / CORNER.name, *synthetic_arcs(cells.cell(name)).values())
     monkeypatch.setattr(characterise, "grids", lambda path=None: grids)
     pending = tmp_path / "pending"
@@ -365,18 +365,22 @@ def test_bad_stage_file_leaves_the_cell_out(tmp_path, tables_folder, damage):
     assert INVERTER.name not in groups and sorted(groups) == sorted(set(SAMPLE) - {INVERTER.name})
 
 
-def test_stage_file_of_an_unmodelled_cell_is_not_read(tmp_path, tables_folder):
+def test_stage_file_of_an_unmodelled_cell_is_needed_but_not_written(tmp_path, tables_folder):
     folder, _ = tables_folder
-    print("a stray stage file beside the nand2's tables")
+    written, groups = write(tmp_path, tables_folder)
+    print(f"the nand2 with its stage file: written, {'with' if 'ccsn' in str(groups[NAND.name]) else 'without'} ccsn groups")
+    assert not written.left_out and "ccsn" not in str(groups[NAND.name])
+
+    print("a garbled stage file beside the nand2's tables leaves it out, as its receiver model is gone")
     stages.stage_path(folder / CORNER.name, NAND.name).write_text("{")
     written, groups = write(tmp_path, tables_folder)
-    assert not written.left_out and "ccsn" not in str(groups[NAND.name])
+    assert list(written.left_out) == [NAND.name] and "no usable stage tables" in written.left_out[NAND.name]
 
 
 # stage tables of the build
 
-def test_build_skips_the_unmodelled_cells(tmp_path, monkeypatch):
-    print("build_stage_tables on the sample runs the inverters and buffers, own and anchors")
+def test_build_runs_every_cell_and_names_the_unmodelled(tmp_path, monkeypatch):
+    print("build_stage_tables on the sample runs every cell, the nand2 for its receiver model")
     asked = []
 
     def recorded(names, corner_names, workers=None, tables=None, runs=None, frequency=stages.FREQUENCY, stream=None):
@@ -386,7 +390,7 @@ def test_build_skips_the_unmodelled_cells(tmp_path, monkeypatch):
     monkeypatch.setattr(stages, "characterise_stages", recorded)
     failures, unmodelled = stages.build_stage_tables(SAMPLE, [CORNER.name], 1, tmp_path / "tables", tmp_path / "runs")
     print(failures, unmodelled)
-    assert asked == [[ANCHOR_BUFFER.name, ANCHOR_INVERTER.name, INVERTER.name, BUFFER.name]]
+    assert asked == [list(SAMPLE)]
     assert list(unmodelled) == [NAND.name]
     assert failures == {CORNER.name: {ANCHOR_BUFFER.name: "a stand-in failure"}}
 

@@ -93,7 +93,8 @@ def test_parse_leakage_needs_both_states():
 # assembly by hand
 
 def hand_values(kind):
-    """One grid point of the NLDM deck, the pin capacitance run and both leakage states, as the parsers return them."""
+    """One grid point of the NLDM deck, the pin capacitance run with its receiver run at one slew, and both leakage
+    states, as the parsers return them."""
     if kind == "inv":
         # output falls on the first half, rises on the second, and the supply charges the load on the second
         point = [20e-12, 30e-12, 25e-12, 35e-12, 5e-15, -200e-15, 1e-9, 2e-9, 1]
@@ -102,9 +103,15 @@ def hand_values(kind):
         # output rises on the first half, and the supply charges the load there
         point = [20e-12, 30e-12, 25e-12, 35e-12, -200e-15, 5e-15, 1e-9, 2e-9, 1]
         ends, outputs = (1.8, 0.0), (0.0, 1.8)
+
+    # 5 and 4.5 fF over the rising input's two halves, 4 and 5 fF over the falling one's, 0.25 fC a level
+    levels = len(characterise.charge_volts(1.8))
+    receiver = {"receiver_load": 18e-15, "receiver": [[-4.5e-15, -4.05e-15, 3.6e-15, 4.5e-15, *ends]],
+                "record_rise": [[-0.25e-15 * k for k in range(levels)]],
+                "record_fall": [[0.25e-15 * (levels - 1 - k) for k in range(levels)]]}
     return {
         "nldm_A": {"0 0": point},
-        "pin_cap_A": {"rise_charge": -9e-15, "fall_charge": 7.2e-15, "first_end": ends[0], "second_end": ends[1]},
+        "pin_cap_A": {"rise_charge": -9e-15, "fall_charge": 7.2e-15, "first_end": ends[0], "second_end": ends[1]} | receiver,
         "leakage": {"0": {"power": 2e-9, "output": outputs[0]}, "1": {"power": 1e-9, "output": outputs[1]}},
     }
 

@@ -179,7 +179,10 @@ def test_net_table_prints_both_edges_of_every_example_net(tmp_path):
     cli.net_table(CORNER, tmp_path, stream=stream)
     lines = stream.getvalue().splitlines()
     print("\n".join(lines[:4]))
-    rows = [line.split() for line in lines[1:-1]]
+    rows = [line.split() for line in lines[1:-1] if not line.startswith("  receiver ")]
+    receivers = [line for line in lines if line.startswith("  receiver ")]
+    print("each sink's receiver model is named under its net")
+    assert len(receivers) == sum(path.read_text().count("*I r") for path in cli.nets.FOLDER.glob("*.spef"))
     print("the value columns carry the names of calc's CSV")
     assert set(lines[0].split()[2:7] + ["flags"]) <= set(cli.calculate.COLUMNS)
     assert len(rows) == 2 * len(list(cli.nets.FOLDER.glob("*.spef")))

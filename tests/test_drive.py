@@ -25,12 +25,19 @@ def share_runs(factory):
     return factory.getbasetemp() / "stage_runs"
 
 
-def test_stage_share_is_three_and_a_half_percent():
+def test_stage_share_is_two_and_a_half_percent():
     print(f"stage share {spec.STAGE_SHARE:g} of the bound: {100 * spec.STAGE_SHARE * spec.ARC_ERROR_FRACTION:g}% or "
           f"{spec.STAGE_SHARE * spec.ARC_ERROR_SECONDS * 1e12:g} ps")
-    assert spec.STAGE_SHARE * spec.ARC_ERROR_FRACTION == pytest.approx(0.035, rel=1e-12, abs=0)
-    assert spec.STAGE_SHARE * spec.arc_bound(10e-12) == pytest.approx(1.4e-12, rel=1e-12, abs=0)
-    assert spec.STAGE_SHARE * spec.arc_bound(200e-12) == pytest.approx(7e-12, rel=1e-12, abs=0)
+    assert spec.STAGE_SHARE * spec.ARC_ERROR_FRACTION == pytest.approx(0.025, rel=1e-12, abs=0)
+    assert spec.STAGE_SHARE * spec.arc_bound(10e-12) == pytest.approx(1.0e-12, rel=1e-12, abs=0)
+    assert spec.STAGE_SHARE * spec.arc_bound(200e-12) == pytest.approx(5e-12, rel=1e-12, abs=0)
+
+
+def test_receiver_share_is_one_percent():
+    print(f"receiver share {spec.RECEIVER_SHARE:g} of the bound: {100 * spec.RECEIVER_SHARE * spec.ARC_ERROR_FRACTION:g}% "
+          f"or {spec.RECEIVER_SHARE * spec.ARC_ERROR_SECONDS * 1e12:g} ps")
+    assert spec.RECEIVER_SHARE * spec.ARC_ERROR_FRACTION == pytest.approx(0.01, rel=1e-12, abs=0)
+    assert spec.RECEIVER_SHARE * spec.arc_bound(10e-12) == pytest.approx(0.4e-12, rel=1e-12, abs=0)
 
 
 # a linear stage
@@ -133,7 +140,7 @@ def test_worst_takes_the_greater_share_in_either_order(order):
     print(f"cases in the order {[entry.load for entry in found]}")
     assert drive.worst(found).load == "large"
     assert drive.worst(found).share() == pytest.approx(0.6, rel=1e-9, abs=0)
-    assert drive.worst(found, spec.STAGE_SHARE).share(spec.STAGE_SHARE) == pytest.approx(0.6 / 0.7, rel=1e-9, abs=0)
+    assert drive.worst(found, spec.STAGE_SHARE).share(spec.STAGE_SHARE) == pytest.approx(0.6 / 0.5, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("delay_error, transition_error, quantity", [(3e-12, -1e-12, "delay"), (1e-12, -9e-12, "transition")])

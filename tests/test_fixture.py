@@ -68,11 +68,18 @@ def test_calc_times_a_net_of_the_extraction(tmp_path, name, capsys):
     options += ["--replace-driver"] if replaced else []
     print(f"onloaddelay calc {' '.join(options)}")
     assert calculate.main(options) == 0
-    print(capsys.readouterr().out)
+    printed = capsys.readouterr().out
+    print(printed)
 
     with open(target, newline="") as stream:
         rows = list(csv.DictReader(stream))
     tree = spef.read_spef(SPEF.read_text(), name)
+
+    print("the kit's Liberty holds no receiver_capacitance, so each kit receiver takes its pin capacitance, named")
+    kit_receivers = [receiver for receiver in tree.receivers if not receiver.port and receiver.cell not in cells.ANCHORS]
+    for receiver in kit_receivers:
+        assert f"receiver {receiver.node} ({receiver.cell} {receiver.pin}): its pin capacitance" in printed
+    assert all((calculate.PIN_CAPACITANCE_RECEIVER in row["flags"]) is bool(kit_receivers) for row in rows)
     assert [row["edge"] for row in rows] == ["rise", "fall"]
     for row in rows:
         assert row["node"] == tree.driver.node

@@ -8,12 +8,24 @@ from onloaddelay import anchors, cells, characterise, kit, liberty, spec
 
 SLEWS = (1e-11, 1e-10, 1e-9)
 LOADS = (1e-15, 1e-14, 1e-13)
+VOLTS = (0.0, 0.9, 1.8)
+
+
+def synthetic_receiver(number, capacitance):
+    """A receiver entry whose every capacitance differs, so a swapped edge, part, slew or pin shows."""
+    entry = {"slews": list(SLEWS), "load": cells.RECEIVER_LOAD * (capacitance["rise"] + capacitance["fall"]) / 2,
+             "volts": list(VOLTS)}
+    for offset, name in enumerate(characterise.RECEIVER_TABLES):
+        entry[name] = [1e-15 * (5 + offset + 0.1 * i + 10 * number) for i in range(len(SLEWS))]
+    entry["charge_rise"] = [[0.0, 4e-15 + 1e-16 * i, 9e-15 + 1e-16 * i] for i in range(len(SLEWS))]
+    entry["charge_fall"] = [[8e-15 + 1e-16 * i, 5e-15 + 1e-16 * i, 0.0] for i in range(len(SLEWS))]
+    return entry
 
 
 def synthetic(cell_name):
     """Tables whose every entry differs, so a swapped index, edge or pin shows."""
     cell, grid = cells.cell(cell_name), characterise.Grid(SLEWS, LOADS)
-    arcs, capacitance = {}, {}
+    arcs, capacitance, receiver = {}, {}, {}
     for number, pin in enumerate(cell.inputs):
         rows = []
         for i, slew in enumerate(SLEWS):
@@ -23,8 +35,9 @@ def synthetic(cell_name):
                              "fall_transition": 4 * base, "rise_energy": 1e-15 * (5 + i + 2 * j), "fall_energy": -1e-15 * (1 + i + j)})
         arcs[pin] = rows
         capacitance[pin] = {"rise": 4.1e-15 + number * 1e-15, "fall": 3.9e-15 + number * 1e-15}
+        receiver[pin] = synthetic_receiver(number, capacitance[pin])
     leakage = {when: 2.5e-12 * (1 + 2 * at) for at, (when, _) in enumerate(characterise.states(cell))}
-    return cell, grid, arcs, {"capacitance": capacitance, "leakage": leakage}
+    return cell, grid, arcs, {"capacitance": capacitance, "leakage": leakage, "receiver": receiver}
 
 
 def table_of(group, name):

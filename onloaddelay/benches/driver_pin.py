@@ -136,8 +136,9 @@ def read_nets(folder, cell):
 
 
 def net_deck(cell, corner, library, tree, pin_capacitance, text, header_path, netlist_path):
-    """The playback deck of the full tree, with signoff's header and netlist in place of the project's models and cell."""
-    load = playback.tree_load(tree, pin_capacitance)
+    """The deck of the full tree with every receiver as its own cell, with signoff's header and netlist in place of the
+    project's models and the driver."""
+    load = playback.tree_load(tree, pin_capacitance, gates=True)
     deck = playback.net_deck(cell, corner, library.header, tree.name, [load], SLEWS,
                              playback.time_constant(tree, pin_capacitance, cell.name), text=text)
 

@@ -41,6 +41,7 @@ while i < slew_count
     let stop = middle + ramp + window
     let finish = stop + 4 * step
     alter @vinput[pulse] = [ 0 $vdd $&start $&ramp $&ramp $&window 1 ]
+$alters
     tran $&step $&finish 0 $&step
 $settle
     if settled < 1

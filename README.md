@@ -73,10 +73,23 @@ Three decks are run for each cell and corner, each in its own folder under `buil
 | deck | measures |
 |---|---|
 | `nldm.sp` | cell_rise, cell_fall, rise_transition, fall_transition and the internal energy of both edges at every grid point |
-| `pin_cap.sp` | input charge over the swing for a rising and a falling input |
+| `pin_cap.sp` | input charge over the swing for a rising and a falling input, then the receiver runs below |
 | `leakage.sp` | supply power in each static input state |
 
 A cell with several inputs gets one NLDM and one pin capacitance deck for each input, with the other inputs held at the level that lets the output follow (high for a nand2). The NLDM deck loads the models once and loops over the grid with `alter`. The input is a straight ramp whose 20% to 80% time is the table's transition. The window and maximum step of each point are taken from the slower and the faster edge measured at the neighbouring point, and a window is doubled, at most three times, until both edges settle within 1% of the rail. A measure that fails, an edge that does not settle or a log that is cut short fails the cell at that corner, and the cell is then left out of that corner's Liberty. The input source must deliver charge on the rising input and take it back on the falling one, and a pin charge of the other sign fails the cell. Internal energy is the supply energy of an edge less the leakage of the state reached and, where the supply charges the load, the load's CV².
+
+The pin capacitance deck goes on with the receiver runs. It loads the cell's output with the receiver load, four times the pin capacitance it has just measured, and ramps the input up and down at every input transition of the cell's grid. The charge into the pin from the start of each edge to the input's delay threshold, over that voltage step, is `receiver_capacitance1`, and the charge from there to the end of the settled half, over the rest of the swing, is `receiver_capacitance2`, as the CCS receiver model of the Liberty User Guide defines them. The two parts of an edge add up to its whole-swing charge. The same runs record the charge against the input voltage in 0.05 V steps for each edge and transition, kept with the cell's tables in `build/tables/CORNER/CELL.json`. Each input pin of the Liberty carries the four tables as a pin-level `receiver_capacitance` group on a template of its own, while `capacitance`, `rise_capacitance` and `fall_capacitance` stay the charge over the swing. OpenSTA 3.1.0 and Yosys read the group with no warning, but OpenSTA also stayed silent on a garbled one, so the project's own reader is the check that matters. At tt_025C_1v80, read back from the written Liberty and interpolated at 50 ps and 600 ps (fF):
+
+| cell, pin | C1 rise | C2 rise | C1 fall | C2 fall | at 600 ps: C1 rise | C2 rise | C1 fall | C2 fall |
+|---|---|---|---|---|---|---|---|---|
+| onloaddelay__inv_lvt_4 A | 14.89 | 13.72 | 10.16 | 18.41 | 16.48 | 12.08 | 10.41 | 18.15 |
+| onloaddelay__buf_hvt_16 A | 7.53 | 8.91 | 6.46 | 9.96 | 8.03 | 8.42 | 6.55 | 9.86 |
+| onloaddelay__nand2_hvt_4 A | 9.95 | 14.32 | 10.16 | 14.13 | 10.50 | 13.75 | 10.43 | 13.81 |
+| onloaddelay__nand2_hvt_4 B | 10.01 | 13.69 | 10.31 | 13.01 | 11.17 | 12.52 | 10.42 | 12.88 |
+| sky130_fd_sc_hd__buf_8 A | 5.61 | 6.72 | 4.84 | 7.48 | 6.08 | 6.25 | 4.90 | 7.39 |
+| sky130_fd_sc_hd__clkinv_4 A | 9.16 | 8.82 | 6.48 | 11.48 | 9.61 | 8.37 | 6.56 | 11.38 |
+
+On a falling input the x4 lvt inverter takes about 10 fF up to the threshold and 18 fF after it, because its pfet turns on late and the Miller charge of its rising output comes on top. `tests/test_receiver.py` checks one input transition of each of the four tables against a second ngspice run of its own (an ammeter in series with the pin and a piecewise-linear input), within 2%.
 
 The index grids are per cell, in `cells/grids.toml`. Both axes are geometric, from 5 ps to 1.5 ns and from 0.5 fF to the load at which the output transition reaches about 1.5 ns, and gain points where the grid study finds a midpoint or cell centre outside 5% or 2 ps. Every entry must be a finite positive number, and each axis must rise.
 
@@ -92,7 +105,7 @@ The wire resistance and capacitance per micron come from the kit's nominal techn
 | medium | 200 to 1000 um | trees with 2 to 8 sinks on unequal branches |
 | long | 1 to 4 mm of met1 or met2 | lines, combs and trees |
 
-One tree is written both as SPEF (IEEE 1481) and as a SPICE subcircuit whose ports are the driver pin and the receiver pins. The SPEF holds wire capacitance only, and `*CONN` names each receiver's cell and pin, as an integrator's SPEF does. The net model adds each receiver's Liberty pin capacitance once. The twelve verification nets are committed in `tests/cases/nets/` with a manifest of the generator calls and seeds, and `python -m onloaddelay.nets` writes them again. Their totals and rough Ceff lie at least 2% away from every load index of both CI drivers, so they test the tables between their points.
+One tree is written both as SPEF (IEEE 1481) and as a SPICE subcircuit whose ports are the driver pin and the receiver pins. The SPEF holds wire capacitance only, and `*CONN` names each receiver's cell and pin, as an integrator's SPEF does. The calculator models each receiver as section Receivers describes. The twelve verification nets are committed in `tests/cases/nets/` with a manifest of the generator calls and seeds, and `python -m onloaddelay.nets` writes them again. Their totals and rough Ceff lie at least 2% away from every load index of both CI drivers, so they test the tables between their points.
 
 `onloaddelay.moments` computes y1 to y7 of the driving-point admittance by the leaf-to-root recursion of the reference notes (Static Timing Analysis, section Recursive Calculation of Moments of Y(s)) in scaled units, because the raw moments span about 70 decades. The pi model follows from y1 to y3, the transfer-function moments of every node from path tracing, and the Elmore delay from downstream-capacitance sums. `onloaddelay.ladder` realises the [3/3] Pade form of Y(s)/s as a ladder C1, R1, C2, R2, C3, R3, C4 by continued-fraction expansion, and falls back to fewer sections, with a flag, where an element would not be positive. On the 4 mm met1 line with a 2 fF receiver the ladder is C 12.18, 58.08, 96.35, 174.19 fF and R 379.0, 821.9, 1253.0 ohm.
 
@@ -107,15 +120,15 @@ A linear Thevenin source misses the driver-pin slew on long nets, so the calcula
 
 Both sweeps run 0.5 V past each rail, because a fast input into a small load pushes the output past its rail, and the capacitances hold their edge values beyond the table. `onloaddelay.drive` integrates the stages with a lumped load or a ladder from a straight input ramp, with second-order backward differences and Newton on the bilinear tables. A buffer's internal node carries the first stage's output capacitance and the second stage's input and transcapacitance. The step is halved until a halving moves the pin's 50% delay and 20% to 80% slew by less than a tenth of the 5% or 2 ps bound.
 
-`onloaddelay build` characterises the stage tables of the inverters and buffers at every corner beside their NLDM tables, and a cell whose stage decks fail is left out of that corner's Liberty. The Liberty writer puts them into each timing arc as `ccsn_first_stage` (and `ccsn_last_stage` for a buffer's second stage), with `dc_current` on a 0.1 V grid and the Miller capacitance of each input edge, which OpenSTA and Yosys read with no warning.
+`onloaddelay build` characterises the stage tables of every cell at every corner beside its NLDM tables, the nand2's too, because the calculator models a receiver by its stages. A cell whose stage decks fail is left out of that corner's Liberty. The Liberty writer puts them into each timing arc as `ccsn_first_stage` (and `ccsn_last_stage` for a buffer's second stage), with `dc_current` on a 0.1 V grid and the Miller capacitance of each input edge, which OpenSTA and Yosys read with no warning.
 
-The model is held, in `tests/test_drive.py`, against the cells' own NLDM tables between their grid indices at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v80 (at most 0.17 of the 5% or 2 ps bound), and against the transistor driver in ngspice into the same three-section ladder on every verification net at tt_025C_1v80 (at most 0.08 of the stage-model share of 3.5% or 1.4 ps, 96 cases). The anchors are held against their NLDM tables at tt_025C_1v80 (at most 0.11 of the bound).
+The model is held, in `tests/test_drive.py`, against the cells' own NLDM tables between their grid indices at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v80 (at most 0.17 of the 5% or 2 ps bound), and against the transistor driver in ngspice into the same three-section ladder on every verification net at tt_025C_1v80 (at most 0.11 of the stage-model share of 2.5% or 1 ps, 96 cases). The anchors are held against their NLDM tables at tt_025C_1v80 (at most 0.11 of the bound).
 
-The nand2 cells have no stage model yet. A stage of one arc, with the other input held high, matches the tables from input A within 0.06 of the bound but misses them from input B by 2.70 of it (250 ps into 3 fF, output falling), because the series stack node floats and holds charge that a table over input and output voltage cannot carry. The nand2 is therefore written without CCS noise groups, and the miss stands on the pending list.
+The nand2 cells have no stage model as drivers yet. A stage of one arc, with the other input held high, matches the tables from input A within 0.06 of the bound but misses them from input B by 2.70 of it (250 ps into 3 fF, output falling), because the series stack node floats and holds charge that a table over input and output voltage cannot carry. The nand2 is therefore written without CCS noise groups, cannot drive a net in the calculator, and the miss stands on the pending list. As a receiver it is modelled by the stages of the arc of its input pin.
 
 ## Calculator
 
-`onloaddelay calc` times the driver pin of one net of a SPEF file. It adds each receiver's Liberty pin capacitance once to the wire capacitance of the SPEF, reduces the net to the pi of the reference notes and to the three-section ladder, and drives the ladder from the driver's stage model with a straight input ramp. For example, to time the driver pin of long_04, a 4 mm met1 line, with the inverter that *CONN names as its driver:
+`onloaddelay calc` times the driver pin of one net of a SPEF file. It steps the driver's stage model, the net and every receiver together from a straight input ramp, and reduces the net to the pi of the reference notes and the three-section ladder for the Ceff columns. For example, to time the driver pin of long_04, a 4 mm met1 line, with the inverter that *CONN names as its driver:
 
     onloaddelay calc --lib build/lib/onloaddelay__tt_025C_1v80.lib --spef tests/cases/nets/long_04.spef \
         --driver onloaddelay__inv_lvt_4 --slew 40ps --csv long_04.csv
@@ -127,9 +140,9 @@ The nand2 cells have no stage model yet. A stage of one arc, with the other inpu
 | `--net NAME` | the net to time, as the SPEF names it after its name map; needed where the file holds more than one net |
 | `--driver CELL` | the driving cell, which must be the cell that *CONN names on the driver pin |
 | `--replace-driver` | time the net with `--driver` in place of the cell that *CONN names, or of the input port that drives it |
-| `--receiver-lib LIB` | a further Liberty file, given once or more, read for receiver pin capacitance only |
+| `--receiver-lib LIB` | a further Liberty file, given once or more, read for receiver pin data only (capacitance and `receiver_capacitance`) |
 | `--slew VALUE` | the input slew (20% to 80%) with its unit, such as `40ps` or `0.04ns` |
-| `--tables DIR` | the folder of the driver's stage tables (default `build/tables/CORNER/`) |
+| `--tables DIR` | the folder of the corner's stage tables, the driver's and the receivers' (default `build/tables/CORNER/`) |
 | `--csv FILE` | a CSV file for the rows |
 
 The stage tables of another corner or supply fail by name, and so do a driver cell without tables. The calculator times the own inverters and buffers and the two anchors. A nand2 or a kit cell has no stage model, so put `sky130_fd_sc_hd__buf_8` or `sky130_fd_sc_hd__clkinv_4` in its place with `--replace-driver`. A receiver cell is looked up in `--lib` first and then in each `--receiver-lib` in the order given, and a receiver that none of them holds fails by name. The driver always comes from `--lib`.
@@ -141,7 +154,7 @@ Each example net of `tests/cases/nets/` names its own driver in *CONN, and `make
 | onloaddelay__inv_lvt_4 | short_01, medium_01, long_01, long_04, long_06 |
 | onloaddelay__buf_hvt_16 | short_02, medium_02, medium_03, long_02, long_03, long_05, long_07 |
 
-The table and the CSV hold one row for each edge of the driver pin. The edge is the edge at the driver pin, so a rising input to an inverter gives the row `fall`.
+The printout first names the receiver model that each sink took, one line a sink. The table and the CSV hold one row for each edge of the driver pin. The edge is the edge at the driver pin, so a rising input to an inverter gives the row `fall`.
 
 | column | unit | meaning |
 |---|---|---|
@@ -161,12 +174,33 @@ The table and the CSV hold one row for each edge of the driver pin. The edge is 
 | `coupling grounded` | the net has coupling capacitors, each grounded at full value |
 | `driver CELL in place of OTHER` | `--replace-driver` timed the net with another cell |
 | `port NAME without load` | an output port of the design is a sink with no `*L` load, so it adds nothing |
+| `pin-capacitance receiver` | a sink's cell has neither stage tables in `--tables` nor `receiver_capacitance` in any Liberty given, so it is a capacitor of its pin capacitance, the model that section Receivers shows missing by up to 14% |
 
 Every cell's tables run from 5 ps to 1.5 ns of input slew and from 0.5 fF up to a load that differs by cell: 700 fF for onloaddelay__inv_lvt_4, 2.3 pF for onloaddelay__buf_hvt_16, 750 fF for onloaddelay__nand2_hvt_4, 1.3 pF for sky130_fd_sc_hd__buf_8 and 780 fF for sky130_fd_sc_hd__clkinv_4 (`cells/grids.toml`). Outside them the nearest edge cell of each table is extended in the same bilinear form, and the row is flagged `extrapolated`. No such figure is checked against ngspice, so treat a flagged row as a rough estimate.
 
 A one-resistor net whose driver pin has no capacitor is timed on its exact series-R load, a ladder whose first capacitor is zero. The pi and the ladder take a first capacitor below 1e-9 of the total as zero.
 
-Sink rows, wire delay, arrival and sigma are not computed yet, and the command says so rather than printing zeros. The command exits with 0 when every row is complete, 1 when a Ceff iteration failed (its cells are left empty and the row's flags name the reason), and 2 on an error named in one line. Without `--net` on a file of several nets it lists them and exits with 2.
+Sink rows, wire delay, arrival and sigma are not computed yet, though the receivers' crossings are stepped, and the command says so rather than printing zeros. The command exits with 0 when every row is complete, 1 when a Ceff iteration failed (its cells are left empty and the row's flags name the reason), and 2 on an error named in one line. Without `--net` on a file of several nets it lists them and exits with 2.
+
+### Receivers
+
+A receiver's input capacitance is not one number. Its devices' gate capacitance changes as they turn on, and once its output moves, the Miller charge through the gate-drain overlap comes on top. The calculator therefore takes, for each sink, the best model it finds:
+
+| model | where | how |
+|---|---|---|
+| its stages | the corner's stage tables hold the receiver's cell (every own cell and both anchors) | the receiver's own stage model from its input pin, stepped with the net, its output loaded by four times its pin capacitance, as the reference gates are |
+| its receiver capacitance | only a Liberty file holds its `receiver_capacitance` | a charge-defined element that takes `receiver_capacitance1` up to the input threshold and `receiver_capacitance2` beyond, each at the sink's slew from a first pass |
+| its pin capacitance | neither | a capacitor, flagged `pin-capacitance receiver` |
+
+The driver, the net and the receivers are stepped as one system: second-order backward differences on a step that follows a local error estimate (the corrector's distance from a quadratic predictor, held below 2e-4 of the supply a step), Newton at every step, and the crossings found on the quadratic through the last three points. A net of more nodes than its ports need is stepped on a reduction that keeps the driver pin and every modelled sink as node voltages and adds four blocks of moment vectors of every port over the other nodes (a congruence projection, so it stays passive). On the 4 mm line of long_04 that is 10 coordinates for 401 nodes, and it moved no verification case by more than 0.1 of the bound against the whole tree. The Ceff iteration of the notes takes every sink at `receiver_capacitance1` of the pin's edge at the sink's slew, because its t50 sees the first part of the edge, or at its pin capacitance where no table is given.
+
+Which model to build was decided by a probe against ngspice with the receivers as their own transistor netlists (`python -m onloaddelay.receiverstudy probe`, run at the commit of the figures below: tt_025C_1v80, the twelve verification nets, both bench drivers, 30 and 200 ps inputs, both edges). Each entry is the worst error over all cases and, in parentheses, its share of the 5% or 2 ps bound.
+
+RECEIVER_PROBE_TABLE
+
+The two-part model and the charge record miss because a receiver's charge is not a function of its input voltage alone. On a falling input at 160 ps, 17% of the x4 lvt inverter's charge still flows after its input has reached the rail, while its output rises, and on a net the input approaches its rail along a slow tail, so a curve taken on a ramp puts that charge at the wrong time. The receiver's own stages carry the output's state and get it right. The charge record stays in the stored tables and the two-part model in the Liberty for the tools that read them.
+
+The receiver model alone is held to its 1.0% of the bound by `tests/test_receiverstudy.py` (`python -m onloaddelay.receiverstudy share`): a resistor of 3 kohm or 600 ohm from an ideal ramp drives every verification net, in ngspice with the gates and in the calculator with its receiver models, so that no driver model enters the figure. The calculator steps there at a quarter of its error tolerance and the decks settle to 0.1% of the supply, so that neither time step is in it. RECEIVER_SHARE_LINE
 
 ### SPEF
 
@@ -204,7 +238,7 @@ The iteration starts from C1 + C2 Rd / (Rd + R) of the net's pi, with Rd fitted 
 
 ### Driver-pin benches
 
-The driver-pin benches of the sign-off configuration (`driver_pin_inv` and `driver_pin_buf`) run, at every corner, the transistor driver on the full tree of every verification net in ngspice with signoff's models and netlist, at 30 and 200 ps inputs, and `onloaddelay calc` on the same nets with that corner's Liberty. Each prints its worst delay and slew error as a share of the 5% or 2 ps bound, and the worst error of `ceff_delay_ps` as a share of 10% or 4 ps (`ceff_delay_share`). The spec rows hold each at most 1. Each case's line also gives the pi's Ceff delay and both pass counts, which gate nothing.
+The driver-pin benches of the sign-off configuration (`driver_pin_inv` and `driver_pin_buf`) run, at every corner, the transistor driver on the full tree of every verification net in ngspice with signoff's models and netlist, every receiver as its own cell from `cells/` with its output loaded by four times its pin capacitance (a nand2's other input held high), at 30 and 200 ps inputs, and `onloaddelay calc` on the same nets with that corner's Liberty. Each prints its worst delay and slew error as a share of the 5% or 2 ps bound, and the worst error of `ceff_delay_ps` as a share of 10% or 4 ps (`ceff_delay_share`). The spec rows hold each at most 1. Each case's line also gives the pi's Ceff delay and both pass counts, which gate nothing.
 
 ## What is checked today
 
