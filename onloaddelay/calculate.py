@@ -510,11 +510,11 @@ def calculate(liberty_path, spef, driver_cell, slew, tables=None, net=None, rece
     slews = {sink.pin.node: {edge: slew for edge in drive.EDGES} for sink in sinks}
     rows = []
     for input_edge in drive.EDGES:
-        found = _step(model, load, modelled, slews, slew, input_edge, library)
+        found = step_edge(model, load, modelled, slews, slew, input_edge, library)
         if any(sink.kind == TWO_PART_RECEIVER for sink in modelled):
             for sink, sink_slew in zip(modelled, found.sink_slews):
                 slews[sink.pin.node][found.edge] = sink_slew
-            found = _step(model, load, modelled, slews, slew, input_edge, library)
+            found = step_edge(model, load, modelled, slews, slew, input_edge, library)
         for sink, sink_slew in zip(modelled, found.sink_slews):
             slews[sink.pin.node][found.edge] = sink_slew
 
@@ -534,7 +534,9 @@ def reduce_first(tree, sinks, edge, slews):
     return reduce(tree, first_load(tree, sinks, edge, {node: found[edge] for node, found in slews.items()}))
 
 
-def _step(model, load, modelled, slews, slew, input_edge, library):
+def step_edge(model, load, modelled, slews, slew, input_edge, library):
+    """The network.Crossings of one input edge, each modelled sink by its stages or by its two-part model at the
+    sink slews of slews ({node: {edge: seconds}})."""
     receivers = [sink.model if sink.kind == STAGE_RECEIVER else
                  two_part(sink, library.header, library.vdd, slews[sink.pin.node]) for sink in modelled]
     try:

@@ -308,13 +308,13 @@ def integrate(model, network, receivers, slew, input_edge, header, tolerance=Non
             outside = any(not stage.current.holds(a, b) for stage, a, b in zip(model.stages, levels_in, outputs))
 
         # find each watched node's crossings on the quadratic through the last three points
+        recent = [*times[-2:], time]
         for row, node in enumerate(watched):
             before, after = old[node], x[node]
+            values = [*(state[node] for state in states[-2:]), after]
             for at, level in enumerate(levels):
                 if math.isnan(crossed[row, at]) and sign * (before - level) < 0 <= sign * (after - level):
-                    crossed[row, at] = _crossing(times[-2:] + [time] if len(times) > 1 else [time_old, time],
-                                                 [state[node] for state in states[-2:]] + [after] if len(times) > 1
-                                                 else [before, after], level)
+                    crossed[row, at] = _crossing(recent, values, level)
         times.append(time)
         states.append(x)
         sources.append(now)

@@ -221,11 +221,11 @@ def probe(corner_name=spec.NOMINAL_CORNER, library=None, tables=None, workers=No
                                       edge.slew, pin_values[2 * half], pin_values[2 * half + 1]))
                     for name, ((load, modelled), kind) in variants.items():
                         slews = {sink.pin.node: {edge_name: slew for edge_name in drive.EDGES} for sink in modelled}
-                        crossings = calculate._step(model, load, modelled, slews, slew, input_edge, found_library)
+                        crossings = calculate.step_edge(model, load, modelled, slews, slew, input_edge, found_library)
                         if kind == calculate.TWO_PART_RECEIVER:
                             for sink, sink_slew in zip(modelled, crossings.sink_slews):
                                 slews[sink.pin.node][crossings.edge] = sink_slew
-                            crossings = calculate._step(model, load, modelled, slews, slew, input_edge, found_library)
+                            crossings = calculate.step_edge(model, load, modelled, slews, slew, input_edge, found_library)
                         found += cases_of(name, driver, driven, at, slew, crossings, reference, first_edges)
 
     # ngspice with each gate as a charge-defined element, its curve taken at the gate's own slew

@@ -194,13 +194,21 @@ A receiver's input capacitance is not one number. Its devices' gate capacitance 
 
 The driver, the net and the receivers are stepped as one system: second-order backward differences on a step that follows a local error estimate (the corrector's distance from a quadratic predictor, held below 2e-4 of the supply a step), Newton at every step, and the crossings found on the quadratic through the last three points. A net of more nodes than its ports need is stepped on a reduction that keeps the driver pin and every modelled sink as node voltages and adds four blocks of moment vectors of every port over the other nodes (a congruence projection, so it stays passive). On the 4 mm line of long_04 that is 10 coordinates for 401 nodes, and it moved no verification case by more than 0.1 of the bound against the whole tree. The Ceff iteration of the notes takes every sink at `receiver_capacitance1` of the pin's edge at the sink's slew, because its t50 sees the first part of the edge, or at its pin capacitance where no table is given.
 
-Which model to build was decided by a probe against ngspice with the receivers as their own transistor netlists (`python -m onloaddelay.receiverstudy probe`, run at the commit of the figures below: tt_025C_1v80, the twelve verification nets, both bench drivers, 30 and 200 ps inputs, both edges). Each entry is the worst error over all cases and, in parentheses, its share of the 5% or 2 ps bound.
+Which model to build was decided by a probe against ngspice with the receivers as their own transistor netlists (`python -m onloaddelay.receiverstudy probe` at commit f1279fe: tt_025C_1v80, the twelve verification nets, both bench drivers, 30 and 200 ps inputs, both edges). Each entry is the worst error over all cases and, in parentheses, its share of the 5% or 2 ps bound.
 
-RECEIVER_PROBE_TABLE
+| candidate | pin delay | pin slew | sink delay | sink slew |
+|---|---|---|---|---|
+| the ladder of pin capacitances, as the calculator stood before | +14.48% (2.90) | +9.57% (1.91) | | |
+| the whole tree, each receiver by its stages | +0.42% (0.08) | +0.57% (0.11) | +0.41% (0.08) | +0.44% (0.09) |
+| the reduction keeping the sinks, each receiver by its stages | +0.42% (0.08) | -0.39% (0.08) | +0.41% (0.08) | +0.39% (0.08) |
+| the reduction keeping the sinks, each receiver by its two-part `receiver_capacitance` | +1.52% (0.30) | +10.66% (2.13) | -1.13% (0.23) | +10.98% (2.20) |
+| ngspice on the whole tree, each receiver a charge-defined element of its charge record at the slew its gate saw | -11.52% (2.30) | -4.71% (0.94) | -11.46% (2.29) | -5.68% (1.14) |
+
+The worst case of the old ladder, of the two-part model and of the charge record is medium_03 with inv_lvt_4 at 30 ps, a net of eight receivers on 359 um of met3. Both ways of stepping with the receivers' stages meet the bound with a margin of ten, and the reduction that keeps the sinks was built, because it is as good and steps 7 to 44 coordinates where the whole tree holds up to 401 nodes. The probe took 142 s on six cores (1696 cases).
 
 The two-part model and the charge record miss because a receiver's charge is not a function of its input voltage alone. On a falling input at 160 ps, 17% of the x4 lvt inverter's charge still flows after its input has reached the rail, while its output rises, and on a net the input approaches its rail along a slow tail, so a curve taken on a ramp puts that charge at the wrong time. The receiver's own stages carry the output's state and get it right. The charge record stays in the stored tables and the two-part model in the Liberty for the tools that read them.
 
-The receiver model alone is held to its 1.0% of the bound by `tests/test_receiverstudy.py` (`python -m onloaddelay.receiverstudy share`): a resistor of 3 kohm or 600 ohm from an ideal ramp drives every verification net, in ngspice with the gates and in the calculator with its receiver models, so that no driver model enters the figure. The calculator steps there at a quarter of its error tolerance and the decks settle to 0.1% of the supply, so that neither time step is in it. RECEIVER_SHARE_LINE
+The receiver model alone is held to its 1.0% of the bound by `tests/test_receiverstudy.py` (`python -m onloaddelay.receiverstudy share` at commit f1279fe): a resistor of 3 kohm or 600 ohm from an ideal ramp drives every verification net, in ngspice with the gates and in the calculator with its receiver models, so that no driver model enters the figure. The calculator steps there at a quarter of its error tolerance and the decks settle to 0.1% of the supply, so that neither time step is in it. At tt_025C_1v80, 400 cases of pin and sinks, the worst is 0.82 of that share: the sink slew of short_01 behind 600 ohm at 30 ps, rising, -1.00% (0.33 ps). The pin delay's worst is 0.33 and the pin slew's 0.73.
 
 ### SPEF
 
