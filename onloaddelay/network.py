@@ -4,6 +4,8 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import sparse
+from scipy.sparse.linalg import spsolve
 
 from . import drive
 from .errors import ProjectError
@@ -12,6 +14,10 @@ from .errors import ProjectError
 BLOCKS = 4
 # columns whose norm falls below this share of the block's largest are dropped as dependent
 DEFLATION = 1e-9
+# a tree of this many nodes or fewer is stepped whole, which costs little and loses nothing
+WHOLE_NODES = 64
+# beyond this many unknowns the Newton matrix is kept sparse
+DENSE_LIMIT = 96
 NEWTON_LIMIT = 40
 NEWTON_VOLTS = 1e-7
 NEWTON_STRIDE = 0.3
@@ -80,7 +86,7 @@ def reduced(tree, capacitances, sink_nodes, blocks=BLOCKS):
     conductance, capacitance = matrices(tree, capacitances)
     ports = [0, *dict.fromkeys(sink_nodes)]
     inner = [node for node in range(len(tree.nodes)) if node not in ports]
-    if len(tree.nodes) <= len(ports) * (1 + blocks):
+    if len(tree.nodes) <= max(WHOLE_NODES, len(ports) * (1 + blocks)):
         return full(tree, capacitances, sink_nodes)
     g_inner = conductance[np.ix_(inner, inner)]
     c_inner = capacitance[np.ix_(inner, inner)]
@@ -199,6 +205,9 @@ def integrate(model, network, receivers, slew, input_edge, header, tolerance=Non
     conductance[block, block] = network.conductance
     for _, receiver, nodes in chains:
         capacitance[nodes[-1], nodes[-1]] += receiver.load
+    dense = size <= DENSE_LIMIT
+    if not dense:
+        capacitance, conductance = sparse.csr_matrix(capacitance), sparse.csr_matrix(conductance)
 
     # start from the static state
     state = np.zeros(size)
@@ -264,7 +273,7 @@ def integrate(model, network, receivers, slew, input_edge, header, tolerance=Non
         for _ in range(NEWTON_LIMIT):
             slopes = gain * x + history
             residual = capacitance @ slopes + conductance @ x
-            jacobian = base.copy()
+            jacobian = base.copy() if dense else _Entries()
 
             # add the driver's stages, the last driving the pin
             for k, stage in enumerate(model.stages):
@@ -284,7 +293,7 @@ def integrate(model, network, receivers, slew, input_edge, header, tolerance=Non
                 residual[node] += gain * _charge(volts, values, x[node]) + past
                 jacobian[node, node] += gain * _slope(volts, values, x[node])
 
-            change = np.linalg.solve(jacobian, residual)
+            change = np.linalg.solve(jacobian, residual) if dense else spsolve(jacobian.added(base), residual)
             largest = float(np.max(np.abs(change)))
             if largest > NEWTON_STRIDE * vdd:
                 change *= NEWTON_STRIDE * vdd / largest
@@ -353,6 +362,20 @@ def _crossing(times, values, level):
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+class _Entries(dict):
+    """Additions to a sparse Newton matrix, taken as jacobian[row, column] += value."""
+
+    def __getitem__(self, key):
+        return self.get(key, 0.0)
+
+    def added(self, base):
+        if not self:
+            return sparse.csc_matrix(base)
+        rows, columns = zip(*self)
+        extra = sparse.csr_matrix((list(self.values()), (rows, columns)), shape=base.shape)
+        return sparse.csc_matrix(base + extra)
 
 
 def _stage(stage, node_in, node_out, level_in, slope_in, x, slopes, gain, residual, jacobian):

@@ -564,8 +564,10 @@ def report(found, command, timing=None):
     corners = " and ".join(dict.fromkeys(row.corner for row in found))
     sections = [
         "# Reduction playback\n",
-        "The calculator times a driver into a three-section RC ladder instead of the whole net (onloaddelay architecture, section Reduced load). "
-        "This study asks whether that reduction changes the driver pin's waveform: it drives each reduced load and the full "
+        "The calculator's Ceff columns time a driver into a three-section RC ladder instead of the whole net (onloaddelay architecture, "
+        "section Reduced load), while its driver-pin delay and slew are stepped on a reduction that keeps the sinks, which "
+        "`tests/test_network.py` holds against the whole tree. "
+        "This study asks whether the ladder changes the driver pin's waveform: it drives each reduced load and the full "
         "tree with the same transistor driver in ngspice and compares the driver pin's delay and 20% to 80% slew. The pi "
         "of the notes and the two-section ladder are played back beside it and reported, not gated.\n",
         "An error is the reduced load's value less the full tree's. Its share is the error over the reduction's part of the "

@@ -174,3 +174,35 @@ def test_study_worst_in_either_order(order):
     print(f"worst {found.net}, {found.share_of('delay'):.2f} of the bound")
     assert found.net == "large" and found.share_of("delay") == pytest.approx(0.8, rel=1e-9)
     assert found.share_of("delay", spec.RECEIVER_SHARE) == pytest.approx(4.0, rel=1e-9)
+
+
+# the reduction on the verification nets
+
+@pytest.mark.built
+def test_reduction_against_the_whole_tree_on_every_verification_net():
+    print("both bench drivers and their receivers' stages, 30 and 200 ps, both edges: reduction against the whole tree")
+    from onloaddelay import cells, jobs, liberty
+    from onloaddelay.benches import driver_pin
+    library_path = jobs.ROOT / liberty.LIBRARIES / f"{liberty.library_name(CORNER.name)}.lib"
+    library = calculate.read_library(library_path)
+    tables = calculate.TABLES / CORNER.name
+    worst = (0.0, "")
+    for path in sorted(nets.FOLDER.glob("*.spef")):
+        for driver in ("onloaddelay__inv_lvt_4", "onloaddelay__buf_hvt_16"):
+            tree = driver_pin.with_driver(spef.read_spef(path.read_text()), cells.cell(driver))
+            sinks = calculate.sinks_of(library, tree, [library_path], tables, nets.pin_capacitances(library_path, tree))
+            model = calculate.driver_model(library, driver, tables)
+            loads = [calculate.load_network(tree, sinks, reduce) for reduce in (False, True)]
+            for slew in driver_pin.SLEWS:
+                slews = {sink.pin.node: {edge: slew for edge in drive.EDGES} for sink in sinks}
+                for input_edge in drive.EDGES:
+                    whole, reduced = (calculate.step_edge(model, load, modelled, slews, slew, input_edge, library)
+                                      for load, modelled in loads)
+                    pairs = [(whole.delay, reduced.delay), (whole.slew, reduced.slew),
+                             *zip(whole.sink_delays, reduced.sink_delays), *zip(whole.sink_slews, reduced.sink_slews)]
+                    share = max(abs(b - a) / (spec.REDUCTION_SHARE * spec.arc_bound(a)) for a, b in pairs)
+                    if share >= worst[0]:
+                        worst = (share, f"{tree.name} {driver} {slew * 1e12:g} ps {whole.edge}, {loads[1][0].size} "
+                                        f"coordinates for {loads[0][0].size} nodes")
+    print(f"worst {worst[0]:.3f} of the reduction share: {worst[1]}")
+    assert worst[0] <= 1
