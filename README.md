@@ -192,9 +192,9 @@ A receiver's input capacitance is not one number. Its devices' gate capacitance 
 | its receiver capacitance | only a Liberty file holds its `receiver_capacitance` | a charge-defined element that takes `receiver_capacitance1` up to the input threshold and `receiver_capacitance2` beyond, each at the sink's slew from a first pass |
 | its pin capacitance | neither | a capacitor, flagged `pin-capacitance receiver` |
 
-The driver, the net and the receivers are stepped as one system: second-order backward differences on a step that follows a local error estimate (the corrector's distance from a quadratic predictor, held below 2e-4 of the supply a step), Newton at every step, and the crossings found on the quadratic through the last three points. A net of more nodes than its ports need is stepped on a reduction that keeps the driver pin and every modelled sink as node voltages and adds four blocks of moment vectors of every port over the other nodes (a congruence projection, so it stays passive). On the 4 mm line of long_04 that is 10 coordinates for 401 nodes, and it moved no verification case by more than 0.1 of the bound against the whole tree. The Ceff iteration of the notes takes every sink at `receiver_capacitance1` of the pin's edge at the sink's slew, because its t50 sees the first part of the edge, or at its pin capacitance where no table is given.
+The driver, the net and the receivers are stepped as one system: second-order backward differences on a step that follows a local error estimate (the corrector's distance from a quadratic predictor, held below 2e-4 of the supply a step), Newton at every step, and the crossings found on the quadratic through the last three points. A tree of up to 64 nodes is stepped whole. A larger one is stepped on a reduction that keeps the driver pin and every modelled sink as node voltages and adds four blocks of moment vectors of every port over the other nodes (a congruence projection, so it stays passive). On the 4 mm line of long_04 that is 10 coordinates for 401 nodes. `tests/test_network.py` holds the reduction against the whole tree on every verification net, both bench drivers and their receivers' stages, 30 and 200 ps, both edges, pin and sinks, to the reduction's share of 0.5% or 0.2 ps, and the worst is 0.555 of it (medium_01, buf_hvt_16, 200 ps, pin falling, 15 coordinates for 76 nodes, at commit 0b88288). The Ceff iteration of the notes takes every sink at `receiver_capacitance1` of the pin's edge at the sink's slew, because its t50 sees the first part of the edge, or at its pin capacitance where no table is given.
 
-Which model to build was decided by a probe against ngspice with the receivers as their own transistor netlists (`python -m onloaddelay.receiverstudy probe` at commit f1279fe: tt_025C_1v80, the twelve verification nets, both bench drivers, 30 and 200 ps inputs, both edges). Each entry is the worst error over all cases and, in parentheses, its share of the 5% or 2 ps bound.
+Which model to build was decided by a probe against ngspice with the receivers as their own transistor netlists (`python -m onloaddelay.receiverstudy probe` at commit 0b88288: tt_025C_1v80, the twelve verification nets, both bench drivers, 30 and 200 ps inputs, both edges). Each entry is the worst error over all cases and, in parentheses, its share of the 5% or 2 ps bound.
 
 | candidate | pin delay | pin slew | sink delay | sink slew |
 |---|---|---|---|---|
@@ -204,11 +204,11 @@ Which model to build was decided by a probe against ngspice with the receivers a
 | the reduction keeping the sinks, each receiver by its two-part `receiver_capacitance` | +1.52% (0.30) | +10.66% (2.13) | -1.13% (0.23) | +10.98% (2.20) |
 | ngspice on the whole tree, each receiver a charge-defined element of its charge record at the slew its gate saw | -11.52% (2.30) | -4.71% (0.94) | -11.46% (2.29) | -5.68% (1.14) |
 
-The worst case of the old ladder, of the two-part model and of the charge record is medium_03 with inv_lvt_4 at 30 ps, a net of eight receivers on 359 um of met3. Both ways of stepping with the receivers' stages meet the bound with a margin of ten, and the reduction that keeps the sinks was built, because it is as good and steps 7 to 44 coordinates where the whole tree holds up to 401 nodes. The probe took 142 s on six cores (1696 cases).
+The worst case of the old ladder, of the two-part model and of the charge record is medium_03 with inv_lvt_4 at 30 ps, a net of eight receivers on 359 um of met3. Both ways of stepping with the receivers' stages meet the bound with a margin of ten, and the reduction that keeps the sinks was built, because it is as good and steps 7 to 44 coordinates where the whole tree holds up to 401 nodes. The probe's 1696 cases took 142 s on six cores with no earlier runs to reuse.
 
 The two-part model and the charge record miss because a receiver's charge is not a function of its input voltage alone. On a falling input at 160 ps, 17% of the x4 lvt inverter's charge still flows after its input has reached the rail, while its output rises, and on a net the input approaches its rail along a slow tail, so a curve taken on a ramp puts that charge at the wrong time. The receiver's own stages carry the output's state and get it right. The charge record stays in the stored tables and the two-part model in the Liberty for the tools that read them.
 
-The receiver model alone is held to its 1.0% of the bound by `tests/test_receiverstudy.py` (`python -m onloaddelay.receiverstudy share` at commit f1279fe): a resistor of 3 kohm or 600 ohm from an ideal ramp drives every verification net, in ngspice with the gates and in the calculator with its receiver models, so that no driver model enters the figure. The calculator steps there at a quarter of its error tolerance and the decks settle to 0.1% of the supply, so that neither time step is in it. At tt_025C_1v80, 400 cases of pin and sinks, the worst is 0.82 of that share: the sink slew of short_01 behind 600 ohm at 30 ps, rising, -1.00% (0.33 ps). The pin delay's worst is 0.33 and the pin slew's 0.73.
+The receiver model alone is held to its 1.0% of the bound by `tests/test_receiverstudy.py` (`python -m onloaddelay.receiverstudy share` at commit 0b88288): a resistor of 3 kohm or 600 ohm from an ideal ramp drives every verification net, in ngspice with the gates and in the calculator with its receiver models, so that no driver model enters the figure. The calculator steps there at a quarter of its error tolerance and the decks settle to 0.1% of the supply, so that neither time step is in it. At tt_025C_1v80, 400 cases of pin and sinks, the worst is 0.82 of that share: the sink slew of short_01 behind 600 ohm at 30 ps, rising, -1.00% (0.33 ps). The pin delay's worst is 0.33 and the pin slew's 0.73.
 
 ### SPEF
 
@@ -256,7 +256,9 @@ For the nets, OpenSTA reads every written SPEF with each corner's Liberty and a 
 
 The Ceff solver is checked by hand at R = 0, against a numeric solution of the pi in both regimes of the ramp, against 40-digit references of the response at a tiny load, and on the alternating case of design review L3. After `make build`, the Thevenin source of every arc and edge of the CI sample at tt_025C_1v80 is played into a capacitor at every cell centre of its tables and must give back the table's delay and transition within 1% or 0.2 ps.
 
-OpenSTA reads and times the Liberty and SPEF that onloaddelay writes today: `report_dcalc` on a verification net gives the table delay at its own Ceff, so an integrator can time the drivers with OpenSTA. The correlation study of those figures, the timed paths and SDF are not built yet. OpenSTA also links the gcd fixture's netlist on the kit's tt_025C_1v80 Liberty and reads its OpenRCX SPEF with no warning, and `tests/test_fixture.py` times four of its nets with `calc`, the largest (net197, 50.4 fF of wire and 16 receivers) among them, with the kit's Liberty as `--receiver-lib`. On two of them it also runs the transistor netlist of sky130_fd_sc_hd__buf_8 on the full tree in ngspice, with the coupling grounded and each receiver a capacitor of its kit pin capacitance as the calculator takes them, at 30 and 200 ps inputs. The calculator's driver-pin delay and slew lay within 0.033 of the 5% or 2 ps bound on net197 and within 0.015 on net370 (`pytest -m spice tests/test_fixture.py` on the build of tt_025C_1v80 at commit bfb91b4).
+OpenSTA reads and times the Liberty and SPEF that onloaddelay writes today: `report_dcalc` on a verification net gives the table delay at its own Ceff, so an integrator can time the drivers with OpenSTA. The correlation study of those figures, the timed paths and SDF are not built yet. OpenSTA also links the gcd fixture's netlist on the kit's tt_025C_1v80 Liberty and reads its OpenRCX SPEF with no warning, and `tests/test_fixture.py` times four of its nets with `calc`, the largest (net197, 50.4 fF of wire and 16 receivers) among them, with the kit's Liberty as `--receiver-lib`. The kit's Liberty holds no receiver_capacitance, so every kit receiver there takes its pin capacitance with the flag `pin-capacitance receiver`, and the test requires the flag and the named model of each sink. On two of them it also runs the transistor netlist of sky130_fd_sc_hd__buf_8 on the full tree in ngspice, with the coupling grounded and each receiver a capacitor of its kit pin capacitance as the calculator takes them, at 30 and 200 ps inputs. The calculator's driver-pin delay and slew lay within 0.033 of the 5% or 2 ps bound on net197 and within 0.015 on net370 (`pytest -m spice tests/test_fixture.py` on the build of tt_025C_1v80 at commit bfb91b4).
+
+The receivers are checked three ways. The driver-pin benches put every receiver of a verification net into ngspice as its own transistor netlist. `tests/test_receiver.py` compares one input transition of each of the four receiver_capacitance tables of inv_lvt_4 with a second ngspice run of its own. `tests/test_receiverstudy.py` holds the calculator's receiver model alone to its 1.0% of the bound, and `tests/test_network.py` holds the reduction that keeps the sinks against the whole tree.
 
 The Miller capacitance that each ccsn group carries is compared with a second ngspice measurement on the kit's clkinv_4: the input is ramped up and down with the output held at each of 19 voltages, and the difference of the two input currents cancels the DC current and leaves the Miller current. The written values lie within 10% of it, and the measured rise and fall lie 1.57 times apart, so a swap would fail.
 
