@@ -1,20 +1,20 @@
 # Reduction playback
 
-The calculator times a driver into a three-section RC ladder instead of the whole net (onloaddelay architecture, section Reduced load). This study asks whether that reduction changes the driver pin's waveform: it drives each reduced load and the full tree with the same transistor driver in ngspice and compares the driver pin's delay and 20% to 80% slew. The pi of the notes and the two-section ladder are played back beside it and reported, not gated.
+The calculator's Ceff columns time a driver into a three-section RC ladder instead of the whole net (onloaddelay architecture, section Reduced load), while its driver-pin delay and slew are stepped on a reduction that keeps the sinks, which `tests/test_network.py` holds against the whole tree. This study asks whether the ladder changes the driver pin's waveform: it drives each reduced load and the full tree with the same transistor driver in ngspice and compares the driver pin's delay and 20% to 80% slew. The pi of the notes and the two-section ladder are played back beside it and reported, not gated.
 
 An error is the reduced load's value less the full tree's. Its share is the error over the reduction's part of the bound, 0.1 times the larger of 5% of the full tree's value and 2 ps (that is 0.5% or 0.2 ps), so a share above 1 misses.
 
 ## How it was run
 
-You can repeat the study from the project's root. The command ran on commit 2c05eec. The working tree had no uncommitted changes.
+You can repeat the study from the project's root. The command ran on commit f4b81ac. The working tree had no uncommitted changes.
 
-    python -m onloaddelay.playback --corner tt_025C_1v80 --report reports/reduction_playback.md
+    python -m onloaddelay.playback --corner tt_025C_1v80 --workers 6 --report reports/reduction_playback.md
 
 It runs one deck for each driver and net, 24 in all, with one ngspice thread each, under `build/runs/playback`. Each deck holds the four loads, each behind its own copy of the driver and under one ideal input ramp, so they share one transient and its time steps, and it sweeps the input slews with `alter`. One transient holds a rising and a falling input edge, and each window is doubled, at most three times, until the driver pin and every receiver settle within 1% of the rail.
 
-The drivers are onloaddelay__inv_lvt_4 and onloaddelay__buf_hvt_16, the nets are the 12 verification nets read from their committed SPEF, the corner is tt_025C_1v80 and the input slews are 40 and 250 ps. Each driver under test replaces the driver that the SPEF names, and the receivers stay. The receivers are capacitors of their pin capacitance in the committed Liberty sample; no receiver is driven. The reductions are computed from the loaded admittance, wire plus receiver pin capacitance, so the reduced loads hold the receivers' capacitance and have the pin as their only node, while the full tree carries each receiver's capacitance at its node.
+The drivers are onloaddelay__inv_lvt_4 and onloaddelay__buf_hvt_16, the nets are the 12 verification nets read from their committed SPEF, the corner is tt_025C_1v80 and the input slews are 40 and 250 ps. Each driver under test replaces the driver that the SPEF names, and the receivers stay. The receivers are capacitors of their pin capacitance in the committed Liberty sample, not the gates of the driver-pin benches, because the study isolates the ladder: the reduced loads cannot hold a receiver gate, so both sides take the same capacitors, and no receiver is driven. The reductions are computed from the loaded admittance, wire plus receiver pin capacitance, so the reduced loads hold the receivers' capacitance and have the pin as their only node, while the full tree carries each receiver's capacitance at its node.
 
-The study took 2 s of wall time and 0 s of ngspice CPU time with 8 runs at a time on 8 cores, and 24 of the 24 runs were reused from an earlier study.
+The study took 2 s of wall time and 0 s of ngspice CPU time with 6 runs at a time on 6 cores, and 24 of the 24 runs were reused from an earlier study.
 
 ## Results
 
