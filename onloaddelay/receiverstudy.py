@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calculate, cells, characterise, drive, jobs, kit, moments, nets, network, playback, spec, spef, stages
+from . import calculate, ceff, cells, characterise, drive, jobs, kit, moments, nets, network, playback, spec, spef, stages
 from .benches import driver_pin
 from .errors import ProjectError
 
@@ -45,13 +45,16 @@ class Case:
     slew_at: float
     reference_delay: float
     reference_slew: float
+    ceff: bool = False
 
     def error(self, quantity):
         return (self.delay - self.reference_delay) if quantity == "delay" else (self.slew_at - self.reference_slew)
 
     def share_of(self, quantity, share=1.0):
+        """The error over share times its bound: 5% or 2 ps, or for a Ceff delay 10% or 4 ps."""
         reference = self.reference_delay if quantity == "delay" else self.reference_slew
-        return abs(self.error(quantity)) / (share * spec.arc_bound(reference))
+        bound = spec.ceff_bound(reference) if self.ceff else spec.arc_bound(reference)
+        return abs(self.error(quantity)) / (share * bound)
 
     def percent(self, quantity):
         reference = self.reference_delay if quantity == "delay" else self.reference_slew
@@ -212,6 +215,7 @@ def probe(corner_name=spec.NOMINAL_CORNER, library=None, tables=None, workers=No
                 variants[name] = (calculate.load_network(driven, chosen, reduce), kind)
             for at, slew in enumerate(SLEWS):
                 reference = values[driver, tree.name, None]
+                rows = {row.input_edge: row for row in calculate.calculate(library, driven, driver, slew, tables).rows}
                 for input_edge in drive.EDGES:
                     # the ladder of pin capacitances, as the calculator stood before
                     edge = drive.drive(model, ladder, slew, input_edge, header)
@@ -219,6 +223,19 @@ def probe(corner_name=spec.NOMINAL_CORNER, library=None, tables=None, workers=No
                     pin_values = reference[f"{at} tree {playback.PIN}"]
                     found.append(Case("ladder, pin capacitance", driver, tree.name, slew, edge.edge, playback.PIN, edge.delay,
                                       edge.slew, pin_values[2 * half], pin_values[2 * half + 1]))
+
+                    # the notes' Ceff on the ladder of pin capacitances and of first capacitances
+                    arc = calculate.timing_arc(found_library, driver, model.pin, cell.output, edge.edge)
+                    try:
+                        on_pins = ceff.iterate(arc, slew, ladder).delay
+                    except ceff.CeffError as error:
+                        raise StudyError(f"{tree.name} {driver}: no Ceff on the ladder of pin capacitances: {error}") from None
+                    if rows[input_edge].ceff_ladder is None:
+                        raise StudyError(f"{tree.name} {driver}: no Ceff on the ladder of first capacitances")
+                    for name, delay in (("Ceff delay, sinks at their pin capacitance", on_pins),
+                                        ("Ceff delay, sinks at their first receiver capacitance", rows[input_edge].ceff_ladder.delay)):
+                        found.append(Case(name, driver, tree.name, slew, edge.edge, playback.PIN, delay, math.nan,
+                                          pin_values[2 * half], pin_values[2 * half + 1], ceff=True))
                     for name, ((load, modelled), kind) in variants.items():
                         slews = {sink.pin.node: {edge_name: slew for edge_name in drive.EDGES} for sink in modelled}
                         crossings = calculate.step_edge(model, load, modelled, slews, slew, input_edge, found_library)
@@ -286,7 +303,7 @@ def summary(cases, share=1.0):
         for pin in (True, False):
             if not any((case.node == playback.PIN) == pin for case in chosen):
                 continue
-            for quantity in QUANTITIES:
+            for quantity in QUANTITIES[:1] if chosen[0].ceff else QUANTITIES:
                 case = worst(chosen, quantity, pin, share)
                 parts.append(f"{'pin' if pin else 'sink'} {quantity} {case.percent(quantity):+.2f}% "
                              f"({case.share_of(quantity, share):.2f}, {case.net} {case.driver} {case.slew * 1e12:g} ps {case.edge})")

@@ -204,7 +204,9 @@ Which model to build was decided by a probe against ngspice with the receivers a
 | the reduction keeping the sinks, each receiver by its two-part `receiver_capacitance` | +1.52% (0.30) | +10.66% (2.13) | -1.13% (0.23) | +10.98% (2.20) |
 | ngspice on the whole tree, each receiver a charge-defined element of its charge record at the slew its gate saw | -11.52% (2.30) | -4.71% (0.94) | -11.46% (2.29) | -5.68% (1.14) |
 
-The worst case of the old ladder, of the two-part model and of the charge record is medium_03 with inv_lvt_4 at 30 ps, a net of eight receivers on 359 um of met3. Both ways of stepping with the receivers' stages meet the bound with a margin of ten, and the reduction that keeps the sinks was built, because it is as good and steps 7 to 44 coordinates where the whole tree holds up to 401 nodes. The probe's 1696 cases took 142 s on six cores with no earlier runs to reuse.
+The same probe gives the notes' Ceff delay against the gates, as a share of its class bound of 10% or 4 ps. With every sink at its pin capacitance, as OpenSTA takes it, the worst is +14.84% (1.48, medium_03, inv_lvt_4, 30 ps, pin falling). With every sink at its first receiver capacitance it is +6.98% (0.70, long_06, inv_lvt_4, 30 ps, pin rising), a net whose receiver barely matters, so the worst left is the linear source's own error.
+
+The worst case of the old ladder, of the two-part model and of the charge record is medium_03 with inv_lvt_4 at 30 ps, a net of eight receivers on 359 um of met3. Both ways of stepping with the receivers' stages meet the bound with a margin of ten, and the reduction that keeps the sinks was built, because it is as good and steps 7 to 44 coordinates where the whole tree holds up to 401 nodes. The probe's 1888 cases took 104 s on four cores, most of its ngspice runs reused from the same decks at commit 0b88288.
 
 The two-part model and the charge record miss because a receiver's charge is not a function of its input voltage alone. On a falling input at 160 ps, 17% of the x4 lvt inverter's charge still flows after its input has reached the rail, while its output rises, and on a net the input approaches its rail along a slow tail, so a curve taken on a ramp puts that charge at the wrong time. The receiver's own stages carry the output's state and get it right. The charge record stays in the stored tables and the two-part model in the Liberty for the tools that read them.
 
