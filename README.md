@@ -194,7 +194,7 @@ A receiver's input capacitance is not one number. Its devices' gate capacitance 
 
 The driver, the net and the receivers are stepped as one system: second-order backward differences on a step that follows a local error estimate (the corrector's distance from a quadratic predictor, held below 2e-4 of the supply a step), Newton at every step, and the crossings found on the quadratic through the last three points. A tree of up to 64 nodes is stepped whole. A larger one is stepped on a reduction that keeps the driver pin and every modelled sink as node voltages and adds four blocks of moment vectors of every port over the other nodes (a congruence projection, so it stays passive). On the 4 mm line of long_04 that is 10 coordinates for 401 nodes. `tests/test_network.py` holds the reduction against the whole tree on every verification net, both bench drivers and their receivers' stages, 30 and 200 ps, both edges, pin and sinks, to the reduction's share of 0.5% or 0.2 ps, and the worst is 0.555 of it (medium_01, buf_hvt_16, 200 ps, pin falling, 15 coordinates for 76 nodes, at commit 0b88288). The Ceff iteration of the notes takes every sink at `receiver_capacitance1` of the pin's edge at the sink's slew, because its t50 sees the first part of the edge, or at its pin capacitance where no table is given.
 
-Which model to build was decided by a probe against ngspice with the receivers as their own transistor netlists (`python -m onloaddelay.receiverstudy probe` at commit 0b88288: tt_025C_1v80, the twelve verification nets, both bench drivers, 30 and 200 ps inputs, both edges). Each entry is the worst error over all cases and, in parentheses, its share of the 5% or 2 ps bound.
+Which model to build was decided by a probe against ngspice with the receivers as their own transistor netlists (`python -m onloaddelay.receiverstudy probe` at commit 6a29a75: tt_025C_1v80, the twelve verification nets, both bench drivers, 30 and 200 ps inputs, both edges). Each entry is the worst error over all cases and, in parentheses, its share of the 5% or 2 ps bound.
 
 | candidate | pin delay | pin slew | sink delay | sink slew |
 |---|---|---|---|---|
@@ -206,7 +206,7 @@ Which model to build was decided by a probe against ngspice with the receivers a
 
 The same probe gives the notes' Ceff delay against the gates, as a share of its class bound of 10% or 4 ps. With every sink at its pin capacitance, as OpenSTA takes it, the worst is +14.84% (1.48, medium_03, inv_lvt_4, 30 ps, pin falling). With every sink at its first receiver capacitance it is +6.98% (0.70, long_06, inv_lvt_4, 30 ps, pin rising), a net whose receiver barely matters, so the worst left is the linear source's own error.
 
-The worst case of the old ladder, of the two-part model and of the charge record is medium_03 with inv_lvt_4 at 30 ps, a net of eight receivers on 359 um of met3. Both ways of stepping with the receivers' stages meet the bound with a margin of ten, and the reduction that keeps the sinks was built, because it is as good and steps 7 to 44 coordinates where the whole tree holds up to 401 nodes. The probe's 1888 cases took 104 s on four cores, most of its ngspice runs reused from the same decks at commit 0b88288.
+The worst case of the old ladder, of the two-part model and of the charge record is medium_03 with inv_lvt_4 at 30 ps, a net of eight receivers on 359 um of met3. Both ways of stepping with the receivers' stages meet the bound with a margin of ten, and the reduction that keeps the sinks was built, because it is as good and steps 7 to 44 coordinates where the whole tree holds up to 401 nodes. The probe's 1888 cases took 104 s on four cores, most of its ngspice runs reused from an earlier run of the same decks.
 
 The two-part model and the charge record miss because a receiver's charge is not a function of its input voltage alone. On a falling input at 160 ps, 17% of the x4 lvt inverter's charge still flows after its input has reached the rail, while its output rises, and on a net the input approaches its rail along a slow tail, so a curve taken on a ramp puts that charge at the wrong time. The receiver's own stages carry the output's state and get it right. The charge record stays in the stored tables and the two-part model in the Liberty for the tools that read them.
 
