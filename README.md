@@ -118,7 +118,7 @@ A linear Thevenin source misses the driver-pin slew on long nets, so the calcula
 | `stage_dc.sp` | output current I(Vin, Vout), one nested DC sweep in 25 mV steps |
 | `stage_ac.sp` | the two-port capacitance (input, output and both transcapacitances) from small-signal runs at 100 MHz on a 0.1 V grid |
 
-Both sweeps run 0.5 V past each rail, because a fast input into a small load pushes the output past its rail, and the capacitances hold their edge values beyond the table. `onloaddelay.drive` integrates the stages with a lumped load or a ladder from a straight input ramp, with second-order backward differences and Newton on the bilinear tables. A buffer's internal node carries the first stage's output capacitance and the second stage's input and transcapacitance. The step is halved until a halving moves the pin's 50% delay and 20% to 80% slew by less than a tenth of the 5% or 2 ps bound.
+Both sweeps run 0.5 V past each rail, because a fast input into a small load pushes the output past its rail, and the capacitances hold their edge values beyond the table. `onloaddelay.drive` integrates the stages with a lumped load or a ladder from a straight input ramp, with second-order backward differences and Newton on the bilinear tables. A buffer's internal node carries the first stage's output capacitance and the second stage's input and transcapacitance. The step is halved until a halving moves the pin's 50% delay and 20% to 80% slew by less than a tenth of the 5% or 2 ps bound. The calculator steps the same stages together with the net and its receivers in `onloaddelay.network`, on a step that follows a local error estimate (section Receivers).
 
 `onloaddelay build` characterises the stage tables of every cell at every corner beside its NLDM tables, the nand2's too, because the calculator models a receiver by its stages. A cell whose stage decks fail is left out of that corner's Liberty. The Liberty writer puts them into each timing arc as `ccsn_first_stage` (and `ccsn_last_stage` for a buffer's second stage), with `dc_current` on a 0.1 V grid and the Miller capacitance of each input edge, which OpenSTA and Yosys read with no warning.
 
@@ -308,53 +308,55 @@ The reductions against the full tree, from `python -m onloaddelay.playback --cor
 
 Over the 11,080 nodes of the 50 seeded trees of `tests/test_elmore.py`, the Elmore delay exceeds ngspice's 50% time by at least 22% of itself (receiver r2 of the second long tree, 60.15 ps against 46.89 ps). From `taskset -c 4 make bench` at commit 1395dec, run while a two-core CI run took two other cores, the reduction of a verification net (moments to order 7, pi, ladder and Elmore, averaged over 20 passes) takes 0.8 to 14 ms, 0.19% to 1.3% of one ngspice run of the same net with buf_hvt_16 (both edges, model load included).
 
-The driver pin against the transistor driver on the full tree, from the driver-pin benches of `signoff run signoff/onloaddelay.toml` on the build of commit f7d8f80 (twelve nets, 30 and 200 ps inputs, both edges). Each figure is the worst error as a share of the 5% or 2 ps bound, and the spec rows hold each at most 1.
+The driver pin against the transistor driver on the full tree with every receiver as its own transistor netlist, from the driver-pin benches of the signoff run of a two-core CI run (`HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` on a fresh clone of commit 37119cb, twelve nets, 30 and 200 ps inputs, both edges). Each figure is the worst error as a share of the 5% or 2 ps bound, and the spec rows hold each at most 1.
 
 | corner | inv_lvt_4 delay | inv_lvt_4 slew | buf_hvt_16 delay | buf_hvt_16 slew |
 |---|---|---|---|---|
-| tt_n40C_1v80 | 0.030 | 0.034 | 0.045 | 0.042 |
-| tt_025C_1v80 | 0.048 | 0.030 | 0.056 | 0.035 |
-| tt_125C_1v80 | 0.039 | 0.027 | 0.067 | 0.046 |
-| tt_n40C_1v60 | 0.081 | 0.040 | 0.060 | 0.056 |
-| tt_025C_1v60 | 0.074 | 0.043 | 0.119 | 0.044 |
-| tt_125C_1v60 | 0.059 | 0.036 | 0.066 | 0.043 |
-| ss_n40C_1v80 | 0.055 | 0.038 | 0.076 | 0.041 |
-| ss_025C_1v80 | 0.046 | 0.030 | 0.106 | 0.028 |
-| ss_125C_1v80 | 0.053 | 0.039 | 0.053 | 0.041 |
-| ss_n40C_1v60 | 0.067 | 0.083 | 0.058 | 0.061 |
-| ss_025C_1v60 | 0.056 | 0.041 | 0.061 | 0.053 |
-| ss_125C_1v60 | 0.071 | 0.034 | 0.083 | 0.043 |
-| ff_n40C_1v80 | 0.125 | 0.054 | 0.037 | 0.032 |
-| ff_025C_1v80 | 0.041 | 0.035 | 0.065 | 0.038 |
-| ff_125C_1v80 | 0.051 | 0.029 | 0.039 | 0.052 |
-| ff_n40C_1v60 | 0.069 | 0.035 | 0.082 | 0.061 |
-| ff_025C_1v60 | 0.049 | 0.041 | 0.046 | 0.047 |
-| ff_125C_1v60 | 0.059 | 0.026 | 0.046 | 0.036 |
+| tt_n40C_1v80 | 0.068 | 0.085 | 0.058 | 0.080 |
+| tt_025C_1v80 | 0.084 | 0.079 | 0.074 | 0.074 |
+| tt_125C_1v80 | 0.106 | 0.115 | 0.059 | 0.107 |
+| tt_n40C_1v60 | 0.066 | 0.101 | 0.056 | 0.107 |
+| tt_025C_1v60 | 0.106 | 0.061 | 0.138 | 0.061 |
+| tt_125C_1v60 | 0.157 | 0.090 | 0.058 | 0.087 |
+| ss_n40C_1v80 | 0.091 | 0.104 | 0.104 | 0.107 |
+| ss_025C_1v80 | 0.130 | 0.104 | 0.099 | 0.074 |
+| ss_125C_1v80 | 0.185 | 0.113 | 0.053 | 0.084 |
+| ss_n40C_1v60 | 0.092 | 0.175 | 0.033 | 0.135 |
+| ss_025C_1v60 | 0.166 | 0.125 | 0.105 | 0.116 |
+| ss_125C_1v60 | 0.258 | 0.150 | 0.098 | 0.084 |
+| ff_n40C_1v80 | 0.070 | 0.128 | 0.066 | 0.083 |
+| ff_025C_1v80 | 0.070 | 0.143 | 0.089 | 0.102 |
+| ff_125C_1v80 | 0.087 | 0.117 | 0.066 | 0.093 |
+| ff_n40C_1v60 | 0.063 | 0.108 | 0.095 | 0.113 |
+| ff_025C_1v60 | 0.078 | 0.131 | 0.066 | 0.101 |
+| ff_125C_1v60 | 0.106 | 0.117 | 0.054 | 0.088 |
 
-The table delay at the ladder's Ceff against the same transistor driver, from the same benches in the signoff run of a two-core CI run (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit a0b5f0c). Each figure is `ceff_delay_share`, the worst error as a share of 10% or 4 ps.
+The worst case is inv_lvt_4 rising from a 30 ps input on short_01 at ss_125C_1v60, 61.93 ps against 61.14 ps (+1.3%). Before the receivers were modelled, the same calculator missed 10 of the 96 pin delays and 14 of the slews at tt_025C_1v80 alone against these gates (section Receivers).
+
+The table delay at the ladder's Ceff against the same transistor driver and gates, from the same benches. Each figure is `ceff_delay_share`, the worst error as a share of 10% or 4 ps, with every sink at its first receiver capacitance.
 
 | corner | inv_lvt_4 | buf_hvt_16 |
 |---|---|---|
-| tt_n40C_1v80 | 0.727 | 0.549 |
-| tt_025C_1v80 | 0.593 | 0.567 |
-| tt_125C_1v80 | 0.600 | 0.652 |
-| tt_n40C_1v60 | 0.613 | 0.493 |
-| tt_025C_1v60 | 0.574 | 0.550 |
-| tt_125C_1v60 | 0.544 | 0.583 |
-| ss_n40C_1v80 | 0.565 | 0.540 |
-| ss_025C_1v80 | 0.589 | 0.564 |
-| ss_125C_1v80 | 0.576 | 0.601 |
-| ss_n40C_1v60 | 0.542 | 0.406 |
-| ss_025C_1v60 | 0.563 | 0.516 |
-| ss_125C_1v60 | 0.550 | 0.577 |
-| ff_n40C_1v80 | 0.760 | 0.538 |
-| ff_025C_1v80 | 0.761 | 0.559 |
-| ff_125C_1v80 | 0.722 | 0.592 |
-| ff_n40C_1v60 | 0.713 | 0.507 |
-| ff_025C_1v60 | 0.608 | 0.546 |
-| ff_125C_1v60 | 0.616 | 0.565 |
+| tt_n40C_1v80 | 0.698 | 0.549 |
+| tt_025C_1v80 | 0.698 | 0.595 |
+| tt_125C_1v80 | 0.710 | 0.670 |
+| tt_n40C_1v60 | 0.610 | 0.493 |
+| tt_025C_1v60 | 0.648 | 0.549 |
+| tt_125C_1v60 | 0.656 | 0.604 |
+| ss_n40C_1v80 | 0.619 | 0.540 |
+| ss_025C_1v80 | 0.680 | 0.564 |
+| ss_125C_1v80 | 0.701 | 0.625 |
+| ss_n40C_1v60 | 0.546 | 0.407 |
+| ss_025C_1v60 | 0.599 | 0.516 |
+| ss_125C_1v60 | 0.626 | 0.577 |
+| ff_n40C_1v80 | 0.804 | 0.538 |
+| ff_025C_1v80 | 0.775 | 0.594 |
+| ff_125C_1v80 | 0.728 | 0.626 |
+| ff_n40C_1v60 | 0.700 | 0.507 |
+| ff_025C_1v60 | 0.670 | 0.546 |
+| ff_125C_1v60 | 0.665 | 0.569 |
 
-The worst case is inv_lvt_4 rising from a 200 ps input on the 3 mm met1 line at ff_025C_1v80, 195.93 ps against 182.07 ps (+7.6%). On the 4 mm met1 line the ladder's Ceff delay lies within -2.0% to +7.3% of ngspice over both drivers and all corners, while the pi's own Ceff delay, which gates nothing, reaches +35.6% (inv_lvt_4 falling from a 30 ps input at ff_n40C_1v80, 52.37 ps against 38.61 ps). Over the 3456 iterations of that run (two drivers, 18 corners, twelve nets, two slews, both edges, pi and ladder) the median took 7 passes and the worst 22, of the 30 allowed. With the k=1 patch, the Ceff delay row of buf_hvt_16 reached 12.1 to 17.9 at the eighteen corners, the worst on the 4 mm line.
+The worst case is inv_lvt_4 falling from a 200 ps input on long_05 at ff_n40C_1v80, a 2 mm comb of met1, 121.58 ps against 112.53 ps (+8.0%), where the receivers barely matter and the linear source's own error remains. With every sink at its pin capacitance the worst at tt_025C_1v80 alone was 1.48 (section Receivers). With the k=1 patch, the Ceff delay row of buf_hvt_16 reached 12.1 to 17.9 at the eighteen corners in the same run, so the fault is caught.
 
 The Thevenin source into a capacitor, from `onloaddelay thevenin --report reports/thevenin_playback.md` at commit 5f830fa: 2340 points at the cell centres of every arc and edge of the five cells at tt_025C_1v80, every one with a ramp of zero or more, and the worst within 0.005 of its bound of 1% or 0.2 ps.
 
@@ -365,27 +367,27 @@ The same source, fitted at the ladder's Ceff of each verification net, into the 
 | inv_lvt_4 | +6.69% (long_03, 250 ps, pin rise) | +101.0% (long_04, 40 ps, pin fall) |
 | buf_hvt_16 | +5.44% (long_05, 40 ps, pin rise) | +44.3% (long_04, 40 ps, pin rise) |
 
-The calculator takes 0.13 to 0.56 s a net on one core, most of it in the stage integration, which is 0.2 to 1.3 times one ngspice run of the same net with the transistor driver (`make bench` at commit f7d8f80, run while a signoff run took the other cores, so the times are rough). It is not yet faster than ngspice on these nets.
+The calculator took 0.13 to 0.56 s a net on one core with the stepper of halved fixed steps and no receivers, 0.2 to 1.3 times one ngspice run of the same net with the transistor driver (`make bench` at commit f7d8f80, run while a signoff run took the other cores, so the times are rough). The stepper with a local error estimate and the receivers' stages has not been benched yet, and `make bench` still times ngspice with capacitor receivers.
 
 ## Budget
 
-The CI machine may have two cores, and CI must end within 60 minutes. The table gives each step of the plan's budget with its measured wall time on two cores, from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 5275858 with the specification beside it.
+The CI machine may have two cores, and CI must end within 60 minutes. The table gives each step of the plan's budget with its measured wall time on two cores, from `HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` on a fresh clone of commit 37119cb with the specification beside it. Another two-core CI run of commit f1279fe took 3042 s on two other cores at the same time.
 
 | CI step | count | wall time, 2 cores | state |
 |---|---|---|---|
-| install | | 70 s | measured |
-| pytest | 936 tests, with the reduction playback, the Elmore bound, the stage model, the Ceff solver, the SPEF reader on all 504 nets of the gcd fixture and OpenSTA on that fixture | 264 s | measured |
-| NLDM, pin capacitance and leakage | 5 cells, 18 corners, 306 decks | 1130 s | measured |
-| driver stages | 4 cells, 18 corners, 216 decks | 198 s | measured |
-| Yosys mapping, OpenSTA on the SPEF, the Thevenin playback and calc on the gcd fixture | 18 libraries, 12 nets each, 2340 points, 4 fixture nets and 2 of them in ngspice | 58 s | measured |
-| signoff run, with the driver-pin benches and the k=1 fault | 2 drivers x 18 corners x 12 nets x 2 slews, and the buf_hvt_16 bench again at 18 corners | 1048 s | measured |
+| install | | 77 s | measured |
+| pytest | 1008 tests, with the reduction playback, the Elmore bound, the stage model, the receiver runs against a second deck, the Ceff solver, the SPEF reader on all 504 nets of the gcd fixture and OpenSTA on that fixture | 283 s | measured |
+| NLDM, pin capacitance with the receiver runs, and leakage | 5 cells, 18 corners, 306 decks | 1066 s | measured |
+| stage tables of the drivers and the receivers | 5 cells, 18 corners, 288 decks | 235 s | measured |
+| Yosys mapping, OpenSTA on the SPEF, the Thevenin playback, calc on the gcd fixture, the receiver share study and the reduction against the whole tree | 18 libraries, 12 nets each, 2340 points, 4 fixture nets, 24 decks and 96 x 2 steppings | 169 s | measured |
+| signoff run, with the driver-pin benches and their receiver gates, and the k=1 fault | 2 drivers x 18 corners x 12 nets x 2 slews, and the buf_hvt_16 bench again at 18 corners | 1171 s | measured |
 | LVF | 50 samples x 2 cells x 25 points x 0.12 s, 100 deck loads | 3 min | planned |
 | sensitivity | 6 devices x 2 signs x 25 points x 0.12 s | 0.5 min | planned |
 | path benches | 2 paths x 18 corners x 1 s | 0.5 min | planned |
 | S2P and OpenSTA studies | | 1 min | planned |
 | signoff checks of the two other faults | each reruns the row it guards | not estimated | planned |
 
-The measured steps took 2778 s (46 minutes). That is within the 60 minutes CI allows, but already one minute over the 45 minutes that the plan's 25% margin leaves, before the planned steps (5.5 minutes and the two faults). The signoff step took 1048 s, and its faults check 338 s of that, because signoff reruns the whole buf_hvt_16 bench at every corner for the k=1 fault while the other checks share the two cores. Each bench run takes about 30 s of one core, two thirds of it in the ngspice runs of the full trees and one third in the calculator, so the two other faults cannot each cost as much without passing 60 minutes.
+The measured steps took 3009 s (50 minutes). That is within the 60 minutes CI allows, but five minutes over the 45 minutes that the plan's 25% margin leaves, before the planned steps (5.5 minutes and the two faults). Against the run of commit 5275858, before the receivers, the characterisation step took 1066 s here and 1175 s in the other run against 1130 s, so its receiver runs cost less than the spread between two runs. The stage tables took 235 s against 198 s, because the nand2's are built now, the built tests 169 s against 58 s, and the signoff step 1171 s against 1048 s, with the gates in every bench deck. The signoff step took 1171 s, and its faults check 352 s of that, because signoff reruns the whole buf_hvt_16 bench at every corner for the k=1 fault. The faster calculator and a fault row on one net are the next savings.
 
 ## Layout
 
