@@ -208,7 +208,7 @@ The same probe gives the notes' Ceff delay against the gates, as a share of its 
 
 The worst case of the old ladder, of the two-part model and of the charge record is medium_03 with inv_lvt_4 at 30 ps, a net of eight receivers on 359 um of met3. Both ways of stepping with the receivers' stages meet the bound with a margin of ten, and the reduction that keeps the sinks was built, because it is as good and steps 7 to 44 coordinates where the whole tree holds up to 401 nodes. The probe's 1888 cases took 104 s on four cores, most of its ngspice runs reused from an earlier run of the same decks.
 
-The two-part model and the charge record miss because a receiver's charge is not a function of its input voltage alone. On a falling input at 160 ps, 17% of the x4 lvt inverter's charge still flows after its input has reached the rail, while its output rises, and on a net the input approaches its rail along a slow tail, so a curve taken on a ramp puts that charge at the wrong time. The receiver's own stages carry the output's state and get it right. The charge record stays in the stored tables and the two-part model in the Liberty for the tools that read them.
+The two-part model and the charge record miss because a receiver's charge is not a function of its input voltage alone. In the x4 lvt inverter's own receiver runs at tt_025C_1v80 (the CI build of commit 37119cb), 16% to 22% of the charge of a falling input from 5 to 189 ps still flows after the input has reached the rail, while its output rises, and on a net the input approaches its rail along a slow tail, so a curve taken on a ramp puts that charge at the wrong time. The receiver's own stages carry the output's state and get it right. The charge record stays in the stored tables and the two-part model in the Liberty for the tools that read them.
 
 The receiver model alone is held to its 1.0% of the bound by `tests/test_receiverstudy.py` (`python -m onloaddelay.receiverstudy share` at commit 0b88288): a resistor of 3 kohm or 600 ohm from an ideal ramp drives every verification net, in ngspice with the gates and in the calculator with its receiver models, so that no driver model enters the figure. The calculator steps there at a quarter of its error tolerance and the decks settle to 0.1% of the supply, so that neither time step is in it. At tt_025C_1v80, 400 cases of pin and sinks, the worst is 0.82 of that share: the sink slew of short_01 behind 600 ohm at 30 ps, rising, -1.00% (0.33 ps). The pin delay's worst is 0.33 and the pin slew's 0.73.
 
