@@ -371,7 +371,7 @@ The calculator took 0.13 to 0.56 s a net on one core with the stepper of halved 
 
 ## Budget
 
-The CI machine may have two cores, and CI must end within 60 minutes. The table gives each step of the plan's budget with its measured wall time on two cores, from `HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` on a fresh clone of commit 37119cb with the specification beside it. Another two-core CI run of commit f1279fe took 3042 s on two other cores at the same time, and a run of commit 163d2a3, alone on the machine, took 3232 s (install 62 s, pytest 248 s, characterisation 1457 s, built tests 191 s, signoff 1273 s with its faults check 402 s), so two runs of the same work differ by up to 7%.
+The CI machine may have two cores, and CI must end within 60 minutes. The table gives each step of the plan's budget with its measured wall time on two cores, from `HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` on a fresh clone of commit 37119cb with the specification beside it. Another two-core CI run of commit f1279fe took 3042 s on two other cores at the same time, and a run of commit 163d2a3, alone on the machine, took 3232 s (install 62 s, pytest 248 s, characterisation 1457 s, built tests 191 s, signoff 1273 s with its faults check 402 s), and a run of commit 61ed92e, which differs from 163d2a3 only in text, took 3497 s (install 82 s, pytest 297 s, characterisation 1599 s, built tests 185 s, signoff 1334 s with its faults check 419 s). The same work thus took 3009 s to 3497 s on the same machine within three hours, so the last run left only 103 s of the 60 minutes.
 
 | CI step | count | wall time, 2 cores | state |
 |---|---|---|---|
