@@ -2,6 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
+KERNEL := onloaddelay/_kernel.so
 
 .PHONY: install run test pytest build mapping signoff bench cells clean
 
@@ -11,7 +12,11 @@ $(STAMP): pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-install: $(STAMP)
+# Build the kernels for the baseline x86-64 target: no -march=native, which gcc 12 miscompiles on some hosts.
+$(KERNEL): onloaddelay/kernel.c
+	$(CC) -O2 -std=c99 -Wall -Wextra -fPIC -shared -o $@ $< -lm
+
+install: $(STAMP) $(KERNEL)
 
 run: install
 	$(BIN)/onloaddelay run

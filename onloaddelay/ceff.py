@@ -5,7 +5,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import brentq
 
 from . import drive, ladder, moments, table
 from .errors import ProjectError
@@ -16,6 +15,10 @@ WIDENING_LIMIT = 4
 ROOT_TOLERANCE = 1e-13
 DOUBLINGS = 60
 SETTLED = 1e-9
+ROOT_ITERATIONS = 100
+# scipy's default relative tolerance of brentq, four machine epsilons
+RELATIVE = 4 * 2.220446049250313e-16
+NEWTON_ITERATIONS = 60
 
 
 class CeffError(ProjectError):
@@ -153,20 +156,90 @@ def response(load, rd):
     return Response(tuple(map(float, poles)), tuple(map(float, residues)))
 
 
+def root(function, low, high, xtol, rtol=1e-15):
+    """A zero of function between low and high, where it changes sign, by Brent's method.
+
+    The steps follow scipy's brentq: inverse quadratic or secant steps where they land well inside the bracket,
+    bisection otherwise, until the bracket is within xtol + rtol |x|.
+    """
+    rtol = max(rtol, RELATIVE)
+    previous, current = low, high
+    f_previous, f_current = function(previous), function(current)
+    if f_previous == 0:
+        return previous
+    if f_current == 0:
+        return current
+    if math.copysign(1, f_previous) == math.copysign(1, f_current):
+        raise CeffError(f"no sign change between {low:g} and {high:g} ({f_previous:g} and {f_current:g})")
+    block, f_block, step_previous, step_current = 0.0, 0.0, 0.0, 0.0
+    for _ in range(ROOT_ITERATIONS):
+        if f_previous != 0 and f_current != 0 and math.copysign(1, f_previous) != math.copysign(1, f_current):
+            block, f_block = previous, f_previous
+            step_previous = step_current = current - previous
+        if abs(f_block) < abs(f_current):
+            previous, current, block = current, block, current
+            f_previous, f_current, f_block = f_current, f_block, f_current
+
+        tolerance = (xtol + rtol * abs(current)) / 2
+        bisection = (block - current) / 2
+        if f_current == 0 or abs(bisection) < tolerance:
+            return current
+
+        # interpolate where the last step shrank the bracket well, else bisect
+        if abs(step_previous) > tolerance and abs(f_current) < abs(f_previous):
+            if previous == block:
+                trial = -f_current * (current - previous) / (f_current - f_previous)
+            else:
+                d_previous = (f_previous - f_current) / (previous - current)
+                d_block = (f_block - f_current) / (block - current)
+                trial = -f_current * (f_block * d_block - f_previous * d_previous) / (d_block * d_previous * (f_block - f_previous))
+            if 2 * abs(trial) < min(abs(step_previous), 3 * abs(bisection) - tolerance):
+                step_previous, step_current = step_current, trial
+            else:
+                step_previous = step_current = bisection
+        else:
+            step_previous = step_current = bisection
+
+        previous, f_previous = current, f_current
+        current += step_current if abs(step_current) > tolerance else math.copysign(tolerance, bisection)
+        f_current = function(current)
+    raise CeffError(f"no zero found between {low:g} and {high:g} in {ROOT_ITERATIONS} steps")
+
+
 def _crossing(function, level, scale):
     """The first time at which a rising function of time reaches level, searched out from scale."""
     high = scale
     for _ in range(DOUBLINGS):
         if function(high) >= level:
-            return brentq(lambda time: function(time) - level, 0.0, high, xtol=ROOT_TOLERANCE * high, rtol=1e-15)
+            return root(lambda time: function(time) - level, 0.0, high, ROOT_TOLERANCE * high)
         high *= 2
     raise CeffError(f"the response does not reach {level:g} of the swing by {high:g} s")
 
 
 def lumped_crossing(level, tau, ramp):
-    # the tail lies above 1 - exp(-(t - TR) / tau), so the crossing lies before TR - tau ln(1 - level)
-    high = 1.01 * (ramp - tau * math.log1p(-level))
-    return brentq(lambda time: lumped(time, tau, ramp) - level, 0.0, high, xtol=ROOT_TOLERANCE * high, rtol=1e-15)
+    """The time at which the response of lumped reaches level, a fraction of the swing between 0 and 1."""
+    if not 0 < level < 1:
+        raise CeffError(f"level {level!r} is not a fraction of the swing between 0 and 1")
+    if tau == 0:
+        return level * ramp
+    if ramp == 0:
+        return -tau * math.log1p(-level)
+
+    # past the ramp's end the tail falls as exp(-(t - TR) / tau), which inverts at once
+    at_end = (ramp + tau * math.expm1(-ramp / tau)) / ramp
+    if level > at_end:
+        return ramp - tau * math.log((1 - level) * ramp / (-tau * math.expm1(-ramp / tau)))
+
+    # on the ramp solve x + expm1(-x) = a for x = t / tau by Newton from a lower bound, which steps once past the
+    # root and then falls to it from above, because the left side is convex and rising
+    target = level * ramp / tau
+    x = max(math.sqrt(2 * target), target)
+    for _ in range(NEWTON_ITERATIONS):
+        step = (x + math.expm1(-x) - target) / -math.expm1(-x)
+        x -= step
+        if abs(step) <= 1e-15 * x:
+            return min(x * tau, ramp)
+    raise CeffError(f"the crossing of {level:g} through tau {tau:g} s on a {ramp:g} s ramp did not settle")
 
 
 # Thevenin source
@@ -255,8 +328,7 @@ def ramp_for(transition, tau, lower, upper):
     high = transition / (upper - lower)
     for _ in range(DOUBLINGS):
         if lumped_slew(tau, high, lower, upper) >= transition:
-            return brentq(lambda ramp: lumped_slew(tau, ramp, lower, upper) - transition, 0.0, high,
-                          xtol=ROOT_TOLERANCE * high, rtol=1e-15)
+            return root(lambda ramp: lumped_slew(tau, ramp, lower, upper) - transition, 0.0, high, ROOT_TOLERANCE * high)
         high *= 2
     raise CeffError(f"no ramp up to {high:g} s gives a transition of {transition:g} s")
 
@@ -293,7 +365,7 @@ def solve(load, source, time):
             raise CeffError(f"no Ceff up to {WIDENING_LIMIT} times the total {total * 1e15:.4g} fF matches the load "
                             f"at {time * 1e12:.4g} ps")
         high = min(2 * high, WIDENING_LIMIT * total)
-    return brentq(residual, low, high, xtol=ROOT_TOLERANCE * total, rtol=1e-15)
+    return root(residual, low, high, ROOT_TOLERANCE * total)
 
 
 # Iteration

@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 from . import characterise, ladder, moments, spec
 from .errors import ProjectError
 
@@ -14,6 +16,7 @@ NEWTON_LIMIT = 40
 NEWTON_VOLTS = 1e-7
 NEWTON_STRIDE = 0.3
 BISECTIONS = 80
+SETTLED_VOLTS = 1e-15
 EDGES = ("rise", "fall")
 
 
@@ -72,6 +75,7 @@ class Bilinear:
                     v00, v01, v10, v11 = table[i][j], table[i][j + 1], table[i + 1][j], table[i + 1][j + 1]
                     coefficients += [v00, v10 - v00, v01 - v00, v11 - v10 - v01 + v00]
                 self.cells.append(tuple(coefficients))
+        self.array = np.array(self.cells)
 
     def holds(self, level_in, level_out):
         """Whether a point lies on the table, its edges included."""
@@ -139,28 +143,42 @@ class Model:
                 raise DriveError(f"{tables.cell}: stage {second.name} is driven from {second.input}, not {first.output}")
         self.cell, self.corner, self.vdd, self.pin = tables.cell, tables.corner, float(tables.vdd), tables.pin
         self.stages = [Stage(table) for table in tables.stages]
+        self._settled = {}
 
     def settle(self, level):
         """The DC voltage of every stage output for an input held at level."""
-        found = []
-        for stage in self.stages:
-            found.append(self._zero(stage, level))
-            level = found[-1]
-        return found
+        level = float(level)
+        if level not in self._settled:
+            found, driving = [], level
+            for stage in self.stages:
+                found.append(self._zero(stage, driving))
+                driving = found[-1]
+            self._settled[level] = tuple(found)
+        return list(self._settled[level])
 
     def _zero(self, stage, level):
-        # Bisect from a tenth of the supply past each rail, because with leakage the static output sits a
+        # Search from a tenth of the supply past each rail, because with leakage the static output sits a
         # few microvolts inside its rail; the current falls as the output rises, so there is one zero.
         low, high = -0.1 * self.vdd, 1.1 * self.vdd
         if not stage.terms(level, low)[0] > 0 > stage.terms(level, high)[0]:
             raise DriveError(f"{self.cell} stage {stage.name}: the current does not change sign over the output at {level:g} V")
+
+        # take Newton steps inside the bracket, which end at once in a cell because the current is linear in the
+        # output there, and bisect where a step leaves it
+        point = 0.5 * (low + high)
         for _ in range(BISECTIONS):
-            middle = 0.5 * (low + high)
-            if stage.terms(level, middle)[0] > 0:
-                low = middle
+            current, _, slope = stage.terms(level, point)[:3]
+            if current > 0:
+                low = point
             else:
-                high = middle
-        return 0.5 * (low + high)
+                high = point
+            guess = point - current / slope if slope < 0 else math.nan
+            if not low <= guess <= high:
+                guess = 0.5 * (low + high)
+            if abs(guess - point) <= SETTLED_VOLTS or current == 0:
+                return guess
+            point = guess
+        return point
 
 
 # Loads

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import kernel
 from .errors import ProjectError
 
 # A net whose resistive time constant |y2| / y1 is below the rounding of one
@@ -131,28 +132,20 @@ def admittance(parents, resistances, capacitances, order=7):
     scaled_r = resistances * (y1 / time)
     scaled_c = capacitances / y1
 
-    # reduce leaves to root
-    subtree = [[value] + [0.0] * (order - 1) for value in scaled_c.tolist()]
-    for node, parent, resistance in zip(range(len(parents) - 1, 0, -1), parents[:0:-1].tolist(), scaled_r[:0:-1].tolist()):
-        into = subtree[parent]
-        for k, value in enumerate(through_resistor(subtree[node], resistance)):
-            into[k] += value
+    # reduce leaves to root in the compiled kernel
+    subtree = np.zeros((len(parents), order))
+    subtree[:, 0] = scaled_c
+    arrays = kernel.Arrays()
+    try:
+        status = kernel.library().tree_moments(len(parents), arrays.integer(parents), arrays.double(scaled_r), order,
+                                               arrays.double(subtree, out=True))
+    except kernel.KernelError as error:
+        raise MomentError(str(error)) from None
+    if status != kernel.DONE:
+        raise MomentError(f"the moment recursion stopped with status {status}")
 
     # return to SI units
-    return Admittance(np.array(subtree[0]) * y1 * time ** np.arange(order), False)
-
-
-def through_resistor(moments, resistance):
-    """Moments of Y / (1 + R Y) for a subtree of admittance moments y1..yN behind a resistor R.
-
-    With W = Y / (1 + R Y), W = Y - R Y W, so w_n = y_n - R (y1 w_{n-1} + ... + y_{n-1} w_1).
-    For an RC tree y_k has the sign of (-1)^(k+1) and every term of that sum has the sign of y_n,
-    so nothing cancels.
-    """
-    result = [float(value) for value in moments]
-    for n in range(1, len(result)):
-        result[n] -= resistance * sum(moments[k] * result[n - 1 - k] for k in range(n))
-    return result
+    return Admittance(subtree[0] * y1 * time ** np.arange(order), False)
 
 
 def pi_model(y):

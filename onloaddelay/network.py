@@ -1,13 +1,12 @@
 """Driver, net and receivers stepped together"""
 
+import ctypes
 import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import sparse
-from scipy.sparse.linalg import spsolve
 
-from . import drive
+from . import drive, kernel
 from .errors import ProjectError
 
 # Krylov blocks of the port-preserving reduction, each matching two more moments of every port's admittance
@@ -16,8 +15,6 @@ BLOCKS = 4
 DEFLATION = 1e-9
 # a tree of this many nodes or fewer is stepped whole, which costs little and loses nothing
 WHOLE_NODES = 64
-# beyond this many unknowns the Newton matrix is kept sparse
-DENSE_LIMIT = 96
 NEWTON_LIMIT = 40
 NEWTON_VOLTS = 1e-7
 NEWTON_STRIDE = 0.3
@@ -31,7 +28,6 @@ GROWTH = 2.0
 SHRINK = 0.3
 # BDF2's local error is 2/11 of the corrector's distance from a quadratic predictor on equal steps
 ERROR_WEIGHT = 2 / 11
-CROSSING_BISECTIONS = 40
 
 
 class NetworkError(ProjectError):
@@ -88,15 +84,24 @@ def reduced(tree, capacitances, sink_nodes, blocks=BLOCKS):
     inner = [node for node in range(len(tree.nodes)) if node not in ports]
     if len(tree.nodes) <= max(WHOLE_NODES, len(ports) * (1 + blocks)):
         return full(tree, capacitances, sink_nodes)
-    g_inner = conductance[np.ix_(inner, inner)]
     c_inner = capacitance[np.ix_(inner, inner)]
-    try:
-        factor = np.linalg.cholesky(g_inner)
-    except np.linalg.LinAlgError:
-        raise NetworkError(f"{tree.name}: the wire's conductance with the ports held is not positive definite") from None
+
+    # solve the inner nodes' conductance along the tree, each node after its parent
+    position = {node: at for at, node in enumerate(inner)}
+    parent = [position.get(tree.parents[node], -1) for node in inner]
+    link = [1.0 / tree.resistances[node] for node in inner]
+    diagonal = conductance[inner, inner]
 
     def solve(right):
-        return np.linalg.solve(factor.T, np.linalg.solve(factor, right))
+        arrays = kernel.Arrays()
+        found = np.array(right, dtype=np.float64, order="C")
+        status = _kernel().tree_solve(len(inner), arrays.integer(parent), arrays.double(diagonal), arrays.double(link),
+                                      arrays.double(found, out=True), found.shape[1])
+        if status == kernel.SINGULAR:
+            raise NetworkError(f"{tree.name}: the wire's conductance with the ports held is not positive definite")
+        if status != kernel.DONE:
+            raise NetworkError(f"{tree.name}: the tree solve stopped with status {status}")
+        return found
 
     # block Krylov vectors over the inner nodes
     block = solve(-conductance[np.ix_(inner, ports)])
@@ -168,34 +173,59 @@ class Crossings:
 
 
 def integrate(model, network, receivers, slew, input_edge, header, tolerance=None, limit=STEP_LIMIT):
-    """One pass: the driver's stages into the network, each sink with its receiver. The pass ends once the pin and
-    every sink have crossed their last slew threshold.
+    """The Crossings of one input edge; see integrate_edges."""
+    return integrate_edges(model, network, [receivers], slew, [input_edge], header, tolerance, limit)[0]
+
+
+def integrate_edges(model, network, receivers, slew, input_edges, header, tolerance=None, limit=STEP_LIMIT):
+    """The Crossings of each input edge, every edge stepped in the same pass: the driver's stages into the network,
+    each sink with its receiver (receivers holds one list of sink receivers for each edge). An edge is done once the
+    pin and every sink have crossed their last slew threshold.
 
     Second-order backward differences on a variable step, one backward Euler step to start, and Newton at every
-    step. The step follows a local error estimate, the corrector's distance from a quadratic predictor, held
-    below tolerance volts (TOLERANCE of the supply where not given), and lands on the end of the input ramp.
+    step, in the compiled stepper. The step follows a local error estimate, the corrector's distance from a
+    quadratic predictor, held below tolerance volts (TOLERANCE of the supply where not given) on every edge not yet
+    done, and lands on the end of the input ramp.
     """
-    if input_edge not in drive.EDGES:
-        raise NetworkError(f"input edge {input_edge!r} is neither rise nor fall")
-    if len(receivers) != len(network.sinks):
-        raise NetworkError(f"{len(receivers)} receivers for {len(network.sinks)} sinks")
+    input_edges = list(input_edges)
+    if not input_edges:
+        raise NetworkError("no input edge to step")
+    for edge in input_edges:
+        if edge not in drive.EDGES:
+            raise NetworkError(f"input edge {edge!r} is neither rise nor fall")
+    if len(receivers) != len(input_edges):
+        raise NetworkError(f"{len(receivers)} receiver lists for {len(input_edges)} edges")
+    for found in receivers:
+        if len(found) != len(network.sinks):
+            raise NetworkError(f"{len(found)} receivers for {len(network.sinks)} sinks")
+        if [type(receiver) for receiver in found] != [type(receiver) for receiver in receivers[0]]:
+            raise NetworkError("the edges of one pass take different kinds of receiver")
+        if [receiver.model for receiver in found if isinstance(receiver, StageReceiver)] != \
+                [receiver.model for receiver in receivers[0] if isinstance(receiver, StageReceiver)]:
+            raise NetworkError("the edges of one pass take different receiver stages")
     vdd, ramp = model.vdd, drive.ramp_time(slew, header)
     tolerance = TOLERANCE * vdd if tolerance is None else tolerance
     if not (math.isfinite(tolerance) and tolerance > 0):
         raise NetworkError(f"error tolerance {tolerance!r} is not a positive number")
-    start_level, end_level = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+    count = len(input_edges)
+    start_level = np.array([0.0 if edge == "rise" else vdd for edge in input_edges])
+    end_level = vdd - start_level
 
     # number the unknowns: driver stages before the pin, the network, then each receiver's stages
     drivers = len(model.stages) - 1
     offset = drivers
     size = drivers + network.size
-    chains = []
-    for sink, receiver in zip(network.sinks, receivers):
+    instances = [(stage, -1 if k == 0 else k - 1, k) for k, stage in enumerate(model.stages)]
+    chains, charged = [], []
+    for at, (sink, receiver) in enumerate(zip(network.sinks, receivers[0])):
         if isinstance(receiver, StageReceiver):
-            chains.append((offset + sink, receiver, list(range(size, size + len(receiver.model.stages)))))
+            nodes = list(range(size, size + len(receiver.model.stages)))
+            instances += [(stage, node_in, node_out)
+                          for stage, node_in, node_out in zip(receiver.model.stages, [offset + sink, *nodes], nodes)]
+            chains.append((receiver, nodes))
             size += len(receiver.model.stages)
-    charges = [(offset + sink, receiver) for sink, receiver in zip(network.sinks, receivers)
-               if isinstance(receiver, ChargeReceiver)]
+        else:
+            charged.append((at, offset + sink))
 
     # linear part: the network and each receiver's output load
     capacitance = np.zeros((size, size))
@@ -203,202 +233,142 @@ def integrate(model, network, receivers, slew, input_edge, header, tolerance=Non
     block = slice(offset, offset + network.size)
     capacitance[block, block] = network.capacitance
     conductance[block, block] = network.conductance
-    for _, receiver, nodes in chains:
+    for receiver, nodes in chains:
         capacitance[nodes[-1], nodes[-1]] += receiver.load
-    dense = size <= DENSE_LIMIT
-    if not dense:
-        capacitance, conductance = sparse.csr_matrix(capacitance), sparse.csr_matrix(conductance)
 
-    # start from the static state
-    state = np.zeros(size)
-    driven = model.settle(start_level)
-    final = model.settle(end_level)[-1]
-    state[:drivers] = driven[:-1]
-    state[block] = driven[-1] * network.uniform
-    for sink, receiver, nodes in chains:
-        state[nodes] = receiver.model.settle(driven[-1])
-    pin = offset
-    edge = "rise" if final > driven[-1] else "fall"
-    sign = 1.0 if edge == "rise" else -1.0
-    marks = header.thresholds(edge)
-    lower, upper = (marks.slew_lower, marks.slew_upper) if edge == "rise" else (marks.slew_upper, marks.slew_lower)
-    levels = np.array([marks.output, lower, upper]) * vdd
-    input_fraction = header.thresholds(input_edge).input
-    input_mid = (input_fraction if input_edge == "rise" else 1 - input_fraction) * ramp
-    watched = [pin, *(offset + sink for sink in network.sinks)]
-    curves = [(node, np.asarray(receiver.curves[edge][0]), np.asarray(receiver.curves[edge][1])) for node, receiver in charges]
+    # start every edge from its static state
+    state = np.zeros((count, size))
+    edges, levels = [], np.zeros((count, 3))
+    for e in range(count):
+        driven = model.settle(start_level[e])
+        final = model.settle(end_level[e])[-1]
+        state[e, :drivers] = driven[:-1]
+        state[e, block] = driven[-1] * network.uniform
+        for receiver, nodes in chains:
+            state[e, nodes] = receiver.model.settle(driven[-1])
+        edge = "rise" if final > driven[-1] else "fall"
+        marks = header.thresholds(edge)
+        lower, upper = (marks.slew_lower, marks.slew_upper) if edge == "rise" else (marks.slew_upper, marks.slew_lower)
+        edges.append(edge)
+        levels[e] = np.array([marks.output, lower, upper]) * vdd
+    input_mid = [(header.thresholds(edge).input if edge == "rise" else 1 - header.thresholds(edge).input) * ramp
+                 for edge in input_edges]
+    watched = [offset, *(offset + sink for sink in network.sinks)]
 
-    def source(time):
-        fraction = min(max(time / ramp, 0.0), 1.0)
-        return start_level + (end_level - start_level) * fraction
+    # each edge's curve of every charge receiver
+    volts, values, offsets, lengths = [], [], [], []
+    for found, edge in zip(receivers, edges):
+        for at, _ in charged:
+            curve = (np.asarray(found[at].curves[edge][0], dtype=float), np.asarray(found[at].curves[edge][1], dtype=float))
+            if len(curve[0]) < 2 or len(curve[0]) != len(curve[1]) or not np.all(np.diff(curve[0]) > 0):
+                raise NetworkError(f"a charge curve of {len(curve[0])} points is not two or more points of rising voltage")
+            offsets.append(sum(map(len, volts)))
+            lengths.append(len(curve[0]))
+            volts.append(curve[0])
+            values.append(curve[1])
 
-    # keep the last three accepted points for the predictor and the crossings
-    times, states, sources = [0.0], [state.copy()], [source(0.0)]
-    step = ramp * FIRST_STEP
-    crossed = np.full((len(watched), 3), np.nan)
-    outside = False
-    steps = 0
-    while steps < limit:
-        time_old = times[-1]
-        if time_old < ramp < time_old + step * (1 + 1e-9):
-            step = ramp - time_old
-        time = time_old + step
-        now = source(time)
-        old = states[-1]
-
-        # take backward Euler first, then variable-step second-order differences
-        if len(times) == 1:
-            coefficients = (1.0 / step, -1.0 / step, 0.0)
-        else:
-            ratio = step / (time_old - times[-2])
-            coefficients = ((1 + 2 * ratio) / ((1 + ratio) * step), -(1 + ratio) / step,
-                            ratio * ratio / ((1 + ratio) * step))
-        gain, back, back2 = coefficients
-        older = states[-2] if len(times) > 1 else old
-        history = back * old + back2 * older
-        source_slope = gain * now + back * sources[-1] + back2 * (sources[-2] if len(times) > 1 else sources[-1])
-        base = gain * capacitance + conductance
-        charge_history = [back * _charge(volts, values, old[node]) + back2 * _charge(volts, values, older[node])
-                          for node, volts, values in curves]
-
-        # predict from the last three points
-        if len(times) >= 3:
-            predicted = _extrapolate(times[-3:], states[-3:], time)
-        elif len(times) == 2:
-            predicted = old + (old - states[-2]) * (step / (time_old - times[-2]))
-        else:
-            predicted = old.copy()
-        x = predicted.copy()
-
-        for _ in range(NEWTON_LIMIT):
-            slopes = gain * x + history
-            residual = capacitance @ slopes + conductance @ x
-            jacobian = base.copy() if dense else _Entries()
-
-            # add the driver's stages, the last driving the pin
-            for k, stage in enumerate(model.stages):
-                node_in = None if k == 0 else k - 1
-                level_in, slope_in = (now, source_slope) if k == 0 else (x[node_in], slopes[node_in])
-                _stage(stage, node_in, k, level_in, slope_in, x, slopes, gain, residual, jacobian)
-
-            # add each receiver's stages from its sink
-            for sink, receiver, nodes in chains:
-                node_in = sink
-                for stage, node_out in zip(receiver.model.stages, nodes):
-                    _stage(stage, node_in, node_out, x[node_in], slopes[node_in], x, slopes, gain, residual, jacobian)
-                    node_in = node_out
-
-            # add each charge receiver
-            for (node, volts, values), past in zip(curves, charge_history):
-                residual[node] += gain * _charge(volts, values, x[node]) + past
-                jacobian[node, node] += gain * _slope(volts, values, x[node])
-
-            change = np.linalg.solve(jacobian, residual) if dense else spsolve(jacobian.added(base), residual)
-            largest = float(np.max(np.abs(change)))
-            if largest > NEWTON_STRIDE * vdd:
-                change *= NEWTON_STRIDE * vdd / largest
-            x -= change
-            if largest < NEWTON_VOLTS:
-                break
-        else:
-            raise NetworkError(f"{model.cell}: Newton did not converge in {NEWTON_LIMIT} iterations at {time * 1e12:.4g} ps")
-        steps += 1
-
-        # judge the step by the local error estimate, and shrink and retry a step that failed it
-        error = ERROR_WEIGHT * float(np.max(np.abs(x - predicted))) if len(times) >= 3 else 0.0
-        if error > tolerance and step > ramp * LEAST_STEP:
-            step *= max(SHRINK, 0.9 * (tolerance / error) ** (1 / 3))
-            continue
-        grow = GROWTH if error == 0 else min(GROWTH, max(SHRINK, 0.9 * (tolerance / error) ** (1 / 3)))
-
-        if not outside:
-            levels_in = [now, *(x[k] for k in range(drivers))]
-            outputs = [*(x[k] for k in range(drivers)), x[pin]]
-            outside = any(not stage.current.holds(a, b) for stage, a, b in zip(model.stages, levels_in, outputs))
-
-        # find each watched node's crossings on the quadratic through the last three points
-        recent = [*times[-2:], time]
-        for row, node in enumerate(watched):
-            before, after = old[node], x[node]
-            values = [*(state[node] for state in states[-2:]), after]
-            for at, level in enumerate(levels):
-                if math.isnan(crossed[row, at]) and sign * (before - level) < 0 <= sign * (after - level):
-                    crossed[row, at] = _crossing(recent, values, level)
-        times.append(time)
-        states.append(x)
-        sources.append(now)
-        del times[:-3], states[:-3], sources[:-3]
-        if not np.isnan(crossed).any():
-            delays = tuple(crossed[1:, 0] - input_mid)
-            slews = tuple(crossed[1:, 2] - crossed[1:, 1])
-            return Crossings(crossed[0, 0] - input_mid, crossed[0, 2] - crossed[0, 1], edge, steps, delays, slews, outside)
-        step *= grow
-    raise NetworkError(f"{model.cell}: the pin or a sink did not cross its {edge} thresholds in {limit} steps")
+    # step in the compiled stepper
+    arrays = kernel.Arrays()
+    stages = [stage for stage, _, _ in instances]
+    found = _Pass(
+        count=count, size=size, stages=len(instances), driver_stages=len(model.stages),
+        capacitance=arrays.double(capacitance), conductance=arrays.double(conductance),
+        inputs=arrays.integer([node for _, node, _ in instances]), outputs=arrays.integer([node for _, _, node in instances]),
+        current=_tables(arrays, [stage.current for stage in stages]),
+        capacitances=_tables(arrays, [stage.capacitance for stage in stages]),
+        charges=len(charged), charge_nodes=arrays.integer([node for _, node in charged]),
+        curve_offsets=arrays.integer(offsets), curve_lengths=arrays.integer(lengths),
+        curve_volts=arrays.double(np.concatenate(volts) if volts else []),
+        curve_values=arrays.double(np.concatenate(values) if values else []),
+        start_level=arrays.double(start_level), end_level=arrays.double(end_level), state=arrays.double(state),
+        ramp=ramp, watched_count=len(watched), watched=arrays.integer(watched), levels=arrays.double(levels),
+        sign=arrays.double([1.0 if edge == "rise" else -1.0 for edge in edges]),
+        tolerance=tolerance, vdd=vdd, first_step=FIRST_STEP, least_step=LEAST_STEP, growth=GROWTH, shrink=SHRINK,
+        error_weight=ERROR_WEIGHT, newton_volts=NEWTON_VOLTS, newton_stride=NEWTON_STRIDE, newton_limit=NEWTON_LIMIT,
+        step_limit=limit)
+    crossed = np.full((count, len(watched), 3), np.nan)
+    steps, outside, failed = np.zeros(count, dtype=np.int32), np.zeros(count, dtype=np.int32), np.zeros(1)
+    found.crossed, found.failed_time = arrays.double(crossed, out=True), arrays.double(failed, out=True)
+    found.steps, found.outside = arrays.integer(steps, out=True), arrays.integer(outside, out=True)
+    status = _kernel().integrate(ctypes.byref(found))
+    if status == kernel.NEWTON_FAILED:
+        raise NetworkError(f"{model.cell}: Newton did not converge in {NEWTON_LIMIT} iterations at {failed[0] * 1e12:.4g} ps")
+    if status == kernel.SINGULAR:
+        raise NetworkError(f"{model.cell}: the Newton matrix is singular at {failed[0] * 1e12:.4g} ps")
+    if status == kernel.STEP_LIMIT:
+        late = edges[int(np.argmax(np.isnan(crossed).reshape(count, -1).any(axis=1)))]
+        raise NetworkError(f"{model.cell}: the pin or a sink did not cross its {late} thresholds in {limit} steps")
+    if status != kernel.DONE:
+        raise NetworkError(f"{model.cell}: the stepper stopped with status {status}")
+    return [Crossings(float(times[0, 0] - mid), float(times[0, 2] - times[0, 1]), edge, int(taken),
+                      tuple(map(float, times[1:, 0] - mid)), tuple(map(float, times[1:, 2] - times[1:, 1])), bool(off))
+            for times, mid, edge, taken, off in zip(crossed, input_mid, edges, steps, outside)]
 
 
-def _extrapolate(times, states, time):
-    """The quadratic through three points, at time."""
-    (t0, t1, t2), (x0, x1, x2) = times, states
-    return (x0 * ((time - t1) * (time - t2)) / ((t0 - t1) * (t0 - t2)) + x1 * ((time - t0) * (time - t2)) / ((t1 - t0) * (t1 - t2))
-            + x2 * ((time - t0) * (time - t1)) / ((t2 - t0) * (t2 - t1)))
+# Compiled stepper
+
+_DOUBLE, _INTEGER = kernel.DOUBLE, kernel.INTEGER
+
+
+class _Tables(ctypes.Structure):
+    _fields_ = [("array", _DOUBLE), ("width", ctypes.c_int), ("base", _INTEGER), ("start_in", _DOUBLE),
+                ("scale_in", _DOUBLE), ("start_out", _DOUBLE), ("scale_out", _DOUBLE), ("cells_in", _INTEGER),
+                ("cells_out", _INTEGER), ("hold", ctypes.c_int)]
+
+
+class _Pass(ctypes.Structure):
+    _fields_ = [("count", ctypes.c_int), ("size", ctypes.c_int), ("stages", ctypes.c_int), ("driver_stages", ctypes.c_int),
+                ("capacitance", _DOUBLE), ("conductance", _DOUBLE), ("inputs", _INTEGER), ("outputs", _INTEGER),
+                ("current", _Tables), ("capacitances", _Tables),
+                ("charges", ctypes.c_int), ("charge_nodes", _INTEGER), ("curve_offsets", _INTEGER),
+                ("curve_lengths", _INTEGER), ("curve_volts", _DOUBLE), ("curve_values", _DOUBLE),
+                ("start_level", _DOUBLE), ("end_level", _DOUBLE), ("state", _DOUBLE), ("ramp", ctypes.c_double),
+                ("watched_count", ctypes.c_int), ("watched", _INTEGER), ("levels", _DOUBLE), ("sign", _DOUBLE),
+                ("tolerance", ctypes.c_double), ("vdd", ctypes.c_double), ("first_step", ctypes.c_double),
+                ("least_step", ctypes.c_double), ("growth", ctypes.c_double), ("shrink", ctypes.c_double),
+                ("error_weight", ctypes.c_double), ("newton_volts", ctypes.c_double),
+                ("newton_stride", ctypes.c_double), ("newton_limit", ctypes.c_int), ("step_limit", ctypes.c_int),
+                ("crossed", _DOUBLE), ("failed_time", _DOUBLE), ("steps", _INTEGER), ("outside", _INTEGER)]
+
+
+def _tables(arrays, tables):
+    """The _Tables of each stage's drive.Bilinear, the tables that stages share stored once."""
+    unique = list({id(table): table for table in tables}.values())
+    base, at = {}, 0
+    for table in unique:
+        base[id(table)] = at
+        at += len(table.cells)
+    return _Tables(array=arrays.double(np.concatenate([table.array for table in unique])),
+                   width=unique[0].array.shape[1], base=arrays.integer([base[id(table)] for table in tables]),
+                   start_in=arrays.double([table.start_in for table in tables]),
+                   scale_in=arrays.double([table.scale_in for table in tables]),
+                   start_out=arrays.double([table.start_out for table in tables]),
+                   scale_out=arrays.double([table.scale_out for table in tables]),
+                   cells_in=arrays.integer([table.cells_in for table in tables]),
+                   cells_out=arrays.integer([table.cells_out for table in tables]), hold=int(unique[0].hold))
+
+
+def _kernel():
+    try:
+        return kernel.library()
+    except kernel.KernelError as error:
+        raise NetworkError(str(error)) from None
 
 
 def _crossing(times, values, level):
     """The time at which the curve through the points (two or three) crosses level within its last interval."""
-    t_before, t_after = times[-2], times[-1]
-    v_before, v_after = values[-2], values[-1]
-    linear = t_before + (t_after - t_before) * (level - v_before) / (v_after - v_before)
-    if len(times) < 3:
-        return linear
-
-    # refine on the quadratic by bisection, which stays inside the interval
-    low, high = t_before, t_after
-    falling = v_after < v_before
-    for _ in range(CROSSING_BISECTIONS):
-        middle = 0.5 * (low + high)
-        value = float(_extrapolate(times, values, middle))
-        if (value < level) != falling:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
-
-
-class _Entries(dict):
-    """Additions to a sparse Newton matrix, taken as jacobian[row, column] += value."""
-
-    def __getitem__(self, key):
-        return self.get(key, 0.0)
-
-    def added(self, base):
-        if not self:
-            return sparse.csc_matrix(base)
-        rows, columns = zip(*self)
-        extra = sparse.csr_matrix((list(self.values()), (rows, columns)), shape=base.shape)
-        return sparse.csc_matrix(base + extra)
-
-
-def _stage(stage, node_in, node_out, level_in, slope_in, x, slopes, gain, residual, jacobian):
-    """Add one stage's terminal currents and their derivatives; node_in None for the ideal source."""
-    (current, current_in, current_out, ii, ii_in, ii_out, io, io_in, io_out,
-     oi, oi_in, oi_out, oo, oo_in, oo_out) = stage.terms(level_in, x[node_out])
-    slope_out = slopes[node_out]
-    residual[node_out] += -current + oi * slope_in + oo * slope_out
-    jacobian[node_out, node_out] += -current_out + oi_out * slope_in + oo_out * slope_out + oo * gain
-    if node_in is not None:
-        jacobian[node_out, node_in] += -current_in + oi_in * slope_in + oo_in * slope_out + oi * gain
-        residual[node_in] += ii * slope_in + io * slope_out
-        jacobian[node_in, node_in] += ii_in * slope_in + io_in * slope_out + ii * gain
-        jacobian[node_in, node_out] += ii_out * slope_in + io_out * slope_out + io * gain
+    arrays = kernel.Arrays()
+    return _kernel().crossing(arrays.double(times), arrays.double(values), len(times), level)
 
 
 def _charge(volts, values, level):
     """Charge at level, linear between the curve's points and along its end segments past them."""
-    at = min(max(int(np.searchsorted(volts, level)) - 1, 0), len(volts) - 2)
-    fraction = (level - volts[at]) / (volts[at + 1] - volts[at])
-    return values[at] + fraction * (values[at + 1] - values[at])
+    arrays = kernel.Arrays()
+    return _kernel().charge(arrays.double(volts), arrays.double(values), len(volts), level, None)
 
 
 def _slope(volts, values, level):
-    at = min(max(int(np.searchsorted(volts, level)) - 1, 0), len(volts) - 2)
-    return (values[at + 1] - values[at]) / (volts[at + 1] - volts[at])
+    arrays = kernel.Arrays()
+    slope = np.zeros(1)
+    _kernel().charge(arrays.double(volts), arrays.double(values), len(volts), level, arrays.double(slope, out=True))
+    return float(slope[0])

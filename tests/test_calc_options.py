@@ -123,11 +123,11 @@ def test_a_series_resistor_at_a_bare_pin_is_one_exact_section(linear_folder):
     pi, load = calculate.reduce(tree, nets.loaded_capacitances(tree, pin_capacitance))
     print(f"pi C1 {pi.c1:g} F, R {pi.r:g} ohm, C2 {pi.c2 * 1e15:.4f} fF; ladder {load}")
     assert pi.c1 == 0.0 and not pi.lumped
-    assert pi.r == pytest.approx(SERIES_OHMS, rel=1e-9) and pi.c2 == pytest.approx(total, rel=1e-9)
+    assert pi.r == pytest.approx(SERIES_OHMS, rel=1e-9) and pi.c2 == pytest.approx(total, rel=1e-9, abs=0)
     assert load.sections == 1 and not load.flagged
     assert load.capacitances[0] == 0.0
     assert load.resistances[0] == pytest.approx(SERIES_OHMS, rel=1e-9)
-    assert load.capacitances[1] == pytest.approx(total, rel=1e-9)
+    assert load.capacitances[1] == pytest.approx(total, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("rd", [500.0, 5000.0])
@@ -168,7 +168,7 @@ def test_ceff_and_the_stage_model_agree_on_a_series_resistor(linear_folder, pin_
         print(f"  {row.edge}: stage model {row.driver_delay * 1e12:.3f} ps, the Response {expected * 1e12:.3f} ps")
         assert row.driver_delay == pytest.approx(expected, abs=0.05e-12)
         assert row.ceff_ladder is not None and row.ceff_pi is not None
-        assert row.ceff_ladder.capacitance == pytest.approx(row.ceff_pi.capacitance, rel=1e-6)
+        assert row.ceff_ladder.capacitance == pytest.approx(row.ceff_pi.capacitance, rel=1e-6, abs=0)
 
 
 # SPEF as an integrator gives it
@@ -208,10 +208,10 @@ def test_net_option_picks_one_net_and_without_it_the_nets_are_listed(tmp_path, l
     assert "no net third" in capsys.readouterr().err
 
 
-def receiver_library(tmp_path, name, capacitance_pf):
+def receiver_library(tmp_path, name, capacitance_pf, cell="other_receiver"):
     """A Liberty file of one receiver cell by hand, whose pin A takes capacitance_pf."""
     path = tmp_path / f"{name}.lib"
-    path.write_text(f'library ("{name}") {{\n  capacitive_load_unit (1, pf);\n  cell ("other_receiver") {{\n'
+    path.write_text(f'library ("{name}") {{\n  capacitive_load_unit (1, pf);\n  cell ("{cell}") {{\n'
                     f'    pin ("A") {{\n      direction : input;\n      capacitance : {capacitance_pf};\n    }}\n'
                     '    pin ("Y") {\n      direction : output;\n      function : "!A";\n'
                     '      timing () {\n        related_pin : "A";\n      }\n    }\n  }\n}\n')
@@ -230,12 +230,16 @@ def test_receiver_libraries_give_pin_capacitance_in_their_order(tmp_path, linear
         tree = spef.read_spef(text)
         found = nets.pin_capacitances([LIBRARY, *order], tree)
         print(f"  {[path.stem for path in order]}: {found[('other_receiver', 'A')] * 1e15:g} fF")
-        assert found[("other_receiver", "A")] == pytest.approx(expected, rel=1e-12)
+        assert found[("other_receiver", "A")] == pytest.approx(expected, rel=1e-12, abs=0)
         result = calculate.calculate(LIBRARY, text, DRIVER, 40e-12, linear_folder, receiver_libraries=order)
-        assert result.rows[0].ceff_ladder.capacitance == pytest.approx(30e-15 + expected, rel=1e-4)
+        assert result.rows[0].ceff_ladder.capacitance == pytest.approx(30e-15 + expected, rel=1e-4, abs=0)
 
-    print("the project library comes first for a cell it holds")
-    assert nets.pin_capacitances([LIBRARY, small], spef.read_spef(hand_spef())) == nets.pin_capacitances(LIBRARY, spef.read_spef(hand_spef()))
+    print("the project library comes first for a cell it holds, before a receiver library that holds it too")
+    rival = receiver_library(tmp_path, "rival", 0.5, cell=RECEIVER[0])
+    own = nets.pin_capacitances(LIBRARY, spef.read_spef(hand_spef()))
+    assert nets.pin_capacitances([LIBRARY, rival], spef.read_spef(hand_spef())) == own
+    assert nets.pin_capacitances([rival, LIBRARY], spef.read_spef(hand_spef()))[RECEIVER] == pytest.approx(0.5e-12, abs=0)
+    assert own[RECEIVER] < 0.1e-12
 
 
 def test_a_receiver_of_no_library_fails_by_name(linear_folder):
@@ -260,19 +264,19 @@ def test_replacing_the_driver_is_asked_for_and_flagged(tmp_path, linear_folder, 
     assert run_main(tmp_path, text, tables=linear_folder, extra=["--replace-driver"]) == 0
 
 
-def test_a_port_sink_takes_its_load(linear_folder):
+def test_a_port_sink_takes_its_load(linear_folder, pin_receivers):
     text = one_net(extra_connections=["*P out O *L 8"], capacitors=[("driver:Y", 20.0), ("r1:A", 10.0), ("out", 5.0)],
                    resistors=[("driver:Y", "r1:A", 0.001), ("r1:A", "out", 0.001)])
     pin = nets.pin_capacitances(LIBRARY, spef.read_spef(hand_spef()))[RECEIVER]
     result = calculate.calculate(LIBRARY, text, DRIVER, 40e-12, linear_folder)
     expected = 35e-15 + pin + 8e-15
     print(f"wire 35 fF, pin {pin * 1e15:.3f} fF, port load 8 fF: Ceff {result.rows[0].ceff_ladder.capacitance * 1e15:.3f} fF")
-    assert result.rows[0].ceff_ladder.capacitance == pytest.approx(expected, rel=1e-4)
+    assert result.rows[0].ceff_ladder.capacitance == pytest.approx(expected, rel=1e-4, abs=0)
     assert not any("port" in flag for flag in result.rows[0].flags)
 
     print("a port without *L adds nothing and says so")
     found = calculate.calculate(LIBRARY, text.replace("*P out O *L 8", "*P out O"), DRIVER, 40e-12, linear_folder)
-    assert found.rows[0].ceff_ladder.capacitance == pytest.approx(expected - 8e-15, rel=1e-4)
+    assert found.rows[0].ceff_ladder.capacitance == pytest.approx(expected - 8e-15, rel=1e-4, abs=0)
     assert all("port out without load" in row.flags for row in found.rows)
 
 
@@ -314,6 +318,25 @@ def test_write_atomic_leaves_no_temporary_file(tmp_path):
     with pytest.raises(jobs.JobError, match="cannot write"):
         jobs.write_atomic(tmp_path / "file" / "out.csv", "text")
     assert sorted(path.name for path in tmp_path.rglob("*")) == ["file", "folder"]
+
+
+def test_a_failed_rename_leaves_no_temporary_file(tmp_path, monkeypatch):
+    def refuse(source, target):
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(jobs.os, "replace", refuse)
+    with pytest.raises(jobs.JobError, match="cannot write .*out.csv: No space left on device"):
+        jobs.write_atomic(tmp_path / "out.csv", "text")
+    assert not list(tmp_path.iterdir())
+
+
+def test_an_unwritable_csv_fails_before_the_calculation(tmp_path, linear_folder, monkeypatch, capsys):
+    def never(*arguments, **options):
+        raise AssertionError("calculated before the CSV path was checked")
+
+    monkeypatch.setattr(calculate, "calculate", never)
+    assert run_main(tmp_path, hand_spef(), tables=linear_folder, extra=["--csv", str(tmp_path)]) == 2
+    assert "is a folder" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("cell, message", [
@@ -406,3 +429,25 @@ def test_a_receiver_stage_file_without_its_pin_falls_back(linear_folder, pin_rec
     result = calculate.calculate(LIBRARY, hand_spef(), DRIVER, 40e-12, linear_folder)
     assert [sink.kind for sink in result.sinks] == [calculate.PIN_RECEIVER]
     assert all(calculate.PIN_CAPACITANCE_RECEIVER in row.flags for row in result.rows)
+
+
+@pytest.mark.built
+def test_a_nand2_with_stage_tables_still_cannot_drive():
+    library = calculate.read_library(LIBRARY)
+    tables = calculate.TABLES / CORNER.name
+    print(f"the build holds the nand2's stage tables for its receiver role: {sorted(p.name for p in tables.glob('*nand2*'))}")
+    assert any(tables.glob("*nand2_hvt_4*"))
+    with pytest.raises(calculate.CalculateError, match="no stage model"):
+        calculate.driver_model(library, "onloaddelay__nand2_hvt_4", tables)
+
+
+def test_the_command_takes_a_negative_slew_as_a_value(tmp_path, linear_folder, capsys):
+    from onloaddelay import cli
+    path = tmp_path / "net.spef"
+    path.write_text(hand_spef())
+    for form in (["--slew", "-40ps"], ["--slew=-40ps"]):
+        options = ["calc", "--lib", str(LIBRARY), "--spef", str(path), "--driver", DRIVER, "--tables", str(linear_folder), *form]
+        print("onloaddelay " + " ".join(options))
+        assert cli.main(options) == 2
+        error = capsys.readouterr().err
+        assert "slew '-40ps' is not a positive time" in error and "expected one argument" not in error

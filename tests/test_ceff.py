@@ -524,3 +524,39 @@ def test_load_of_another_kind_fails(library, load):
     with pytest.raises(ceff.CeffError) as raised:
         ceff.iterate(arc, 50e-12, load)
     print(f"{load!r}: {type(raised.value).__name__}: {raised.value}")
+
+
+# own root finder and the closed-form crossing
+
+@pytest.mark.parametrize("low, high", [(0.0, 2.0), (2.0, 0.0)])
+def test_root_matches_brentq_in_both_orders(low, high):
+    function = lambda x: x ** 3 - 2
+    found = ceff.root(function, low, high, 1e-14)
+    reference = brentq(function, min(low, high), max(low, high), xtol=1e-14, rtol=1e-15)
+    print(f"from {low:g} to {high:g}: {found!r} against brentq {reference!r}")
+    assert abs(found - 2 ** (1 / 3)) < 1e-13
+    if low < high:
+        assert found == reference
+
+
+def test_root_without_a_sign_change_fails():
+    with pytest.raises(ceff.CeffError, match="no sign change"):
+        ceff.root(lambda x: x * x + 1, -1.0, 1.0, 1e-14)
+
+
+@pytest.mark.parametrize("level", [0.2, 0.5, 0.8])
+@pytest.mark.parametrize("tau, ramp", [(10e-12, 100e-12), (100e-12, 10e-12), (0.0, 50e-12), (30e-12, 0.0),
+                                       (1e-18, 40e-12), (40e-12, 1e-18)])
+def test_lumped_crossing_inverts_the_response(level, tau, ramp):
+    time = ceff.lumped_crossing(level, tau, ramp)
+    reference = brentq(lambda t: ceff.lumped(t, tau, ramp) - level, 0.0, 10 * (ramp + 10 * tau), xtol=1e-25, rtol=1e-15)
+    print(f"tau {tau * 1e12:g} ps, ramp {ramp * 1e12:g} ps, level {level:g}: {time * 1e12:.9f} ps against "
+          f"{reference * 1e12:.9f} ps by bisection of the response")
+    assert ceff.lumped(time, tau, ramp) == pytest.approx(level, rel=1e-10)
+    assert time == pytest.approx(reference, rel=1e-10, abs=1e-24)
+
+
+@pytest.mark.parametrize("level", [0.0, 1.0, -0.1, 1.5])
+def test_lumped_crossing_outside_the_swing_fails(level):
+    with pytest.raises(ceff.CeffError, match="not a fraction of the swing"):
+        ceff.lumped_crossing(level, 10e-12, 20e-12)

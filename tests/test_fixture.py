@@ -100,7 +100,7 @@ def test_receivers_take_the_kit_pin_capacitance():
         "hand", nets.Pin("d:Y", "d", "x", "Y"), ("d:Y", "r:A"), (-1, 0), (0.0, 1.0), (0.0, 1e-15),
         (nets.Pin("r:A", "r", "sky130_fd_sc_hd__nand2_1", "A"),)))
     print(f"sky130_fd_sc_hd__nand2_1 A: {nand[('sky130_fd_sc_hd__nand2_1', 'A')] * 1e15:.4f} fF")
-    assert nand[("sky130_fd_sc_hd__nand2_1", "A")] == pytest.approx(2.315e-15, rel=1e-9)
+    assert nand[("sky130_fd_sc_hd__nand2_1", "A")] == pytest.approx(2.315e-15, rel=1e-9, abs=0)
 
 
 # against the transistor driver

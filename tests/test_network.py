@@ -70,7 +70,7 @@ def test_reduction_matches_the_whole_line():
     assert reduced.reduced and reduced.size < 20
 
     print("every node at one volt holds the whole capacitance")
-    assert reduced.uniform @ reduced.capacitance @ reduced.uniform == pytest.approx(sum(tree.capacitances), rel=1e-9)
+    assert reduced.uniform @ reduced.capacitance @ reduced.uniform == pytest.approx(sum(tree.capacitances), rel=1e-9, abs=0)
     assert np.abs(reduced.conductance @ reduced.uniform).max() < 1e-9 * np.abs(reduced.conductance).max()
 
     for edge in drive.EDGES:
@@ -104,8 +104,8 @@ def test_a_charge_curve_of_one_slope_is_a_capacitor():
     as_charge = network.integrate(linear(), network.full(tree, tree.capacitances, (10,)), (capacitor(12e-15),), 60e-12,
                                   "fall", HEADER)
     print(f"pin delay {as_capacitor.delay * 1e12:.4f} and {as_charge.delay * 1e12:.4f} ps")
-    assert as_charge.delay == pytest.approx(as_capacitor.delay, rel=1e-3)
-    assert as_charge.slew == pytest.approx(as_capacitor.slew, rel=1e-3)
+    assert as_charge.delay == pytest.approx(as_capacitor.delay, rel=1e-3, abs=0)
+    assert as_charge.slew == pytest.approx(as_capacitor.slew, rel=1e-3, abs=0)
 
 
 def test_bad_arguments_fail():
@@ -141,7 +141,7 @@ def test_first_capacitance_in_and_past_the_table(slew, expected):
                           {"receiver_capacitance1_rise": (SLEW_AXIS, FIRST)})
     found = calculate.first_capacitance(sink, "rise", slew)
     print(f"{slew * 1e12:g} ps: {found * 1e15:.4f} fF")
-    assert found == pytest.approx(expected, rel=1e-12)
+    assert found == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_two_part_charge_by_hand():
@@ -155,12 +155,12 @@ def test_two_part_charge_by_hand():
     print(f"rise {rise}, fall {fall}")
 
     # rising: 10 fF to 0.9 V, 14 fF beyond; falling from 1.8 V: 8 fF to 0.9 V, 20 fF below
-    assert network._charge(*rise, 0.9) == pytest.approx(9e-15, rel=1e-12)
-    assert network._charge(*rise, 1.8) - network._charge(*rise, 0.9) == pytest.approx(0.9 * 14e-15, rel=1e-12)
-    assert network._charge(*fall, 1.8) - network._charge(*fall, 0.9) == pytest.approx(0.9 * 8e-15, rel=1e-12)
-    assert network._charge(*fall, 0.9) - network._charge(*fall, 0.0) == pytest.approx(0.9 * 20e-15, rel=1e-12)
-    assert network._slope(*rise, 0.3) == pytest.approx(10e-15, rel=1e-12)
-    assert network._slope(*fall, 0.3) == pytest.approx(20e-15, rel=1e-12)
+    assert network._charge(*rise, 0.9) == pytest.approx(9e-15, rel=1e-12, abs=0)
+    assert network._charge(*rise, 1.8) - network._charge(*rise, 0.9) == pytest.approx(0.9 * 14e-15, rel=1e-12, abs=0)
+    assert network._charge(*fall, 1.8) - network._charge(*fall, 0.9) == pytest.approx(0.9 * 8e-15, rel=1e-12, abs=0)
+    assert network._charge(*fall, 0.9) - network._charge(*fall, 0.0) == pytest.approx(0.9 * 20e-15, rel=1e-12, abs=0)
+    assert network._slope(*rise, 0.3) == pytest.approx(10e-15, rel=1e-12, abs=0)
+    assert network._slope(*fall, 0.3) == pytest.approx(20e-15, rel=1e-12, abs=0)
 
 
 # the study's worst case
@@ -206,3 +206,40 @@ def test_reduction_against_the_whole_tree_on_every_verification_net():
                                         f"coordinates for {loads[0][0].size} nodes")
     print(f"worst {worst[0]:.3f} of the reduction share: {worst[1]}")
     assert worst[0] <= 1
+
+
+# the time step on the verification nets
+
+@pytest.mark.built
+def test_halving_the_tolerance_moves_no_verification_case():
+    print("both bench drivers and their receivers' stages, 30 and 200 ps: both edges in one pass at the tolerance, "
+          "at half of it, and one edge a pass")
+    from onloaddelay import cells, jobs, liberty
+    from onloaddelay.benches import driver_pin
+    library_path = jobs.ROOT / liberty.LIBRARIES / f"{liberty.library_name(CORNER.name)}.lib"
+    library = calculate.read_library(library_path)
+    tables = calculate.TABLES / CORNER.name
+    worst = {"halved": (0.0, ""), "one edge a pass": (0.0, "")}
+    for path in sorted(nets.FOLDER.glob("*.spef")):
+        for driver in ("onloaddelay__inv_lvt_4", "onloaddelay__buf_hvt_16"):
+            tree = driver_pin.with_driver(spef.read_spef(path.read_text()), cells.cell(driver))
+            sinks = calculate.sinks_of(library, tree, [library_path], tables, nets.pin_capacitances(library_path, tree))
+            model = calculate.driver_model(library, driver, tables)
+            load, modelled = calculate.load_network(tree, sinks)
+            receivers = [sink.model for sink in modelled]
+            for slew in driver_pin.SLEWS:
+                coarse = network.integrate_edges(model, load, [receivers] * 2, slew, drive.EDGES, library.header)
+                fine = network.integrate_edges(model, load, [receivers] * 2, slew, drive.EDGES, library.header,
+                                               network.TOLERANCE * model.vdd / 2)
+                alone = [network.integrate(model, load, receivers, slew, edge, library.header) for edge in drive.EDGES]
+                for name, other in (("halved", fine), ("one edge a pass", alone)):
+                    for a, b in zip(coarse, other):
+                        pairs = [(b.delay, a.delay), (b.slew, a.slew), *zip(b.sink_delays, a.sink_delays),
+                                 *zip(b.sink_slews, a.sink_slews)]
+                        share = max(abs(found - reference) / spec.arc_bound(reference) for reference, found in pairs)
+                        if share >= worst[name][0]:
+                            worst[name] = (share, f"{tree.name} {driver} {slew * 1e12:g} ps {a.edge}, {a.steps} and "
+                                                  f"{b.steps} steps")
+    for name, (share, case) in worst.items():
+        print(f"{name}: moved at most {share:.4f} of the 5% or 2 ps bound, at {case}")
+    assert all(share <= spec.TIME_STEP_SHARE for share, _ in worst.values())

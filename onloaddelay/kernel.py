@@ -1,0 +1,61 @@
+"""Compiled kernels"""
+
+import ctypes
+from functools import cache
+from pathlib import Path
+
+import numpy as np
+
+from .errors import ProjectError
+
+LIBRARY = Path(__file__).with_name("_kernel.so")
+SOURCE = Path(__file__).with_name("kernel.c")
+DONE, NEWTON_FAILED, STEP_LIMIT, SINGULAR, NO_MEMORY = range(5)
+DOUBLE = ctypes.POINTER(ctypes.c_double)
+INTEGER = ctypes.POINTER(ctypes.c_int)
+
+
+class KernelError(ProjectError):
+    pass
+
+
+class Arrays:
+    """Contiguous arrays handed to a kernel, kept alive as long as this object."""
+
+    def __init__(self):
+        self.kept = []
+
+    def double(self, values, out=False):
+        array = values if out else np.ascontiguousarray(values, dtype=np.float64)
+        if out and not (isinstance(array, np.ndarray) and array.dtype == np.float64 and array.flags.c_contiguous):
+            raise KernelError("an output array of a kernel is not contiguous doubles")
+        self.kept.append(array)
+        return array.ctypes.data_as(DOUBLE)
+
+    def integer(self, values, out=False):
+        array = values if out else np.ascontiguousarray(values, dtype=np.int32)
+        if out and not (isinstance(array, np.ndarray) and array.dtype == np.int32 and array.flags.c_contiguous):
+            raise KernelError("an output array of a kernel is not contiguous integers")
+        self.kept.append(array)
+        return array.ctypes.data_as(INTEGER)
+
+
+@cache
+def library():
+    """The compiled kernels, which make install builds from kernel.c."""
+    if not LIBRARY.is_file():
+        raise KernelError(f"the compiled kernels {LIBRARY} are missing; build them with make install")
+    if SOURCE.is_file() and SOURCE.stat().st_mtime_ns > LIBRARY.stat().st_mtime_ns:
+        raise KernelError(f"the compiled kernels {LIBRARY} are older than {SOURCE.name}; rebuild them with make install")
+    found = ctypes.CDLL(str(LIBRARY))
+    found.integrate.argtypes = [ctypes.c_void_p]
+    found.integrate.restype = ctypes.c_int
+    found.crossing.argtypes = [DOUBLE, DOUBLE, ctypes.c_int, ctypes.c_double]
+    found.crossing.restype = ctypes.c_double
+    found.charge.argtypes = [DOUBLE, DOUBLE, ctypes.c_int, ctypes.c_double, DOUBLE]
+    found.charge.restype = ctypes.c_double
+    found.tree_solve.argtypes = [ctypes.c_int, INTEGER, DOUBLE, DOUBLE, DOUBLE, ctypes.c_int]
+    found.tree_solve.restype = ctypes.c_int
+    found.tree_moments.argtypes = [ctypes.c_int, INTEGER, DOUBLE, ctypes.c_int, DOUBLE]
+    found.tree_moments.restype = ctypes.c_int
+    return found
