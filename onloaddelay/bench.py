@@ -1,12 +1,13 @@
 """Characterisation and reduction speed"""
 
-import math
 import re
 import shutil
+import statistics
 import sys
 import time
 
-from . import calculate, characterise, cells, jobs, kit, ladder, moments, nets, spec, spef, spice, stages
+from . import calculate, characterise, cells, jobs, kit, ladder, moments, nets, playback, spec, spef, spice, stages
+from .benches import driver_pin
 from .errors import ProjectError
 
 RUNS = jobs.ROOT / "build" / "bench"
@@ -14,14 +15,12 @@ RUNS = jobs.ROOT / "build" / "bench"
 # net timing
 NET_DRIVER = "onloaddelay__buf_hvt_16"
 NET_SLEW = 40e-12
-REPEATS = 20
+REPEATS = 5
 ORDER = 7
 SECTIONS = 3
-
-# Give each edge its ramp, then six rough time constants of driver and wire, so the far sink of
-# a 4 mm line has settled before the other edge starts.
-SETTLE_CONSTANTS = 6
-SETTLE_FLOOR = 100e-12
+STAGE_RECEIVERS = ("onloaddelay__inv_lvt_4", "onloaddelay__buf_hvt_16", "onloaddelay__nand2_hvt_4")
+MEDIAN_TARGET = 20
+WORST_TARGET = 10
 
 
 class BenchError(ProjectError):
@@ -46,52 +45,71 @@ def main(argv=None):
         print(f"{name:34} {points:6d} {outcomes[0].seconds:8.1f} {outcomes[0].seconds / points:8.3f} {outcomes[1].seconds:10.2f}")
 
     print()
-    return net_table(corner, header)
+    status = net_table(corner, header)
+    if status:
+        return status
+    print()
+    return process_table(corner)
 
 
-def net_table(corner, header):
-    """Reduction time in Python against one transistor-driver transient of each verification net."""
+def net_table(corner, header, repeats=REPEATS):
+    """The calculator on one net, both edges, against one ngspice run of the transistor driver on the full tree."""
     cell = cells.cell(NET_DRIVER)
     ramp = NET_SLEW * characterise.ramp_per_slew(header)
-    print(f"verification nets: reduction (order {ORDER}, pi, {SECTIONS}-section ladder, Elmore) averaged over "
-          f"{REPEATS} runs, and onloaddelay calc on the driver pin, against ngspice with {NET_DRIVER} at {corner.name}, {NET_SLEW * 1e12:g} ps input "
-          f"transition ({ramp * 1e12:.1f} ps ramp), both edges in one transient, model load included")
-    # characterise the driver's stages for the calculator
+    print(f"verification nets: reduction (order {ORDER}, pi, {SECTIONS}-section ladder, Elmore) and onloaddelay calc "
+          f"(both edges, best of {repeats} calls in this process after one untimed call) against one ngspice run of "
+          f"{NET_DRIVER} on the full tree with every receiver as its own cell (both edges in one transient, model load "
+          f"included), at {corner.name}, {NET_SLEW * 1e12:g} ps input transition ({ramp * 1e12:.1f} ps ramp)", flush=True)
+
+    # characterise the stages of the driver and of every receiver cell for the calculator
     tables = RUNS / "tables" / corner.name
-    failures, _ = stages.build_stage_tables([NET_DRIVER], [corner.name], 1, tables.parent, RUNS / "stages",
+    names = sorted({NET_DRIVER, *STAGE_RECEIVERS})
+    failures, _ = stages.build_stage_tables(names, [corner.name], 1, tables.parent, RUNS / "stages",
                                             open("/dev/null", "w"))
     if failures:
-        print(f"{NET_DRIVER}: stage tables failed: {failures}", file=sys.stderr)
+        print(f"stage tables of {', '.join(names)} failed: {failures}", file=sys.stderr)
         return 1
 
-    print(f"{'net':10} {'nodes':>5} {'sinks':>5} {'reduce us':>10} {'calc ms':>8} {'ngspice s':>10} {'ratio':>9} "
-          f"{'calc ratio':>10} {'slowest sink ps':>16}")
+    print(f"{'net':10} {'nodes':>5} {'sinks':>5} {'reduce ms':>9} {'calc ms':>8} {'ngspice s':>9} {'speed-up':>8}")
+    speed_ups = []
     for path in sorted(nets.FOLDER.glob("*.spef")):
-        tree = spef.read_spef(path.read_text())
+        tree = driver_pin.with_driver(spef.read_spef(path.read_text()), cell)
         pins = nets.pin_capacitances(nets.SAMPLE_LIBRARY, tree)
-        loaded = nets.loaded_capacitances(tree, pins)
-        reduction = reduction_seconds(tree, loaded)
+        reduction = reduction_seconds(tree, nets.loaded_capacitances(tree, pins), repeats)
 
-        # time the calculator on the driver pin, both edges
-        driven = nets.Tree(tree.name, nets.Pin(tree.driver.node, tree.driver.instance, NET_DRIVER, cell.output), tree.nodes,
-                           tree.parents, tree.resistances, tree.capacitances, tree.receivers)
-        started = time.perf_counter()
-        calculate.calculate(nets.SAMPLE_LIBRARY, driven, NET_DRIVER, NET_SLEW, tables)
-        calculation = time.perf_counter() - started
+        # time the calculator on the driver pin, both edges, after one call that reads the files
+        try:
+            calculate.calculate(nets.SAMPLE_LIBRARY, tree, NET_DRIVER, NET_SLEW, tables)
+            calculation = min(calculation_seconds(tree, tables) for _ in range(repeats))
+        except ProjectError as error:
+            print(f"{tree.name}: {error}", file=sys.stderr)
+            return 1
 
-        # time the transient alone
-        deck = net_deck(tree, pins, loaded, cell, corner, header)
+        # time one transient of the transistor driver and its gates
+        load = playback.tree_load(tree, pins, gates=True)
+        deck = playback.net_deck(cell, corner, header, tree.name, [load], [NET_SLEW],
+                                 playback.time_constant(tree, pins, cell.name))
         started = time.perf_counter()
         try:
             text = spice.run(deck, RUNS / "nets" / tree.name, tree.name)
-            delays = parse_net(text, len(tree.receivers))
-        except (spice.SpiceError, BenchError) as error:
+            playback.parse_net(text, 1, playback.labels([load]))
+        except (spice.SpiceError, ProjectError) as error:
             print(f"{tree.name}: {error}", file=sys.stderr)
             return 1
         seconds = time.perf_counter() - started
-        print(f"{tree.name:10} {len(tree.nodes):5d} {len(tree.receivers):5d} {reduction * 1e6:10.1f} {calculation * 1e3:8.0f} "
-              f"{seconds:10.2f} {reduction / seconds:9.2e} {calculation / seconds:10.2e} {max(delays) * 1e12:16.1f}")
+        speed_ups.append(seconds / calculation)
+        print(f"{tree.name:10} {len(tree.nodes):5d} {len(tree.receivers):5d} {reduction * 1e3:9.2f} "
+              f"{calculation * 1e3:8.1f} {seconds:9.2f} {speed_ups[-1]:8.1f}", flush=True)
+    print(f"speed-up of onloaddelay calc over ngspice: median {statistics.median(speed_ups):.1f}, "
+          f"worst {min(speed_ups):.1f} (target {MEDIAN_TARGET:g} and {WORST_TARGET:g})", flush=True)
     return 0
+
+
+def calculation_seconds(tree, tables):
+    """Seconds of one calculation of both edges."""
+    started = time.perf_counter()
+    calculate.calculate(nets.SAMPLE_LIBRARY, tree, NET_DRIVER, NET_SLEW, tables)
+    return time.perf_counter() - started
 
 
 def reduce(tree, loaded):
@@ -108,53 +126,113 @@ def reduction_seconds(tree, loaded, count=REPEATS):
     return (time.perf_counter() - started) / count
 
 
-def net_deck(tree, pins, loaded, cell, corner, header):
-    """The driver cell on the loaded net, a rising then a falling input, and a 50% delay measure at every sink."""
-    text = characterise.netlist(cell)
-    vdd = corner.vdd
-    ramp = NET_SLEW * characterise.ramp_per_slew(header)
-    rough = nets.ROUGH_DRIVE_OHMS[cell.name] * math.fsum(loaded) + max(moments.elmore(tree.parents, tree.resistances, loaded))
-    edge = ramp + SETTLE_CONSTANTS * rough + SETTLE_FLOOR
-    start = characterise.START
-    fall = start + edge
-    step = ramp / characterise.POINTS_PER_EDGE
-    receivers = " ".join(receiver.node for receiver in tree.receivers)
-
-    lines = [f"* {tree.name} driven by {cell.name} at {corner.name}", *kit.model_lines(corner.process),
-             f".temp {corner.temp:g}", f".option {characterise.OPTIONS}", "", text, nets.write_spice(tree, pins),
-             f"vsupply vpwr 0 {vdd:g}",
-             f"vinput a 0 pwl(0 0 {start:.6g} 0 {start + ramp:.6g} {vdd:g} {fall:.6g} {vdd:g} {fall + ramp:.6g} 0)",
-             f"xdriver {characterise.ports(cell, text, cell.inputs[0])} {cell.name}",
-             f"xnet y {receivers} {tree.name}_loaded", "",
-             ".control", f"tran {step:.6g} {fall + edge:.6g} 0 {step:.6g}"]
-
-    # measure both edges at every sink
-    for number, receiver in enumerate(tree.receivers, 1):
-        for edge_name in ("rise", "fall"):
-            thresholds = header.thresholds(edge_name)
-            lines.append(f"meas tran {edge_name}_{number} trig v(a) val={thresholds.input * vdd:.6g} {edge_name}=1 "
-                         f"targ v({receiver.node}) val={thresholds.output * vdd:.6g} {edge_name}=1")
-    lines += ["echo finished", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+# whole processes against OpenSTA
+PROCESS_NET = "long_04"
+PROCESS_COUNT = 5
+DCALC_SCRIPT = """read_liberty {liberty}
+read_verilog {verilog}
+link_design {top}
+read_spef {spef}
+set_input_transition {slew:g} [get_ports {port}]
+report_dcalc -from {driver}/{input} -to {driver}/{output}
+"""
 
 
-def parse_net(text, sinks):
-    """The rise and fall delays of every sink, in seconds."""
-    if not re.search(r"^finished\s*$", text, re.M):
-        raise BenchError("the run did not finish (output cut short)")
-    found = {}
-    for match in re.finditer(r"^(rise|fall)_(\d+)\s*=\s*(\S+)\s+targ=", text, re.M):
+def process_table(corner, net=PROCESS_NET, count=PROCESS_COUNT, library=None, tables=None, stream=None):
+    """Median wall time of whole onloaddelay calc processes and of whole OpenSTA report_dcalc processes on one net.
+
+    Both read the same Liberty and SPEF, and every process runs on the first core this one may use. The library is
+    the committed sample unless given, and the stage tables of the net's cells are built under RUNS unless tables
+    names their folder. calc runs on a Liberty cache of its own, made by one untimed run of each tool. A process
+    that fails, or prints no delay, fails the bench with the tool's own message.
+    """
+    stream = stream or sys.stdout
+    try:
+        driver, core, calc, dcalc = process_seconds(corner, net, count, library, tables)
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(f"{net} with {driver} at {corner.name}, {NET_SLEW * 1e12:g} ps input, median of {count} whole processes "
+          f"on core {core}: onloaddelay calc {calc * 1e3:.0f} ms (Liberty cache warm), OpenSTA report_dcalc "
+          f"{dcalc * 1e3:.0f} ms, ratio {calc / dcalc:.1f}", file=stream, flush=True)
+    return 0
+
+
+def process_seconds(corner, net=PROCESS_NET, count=PROCESS_COUNT, library=None, tables=None):
+    """(driver, core, calc, dcalc) of process_table, the last two the median seconds of a whole process."""
+    import os
+    import statistics
+    import subprocess
+    from pathlib import Path
+
+    from . import sta
+
+    library = Path(library or nets.SAMPLE_LIBRARY).resolve()
+    spef_path = (nets.FOLDER / f"{net}.spef").resolve()
+    tree = spef.read_spef(spef_path.read_text())
+    driver = cells.cell(tree.driver.cell)
+    core = min(os.sched_getaffinity(0))
+    folder = RUNS / "processes"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # build the stage tables of the driver and the receivers
+    if tables is None:
+        names = sorted({tree.driver.cell, *(receiver.cell for receiver in tree.receivers if not receiver.port)})
+        failures, _ = stages.build_stage_tables(names, [corner.name], 1, RUNS / "tables", RUNS / "stages",
+                                                open("/dev/null", "w"))
+        if failures:
+            raise BenchError(f"stage tables of {', '.join(names)} failed: {failures}")
+        tables = RUNS / "tables" / corner.name
+
+    # write the netlist and script of OpenSTA
+    verilog = folder / f"{net}.v"
+    verilog.write_text(sta.netlist(tree))
+    seconds_per_unit = calculate.read_library(library).header.seconds_per_time_unit
+    script = folder / "report_dcalc.tcl"
+    script.write_text(DCALC_SCRIPT.format(liberty=library, verilog=verilog, top=tree.name, spef=spef_path,
+                                          slew=NET_SLEW / seconds_per_unit, port=sta.INPUT_PORT,
+                                          driver=tree.driver.instance, input=driver.inputs[0], output=driver.output))
+
+    # run each tool once untimed, then count times
+    program = Path(sys.executable).with_name("onloaddelay")
+    if not program.is_file():
+        raise BenchError(f"{program} is missing; install the package into this environment")
+    calc = [str(program), "calc", "--lib", str(library), "--spef", str(spef_path), "--driver", driver.name,
+            "--slew", f"{NET_SLEW * 1e12:g}ps", "--tables", str(Path(tables).resolve())]
+    dcalc = ["sta", "-no_init", "-no_splash", "-exit", str(script)]
+    environment = dict(os.environ, ONLOADDELAY_CACHE=str(folder / "cache"))
+
+    def timed(command, check):
+        started = time.perf_counter()
         try:
-            value = float(match[3])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value) or value <= 0:
-            raise BenchError(f"{match[1]} delay of sink {match[2]} is {match[3]}")
-        found[(match[1], int(match[2]))] = value
-    expected = {(edge, number) for edge in ("rise", "fall") for number in range(1, sinks + 1)}
-    if set(found) != expected:
-        raise BenchError(f"sink delays missing: {sorted(expected - set(found))[:3]}")
-    return list(found.values())
+            done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
+                                  stdin=subprocess.DEVNULL, preexec_fn=lambda: os.sched_setaffinity(0, {core}))
+        except OSError as error:
+            raise BenchError(f"cannot run {command[0]}: {error.strerror or error}") from None
+        seconds = time.perf_counter() - started
+        check(done)
+        return seconds
+
+    def calc_ran(done):
+        if done.returncode != 0:
+            raise BenchError(f"onloaddelay calc on {net} exited with {done.returncode}: "
+                             f"{done.stderr.strip() or done.stdout.strip()[-300:]}")
+
+    def dcalc_ran(done):
+        text = done.stdout + done.stderr
+        problems = [line.strip() for line in text.splitlines() if sta.PROBLEM.search(line)]
+        delays = re.findall(r"^Delay = \S+", text, re.M)
+        if done.returncode != 0 or problems or len(delays) != 2:
+            raise BenchError(f"OpenSTA report_dcalc on {net} exited with {done.returncode}: "
+                             + ("; ".join(problems[:3]) or f"{len(delays)} delays in its report"))
+
+    timed(calc, calc_ran)
+    if not list((folder / "cache").glob("liberty-*")):
+        raise BenchError(f"onloaddelay calc wrote no Liberty cache into {folder / 'cache'}")
+    timed(dcalc, dcalc_ran)
+    calc_seconds = statistics.median([timed(calc, calc_ran) for _ in range(count)])
+    dcalc_seconds = statistics.median([timed(dcalc, dcalc_ran) for _ in range(count)])
+    return driver.name, core, calc_seconds, dcalc_seconds
 
 
 if __name__ == "__main__":

@@ -10,11 +10,9 @@ from dataclasses import dataclass, field, fields
 from functools import lru_cache
 from pathlib import Path
 
-from liberty.parser import LibertyParserError, parse_liberty
-
 import numpy as np
 
-from . import ceff, cells, characterise, drive, jobs, kit, ladder, liberty, moments, nets, network, stages
+from . import ceff, cells, characterise, drive, jobs, kit, ladder, liberty, libertycache, moments, nets, network, stages
 from .spef import SeveralNets, read_spef
 from .table import Table, TableError
 from .errors import ProjectError
@@ -140,8 +138,8 @@ def read_library(path):
 @lru_cache(maxsize=8)
 def _library(path, mtime_ns, size):
     try:
-        group = parse_liberty(nets.read_text(path))
-    except LibertyParserError as error:
+        group = libertycache.read(path, libertycache.WHOLE)
+    except libertycache.ParseError as error:
         raise CalculateError(f"cannot parse {path}: {error}") from None
 
     # take the corner from the operating conditions or the library name
@@ -324,8 +322,8 @@ class Units:
 def _receiver_library(path, mtime_ns, size):
     """({cell: group}, templates, group) of a Liberty file, its timing groups left out to read it fast."""
     try:
-        group = parse_liberty(nets.without_groups(nets.read_text(path), path))
-    except LibertyParserError as error:
+        group = libertycache.read(path, libertycache.PINS)
+    except libertycache.ParseError as error:
         raise CalculateError(f"cannot parse {path}: {error}") from None
     cells_of = {_text(cell.args[0]): cell for cell in group.get_groups("cell")}
     return cells_of, liberty.table_templates(group), group
@@ -508,16 +506,18 @@ def calculate(liberty_path, spef, driver_cell, slew, tables=None, net=None, rece
     # step the driver into the net with its receivers, twice where a receiver's tables need the sinks' slews
     load, modelled = load_network(tree, sinks, reduce)
     slews = {sink.pin.node: {edge: slew for edge in drive.EDGES} for sink in sinks}
-    rows = []
-    for input_edge in drive.EDGES:
-        found = step_edge(model, load, modelled, slews, slew, input_edge, library)
-        if any(sink.kind == TWO_PART_RECEIVER for sink in modelled):
+    passes = step_edges(model, load, modelled, slews, slew, drive.EDGES, library)
+    if any(sink.kind == TWO_PART_RECEIVER for sink in modelled):
+        for found in passes:
             for sink, sink_slew in zip(modelled, found.sink_slews):
                 slews[sink.pin.node][found.edge] = sink_slew
-            found = step_edge(model, load, modelled, slews, slew, input_edge, library)
+        passes = step_edges(model, load, modelled, slews, slew, drive.EDGES, library)
+    for found in passes:
         for sink, sink_slew in zip(modelled, found.sink_slews):
             slews[sink.pin.node][found.edge] = sink_slew
 
+    rows = []
+    for input_edge, found in zip(drive.EDGES, passes):
         # the notes' Ceff with every sink at its first capacitance
         pi, reduced = reduce_first(tree, sinks, found.edge, slews)
         found_arc = timing_arc(library, driver_cell, model.pin, pin, found.edge)
@@ -535,12 +535,17 @@ def reduce_first(tree, sinks, edge, slews):
 
 
 def step_edge(model, load, modelled, slews, slew, input_edge, library):
-    """The network.Crossings of one input edge, each modelled sink by its stages or by its two-part model at the
-    sink slews of slews ({node: {edge: seconds}})."""
+    """The network.Crossings of one input edge; see step_edges."""
+    return step_edges(model, load, modelled, slews, slew, [input_edge], library)[0]
+
+
+def step_edges(model, load, modelled, slews, slew, input_edges, library):
+    """The network.Crossings of each input edge, stepped in one pass, each modelled sink by its stages or by its
+    two-part model at the sink slews of slews ({node: {edge: seconds}})."""
     receivers = [sink.model if sink.kind == STAGE_RECEIVER else
                  two_part(sink, library.header, library.vdd, slews[sink.pin.node]) for sink in modelled]
     try:
-        return network.integrate(model, load, receivers, slew, input_edge, library.header)
+        return network.integrate_edges(model, load, [receivers] * len(input_edges), slew, input_edges, library.header)
     except (network.NetworkError, drive.DriveError) as error:
         raise CalculateError(f"{model.cell} into {load.size} coordinates: {error}") from None
 

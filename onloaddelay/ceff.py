@@ -264,16 +264,23 @@ class Thevenin:
         return self.rd * self.capacitance
 
 
-def transition_slope(arc, slew, capacitance):
-    """The transition's slope with load at the input slew, continuous in the load.
-
-    The slope at each load index is the mean of its two neighbouring interval slopes, and it is blended
-    linearly between indices; past the last index it holds the edge value.
-    """
+def slope_nodes(arc, slew):
+    """The transition's slope with load at each load index, at the input slew: the mean of its two neighbouring
+    interval slopes, and the edge interval's at either end."""
     index = arc.transition.index_2
     values = [arc.transition.lookup(slew, load).value for load in index]
     intervals = [(b - a) / (d - c) for a, b, c, d in zip(values, values[1:], index, index[1:])]
-    nodes = [intervals[0], *((a + b) / 2 for a, b in zip(intervals, intervals[1:])), intervals[-1]]
+    return [intervals[0], *((a + b) / 2 for a, b in zip(intervals, intervals[1:])), intervals[-1]]
+
+
+def transition_slope(arc, slew, capacitance, nodes=None):
+    """The transition's slope with load at the input slew, continuous in the load.
+
+    The slope at each load index (slope_nodes, or nodes where given for this slew) is blended linearly between
+    indices; past the last index it holds the edge value.
+    """
+    index = arc.transition.index_2
+    nodes = slope_nodes(arc, slew) if nodes is None else nodes
     if capacitance <= index[0]:
         return nodes[0]
     if capacitance >= index[-1]:
@@ -283,8 +290,9 @@ def transition_slope(arc, slew, capacitance):
     return nodes[at] + weight * (nodes[at + 1] - nodes[at])
 
 
-def thevenin(arc, slew, capacitance):
-    """The Thevenin source of arc at an input slew (seconds) and a load capacitance (farads)."""
+def thevenin(arc, slew, capacitance, nodes=None):
+    """The Thevenin source of arc at an input slew (seconds) and a load capacitance (farads); nodes are the
+    slope_nodes of the slew where already known."""
     if not (math.isfinite(capacitance) and capacitance > 0):
         raise CeffError(f"{arc.name}: load {capacitance!r} F is not a positive capacitance")
     if not (math.isfinite(slew) and slew > 0):
@@ -298,7 +306,7 @@ def thevenin(arc, slew, capacitance):
 
     # fit Rd to the slope, then TR to the transition and t0 to the delay
     spread = math.log((1 - arc.lower) / (1 - arc.upper))
-    slope = transition_slope(arc, index, capacitance) * arc.derate
+    slope = transition_slope(arc, index, capacitance, nodes) * arc.derate
     if not slope > 0:
         raise CeffError(f"{arc.name}: the transition does not grow with load at {slew * 1e12:.4g} ps and "
                         f"{capacitance * 1e15:.4g} fF (slope {slope:g} s/F), so Rd is not positive")
@@ -426,9 +434,12 @@ def iterate(arc, slew, load):
                     (Pass(total, source.delay, total, source.extrapolated),))
 
     passes = []
+    if not (math.isfinite(slew) and slew > 0):
+        raise CeffError(f"{arc.name}: input slew {slew!r} s is not positive")
+    nodes = slope_nodes(arc, slew / arc.derate)
 
     def step(capacitance):
-        source = thevenin(arc, slew, capacitance)
+        source = thevenin(arc, slew, capacitance, nodes)
         found = Pass(capacitance, source.delay, solve(load, source, source.delay - source.start), source.extrapolated)
         passes.append(found)
         return source, found
@@ -442,7 +453,7 @@ def iterate(arc, slew, load):
         return CeffError(f"{arc.name}: the Ceff iteration {reason} ({last})")
 
     # iterate from the notes' first guess
-    capacitance = first_guess(load, thevenin(arc, slew, total).rd)
+    capacitance = first_guess(load, thevenin(arc, slew, total, nodes).rd)
     bracket = None
     while len(passes) < PASS_LIMIT:
         source, found = step(capacitance)

@@ -6,7 +6,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from onloaddelay import spice
 from onloaddelay.errors import ProjectError
@@ -217,6 +216,8 @@ def _middle(table):
 
 def specify_delays(liberty_path, cell_name):
     """{input: (rise, fall)} in ns at the middle index of each cell_rise and cell_fall table."""
+    from liberty.parser import parse_liberty
+
     liberty_path = Path(liberty_path)
     if not liberty_path.is_file():
         raise CellError(f"{liberty_path} is missing, so {cell_name} has no specify delays")

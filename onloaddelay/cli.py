@@ -1,21 +1,33 @@
 """onloaddelay command line"""
 
 import argparse
+import importlib
 import shlex
 import sys
 import time
 from pathlib import Path
 
-from . import calculate, cells, characterise, gridstudy, jobs, liberty, nets, playback, spec, spef, stages, thevenin
+from . import jobs, spec
 from .errors import ProjectError
 
 BUILD = jobs.ROOT / "build"
+COMMANDS = ("characterise", "build", "liberty", "gridstudy", "nets", "playback", "thevenin", "calc", "run")
 
 # exit statuses
 DONE = 0
 LEFT_OUT = 1
 STOPPED = 2
 INTERRUPTED = 130
+
+# Each subcommand imports its modules when it runs, because calc must start fast and the other modules
+# bring in liberty-parser and scipy. Callers that reach a module through this one still find it here.
+MODULES = ("calculate", "cells", "characterise", "gridstudy", "liberty", "nets", "playback", "spef", "stages", "thevenin")
+
+
+def __getattr__(name):
+    if name in MODULES:
+        return importlib.import_module(f".{name}", __package__)
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
 
 
 def _corners(text):
@@ -31,6 +43,8 @@ def _corners(text):
 
 def _cells(text):
     """Cell names, each checked against the cell table and the grids before anything runs or is written."""
+    from . import cells, characterise
+
     names = list(cells.SAMPLE) if text == "sample" else text.split(",")
     grids = characterise.grids()
     for name in names:
@@ -49,6 +63,8 @@ def build(names, corners, workers=None, folder=BUILD, stream=None):
 
 def characterise_all(names, corners, workers=None, folder=BUILD, stream=None):
     """NLDM tables and the stage tables of the cells the stage model covers. Returns {corner: {cell: error}}."""
+    from . import characterise, stages
+
     folder, stream = Path(folder), stream or sys.stdout
     started = time.monotonic()
     failures = characterise.characterise(names, corners, workers, tables=folder / "tables", runs=folder / "runs")
@@ -67,6 +83,8 @@ def characterise_all(names, corners, workers=None, folder=BUILD, stream=None):
 
 def write_libraries(names, corners, folder=BUILD, failures=None, stream=None):
     """Write the library of each corner and print what each holds. Returns {corner: {cell: why}} of unlisted misses."""
+    from . import liberty
+
     folder, failures, stream = Path(folder), failures or {}, stream or sys.stdout
     unlisted = {}
     for corner in corners:
@@ -90,6 +108,8 @@ def write_libraries(names, corners, folder=BUILD, failures=None, stream=None):
 
 def delay_table(names, corner, stream=None, tables=None, grids=None):
     """Print each cell's delays at the middle of its grid."""
+    from . import cells, characterise
+
     stream = stream or sys.stdout
     tables = Path(tables or jobs.ROOT / characterise.TABLES) / corner
     grids = grids or characterise.grids()
@@ -115,6 +135,8 @@ def net_table(corner, folder=BUILD, slew=40e-12, stream=None):
 
     The columns carry the names of calc's CSV, with the net, its driver and the calculator's time added.
     """
+    from . import calculate, liberty, nets, spef
+
     folder, stream = Path(folder), stream or sys.stdout
     library = folder / "lib" / f"{liberty.library_name(corner)}.lib"
     widths = (10, 24, 5, 15, 14, 14, 13, 7)
@@ -136,7 +158,21 @@ def net_table(corner, folder=BUILD, slew=40e-12, stream=None):
     print(f"input slew {slew * 1e12:g} ps; edge is the driver pin's; sink rows are not computed yet", file=stream, flush=True)
 
 
-def parser():
+def chosen_command(argv):
+    """The subcommand that argv names, or None: its first word that is neither an option nor the value of one."""
+    at = 0
+    while at < len(argv):
+        word = argv[at]
+        if word in ("-h", "--help"):
+            return None
+        if not word.startswith("-"):
+            return word if word in COMMANDS else None
+        at += 1 if "=" in word else 2
+    return None
+
+
+def parser(chosen=None):
+    """The argument parser. With chosen, only that subcommand's module is imported for its options."""
     found = argparse.ArgumentParser(prog="onloaddelay")
     found.add_argument("--build", default=str(BUILD), help="folder for runs, tables and libraries (default: build)")
     commands = found.add_subparsers(dest="command", required=True)
@@ -161,9 +197,13 @@ def parser():
     command.add_argument("--report", default=None, help="Markdown file for the report")
     command = commands.add_parser("thevenin",
                                   help="each fitted Thevenin source into its capacitor, or with --net into the full nets, in ngspice")
-    thevenin.add_arguments(command)
+    if chosen in (None, "thevenin"):
+        from . import thevenin
+        thevenin.add_arguments(command)
     command = commands.add_parser("calc", help="delay and slew at the driver pin of one SPEF net")
-    calculate.add_arguments(command)
+    if chosen in (None, "calc"):
+        from . import calculate
+        calculate.add_arguments(command)
     command = commands.add_parser("run")
     command.add_argument("--workers", type=int, default=None)
     return found
@@ -202,6 +242,7 @@ def command(arguments):
         names, corners = _cells(arguments.cells), _corners(arguments.corners)
         return LEFT_OUT if build(names, corners, arguments.workers, folder) else DONE
     if arguments.command == "gridstudy":
+        from . import gridstudy
         names, corners = _cells(arguments.cells), _corners(arguments.corners)
         found = gridstudy.study(names, corners, arguments.workers, tables=folder / "tables", runs=folder / "runs")
         text = gridstudy.report(found)
@@ -210,6 +251,7 @@ def command(arguments):
             jobs.write_atomic(arguments.report, text)
         return LEFT_OUT if any(worst.over for worst in found) else DONE
     if arguments.command == "nets":
+        from . import nets
         target = Path(arguments.folder or folder / "nets")
         files = nets.verification_files()
         for name, text in files.items():
@@ -217,16 +259,23 @@ def command(arguments):
         print(f"wrote {len(files)} files of the verification nets to {target}")
         return DONE
     if arguments.command == "playback":
+        from . import playback
         options = ["--corner", _corners(arguments.corner)[0]]
         options += ["--runs", str(folder / "runs")] if folder != BUILD else []
         options += ["--workers", str(arguments.workers)] if arguments.workers else []
         options += ["--report", arguments.report] if arguments.report else []
         return playback.main(options)
     if arguments.command == "thevenin":
+        from . import thevenin
         return thevenin.command(arguments, folder, thevenin_line(arguments))
     if arguments.command == "calc":
-        return calculate.command(arguments, folder / "tables")
+        from . import calculate
+        try:
+            return calculate.command(arguments, folder / "tables")
+        except calculate.Listed:
+            return STOPPED
     if arguments.command == "run":
+        from . import cells
         names, corner = list(cells.SAMPLE), spec.NOMINAL_CORNER
         left_out = build(names, [corner], arguments.workers, folder)
         delay_table(names, corner, tables=folder / "tables")
@@ -236,11 +285,14 @@ def command(arguments):
 
 
 def main(argv=None):
-    arguments = parser().parse_args(calculate.joined_slew(argv))
+    argv = list(sys.argv[1:] if argv is None else argv)
+    chosen = chosen_command(argv)
+    if chosen == "calc":
+        from . import calculate
+        argv = calculate.joined_slew(argv)
+    arguments = parser(chosen).parse_args(argv)
     try:
         return command(arguments)
-    except calculate.Listed:
-        return STOPPED
     except ProjectError as error:
         print(f"onloaddelay: {error}", file=sys.stderr)
         return STOPPED

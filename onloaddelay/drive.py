@@ -59,23 +59,24 @@ class Bilinear:
         self.hold = hold
         self.start_in, self.scale_in, self.cells_in = _uniform(volts_in, f"{name} input axis")
         self.start_out, self.scale_out, self.cells_out = _uniform(volts_out, f"{name} output axis")
-        rows = [[[float(value) for value in row] for row in array] for array in arrays]
-        for rows_of in rows:
-            if len(rows_of) != len(volts_in) or any(len(row) != len(volts_out) for row in rows_of):
+        tables = []
+        for array in arrays:
+            try:
+                table = np.array(array, dtype=float)
+            except (TypeError, ValueError):
+                raise DriveError(f"{name}: a table is not {len(volts_in)} x {len(volts_out)} numbers") from None
+            if table.shape != (len(volts_in), len(volts_out)):
                 raise DriveError(f"{name}: a table is not {len(volts_in)} x {len(volts_out)}")
-            if not all(math.isfinite(value) for row in rows_of for value in row):
+            if not np.all(np.isfinite(table)):
                 raise DriveError(f"{name}: a table holds a value that is not finite")
+            tables.append(table)
 
-        # fit the coefficients of every cell
-        self.cells = []
-        for i in range(self.cells_in):
-            for j in range(self.cells_out):
-                coefficients = []
-                for table in rows:
-                    v00, v01, v10, v11 = table[i][j], table[i][j + 1], table[i + 1][j], table[i + 1][j + 1]
-                    coefficients += [v00, v10 - v00, v01 - v00, v11 - v10 - v01 + v00]
-                self.cells.append(tuple(coefficients))
-        self.array = np.array(self.cells)
+        # fit the coefficients of every cell, a row a cell with the input's cells outermost
+        columns = []
+        for table in tables:
+            v00, v01, v10, v11 = table[:-1, :-1], table[:-1, 1:], table[1:, :-1], table[1:, 1:]
+            columns += [v00, v10 - v00, v01 - v00, v11 - v10 - v01 + v00]
+        self.array = np.stack(columns, axis=-1).reshape(self.cells_in * self.cells_out, len(columns))
 
     def holds(self, level_in, level_out):
         """Whether a point lies on the table, its edges included."""
@@ -95,7 +96,7 @@ class Bilinear:
                 u, scale_u = min(max(u, 0.0), 1.0), 0.0
             if not 0.0 <= w <= 1.0:
                 w, scale_w = min(max(w, 0.0), 1.0), 0.0
-        return self.cells[i * self.cells_out + j], u, w, scale_u, scale_w
+        return self.array[i * self.cells_out + j].tolist(), u, w, scale_u, scale_w
 
 
 def _uniform(axis, name):

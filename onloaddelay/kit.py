@@ -8,8 +8,6 @@ from functools import cache
 from pathlib import Path
 from typing import NamedTuple
 
-from liberty.parser import LibertyParserError, parse_liberty
-
 from .errors import ProjectError
 
 KIT = "sky130A"
@@ -142,6 +140,8 @@ def liberty_path(corner=CORNER, library=LIBRARY, kit=KIT):
 
 def read_header(corner=CORNER, library=LIBRARY, kit=KIT):
     """The library-level thresholds and units of one Liberty corner of the kit."""
+    from liberty.parser import LibertyParserError, parse_liberty
+
     path = liberty_path(corner, library, kit)
 
     try:

@@ -1,6 +1,7 @@
 """RC nets"""
 
 import argparse
+import io
 import math
 import re
 import sys
@@ -11,7 +12,6 @@ from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
-from liberty.parser import LibertyParserError, parse_liberty
 
 from . import characterise, kit, moments
 from .errors import ProjectError
@@ -165,15 +165,26 @@ class Tree:
 
 def read_text(path):
     """The text of an input file, a missing, unreadable or binary file failing by name."""
+    return decoded(path, read_bytes(path))
+
+
+def read_bytes(path):
+    """The bytes of an input file, a missing or unreadable file failing by name."""
     path = Path(path)
     if not path.is_file():
         raise NetError(f"{path} is missing or not a file")
     try:
-        return path.read_text()
-    except UnicodeDecodeError:
-        raise NetError(f"{path} is not a text file") from None
+        return path.read_bytes()
     except OSError as error:
         raise NetError(f"cannot read {path}: {error.strerror or error}") from None
+
+
+def decoded(path, data):
+    """The text of an input file's bytes, decoded as Path.read_text decodes them, a binary file failing by name."""
+    try:
+        return io.TextIOWrapper(io.BytesIO(data), encoding=io.text_encoding(None)).read()
+    except UnicodeDecodeError:
+        raise NetError(f"{Path(path)} is not a text file") from None
 
 
 def loaded_capacitances(tree, pin_capacitance):
@@ -257,9 +268,12 @@ def without_groups(text, path):
 @lru_cache(maxsize=8)
 def _liberty_pins(path, mtime_ns, size):
     """{cell: {pin: (direction, farads or None)}} of a Liberty file, read once for each version of it."""
+    # Import here, because libertycache reads its files through this module.
+    from . import libertycache
+
     try:
-        library = parse_liberty(without_groups(read_text(path), path))
-    except LibertyParserError as error:
+        library = libertycache.read(path, libertycache.PINS)
+    except libertycache.ParseError as error:
         raise NetError(f"cannot parse {path}: {error}") from None
 
     # scale by the capacitive load unit

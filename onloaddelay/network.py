@@ -3,6 +3,7 @@
 import ctypes
 import math
 from dataclasses import dataclass
+from functools import lru_cache
 
 import numpy as np
 
@@ -333,19 +334,27 @@ class _Pass(ctypes.Structure):
 
 def _tables(arrays, tables):
     """The _Tables of each stage's drive.Bilinear, the tables that stages share stored once."""
+    packed = _packed(tuple(tables))
+    arrays.kept.append(packed)
+    return _Tables(*(value.ctypes.data_as(_INTEGER if value.dtype == np.int32 else _DOUBLE) if isinstance(value, np.ndarray)
+                     else value for value in packed))
+
+
+@lru_cache(maxsize=64)
+def _packed(tables):
+    """The fields of _Tables as arrays, kept while the tables are, because packing them costs more than a short pass."""
     unique = list({id(table): table for table in tables}.values())
     base, at = {}, 0
     for table in unique:
         base[id(table)] = at
-        at += len(table.cells)
-    return _Tables(array=arrays.double(np.concatenate([table.array for table in unique])),
-                   width=unique[0].array.shape[1], base=arrays.integer([base[id(table)] for table in tables]),
-                   start_in=arrays.double([table.start_in for table in tables]),
-                   scale_in=arrays.double([table.scale_in for table in tables]),
-                   start_out=arrays.double([table.start_out for table in tables]),
-                   scale_out=arrays.double([table.scale_out for table in tables]),
-                   cells_in=arrays.integer([table.cells_in for table in tables]),
-                   cells_out=arrays.integer([table.cells_out for table in tables]), hold=int(unique[0].hold))
+        at += len(table.array)
+    doubles = [np.ascontiguousarray([getattr(table, name) for table in tables], dtype=np.float64)
+               for name in ("start_in", "scale_in", "start_out", "scale_out")]
+    integers = [np.ascontiguousarray(values, dtype=np.int32) for values in
+                ([base[id(table)] for table in tables], [table.cells_in for table in tables],
+                 [table.cells_out for table in tables])]
+    return (np.ascontiguousarray(np.concatenate([table.array for table in unique]), dtype=np.float64),
+            unique[0].array.shape[1], integers[0], *doubles, integers[1], integers[2], int(unique[0].hold))
 
 
 def _kernel():
