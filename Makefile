@@ -16,7 +16,9 @@ $(STAMP): pyproject.toml
 $(KERNEL): onloaddelay/kernel.c
 	$(CC) -O2 -std=c99 -Wall -Wextra -fPIC -shared -o $@ $< -lm
 
+# Compile the bytecode once, so that a shell with PYTHONDONTWRITEBYTECODE set does not compile it at every start.
 install: $(STAMP) $(KERNEL)
+	$(BIN)/python -m compileall -q onloaddelay
 
 run: install
 	$(BIN)/onloaddelay run

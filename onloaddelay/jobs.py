@@ -5,7 +5,6 @@ import json
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from contextlib import closing, suppress
 from dataclasses import dataclass, field
 from functools import partial
@@ -234,6 +233,8 @@ def _outcomes(jobs, workers, runs):
             yield run_one(job, runs)
         return
 
+    # import the pool here, because calc, which runs no deck, would pay for it at every start
+    from concurrent.futures import ThreadPoolExecutor, as_completed
     with ThreadPoolExecutor(max_workers=min(workers, max(1, len(jobs)))) as pool:
         futures = [pool.submit(run_one, job, runs) for job in jobs]
         try:

@@ -191,22 +191,26 @@ def _network(ladder, rd):
 
     # assemble the nodal conductance matrix
     count = len(capacitances)
-    conductance = np.zeros((count, count))
+    rows = [[0.0] * count for _ in range(count)]
     for section, resistance in enumerate(resistances):
         g = 1.0 / resistance
-        conductance[section:section + 2, section:section + 2] += [[g, -g], [-g, g]]
+        rows[section][section] += g
+        rows[section + 1][section + 1] += g
+        rows[section][section + 1] -= g
+        rows[section + 1][section] -= g
     if rd > 0:
-        conductance[0, 0] += 1.0 / rd
-    return np.array(capacitances), conductance
+        rows[0][0] += 1.0 / rd
+    return np.array(capacitances), np.array(rows)
 
 
 def _modes(capacitances, conductance):
     """Poles ascending and each mode's first component, from the eigenvectors of C^-1/2 G C^-1/2."""
     root = 1.0 / np.sqrt(capacitances)
     rates, vectors = np.linalg.eigh(root[:, None] * conductance * root[None, :])
-    order = np.argsort(-rates)
-    poles, shares = -rates[order], vectors[0, order]
-    if not np.all(np.isfinite(poles)) or np.any(poles >= 0):
+
+    # take the modes slowest first, which eigh gives as rates ascending
+    poles, shares = -rates[::-1], vectors[0, ::-1]
+    if not (np.isfinite(poles).all() and (poles < 0).all()):
         raise LadderError(f"ladder poles {poles} are not all real and negative")
     return poles, np.abs(shares)
 

@@ -56,15 +56,14 @@ class Network:
 def matrices(tree, capacitances):
     """(G, C) of a tree over its nodes, node capacitances given."""
     count = len(tree.nodes)
+    children = np.arange(1, count)
+    parents = np.asarray(tree.parents[1:], dtype=np.intp)
+    values = 1.0 / np.asarray(tree.resistances[1:], dtype=float)
     conductance = np.zeros((count, count))
-    for node, (parent, resistance) in enumerate(zip(tree.parents, tree.resistances)):
-        if node == 0:
-            continue
-        value = 1.0 / resistance
-        conductance[node, node] += value
-        conductance[parent, parent] += value
-        conductance[node, parent] -= value
-        conductance[parent, node] -= value
+    np.add.at(conductance, (children, children), values)
+    np.add.at(conductance, (parents, parents), values)
+    conductance[children, parents] -= values
+    conductance[parents, children] -= values
     return conductance, np.diag(np.asarray(capacitances, dtype=float))
 
 
@@ -80,18 +79,37 @@ def reduced(tree, capacitances, sink_nodes, blocks=BLOCKS):
     The basis holds a unit vector of each port and, over the other nodes, the response to each port's voltage
     with the other ports held at zero, then blocks of its moments, orthonormalised.
     """
-    conductance, capacitance = matrices(tree, capacitances)
     ports = [0, *dict.fromkeys(sink_nodes)]
-    inner = [node for node in range(len(tree.nodes)) if node not in ports]
     if len(tree.nodes) <= max(WHOLE_NODES, len(ports) * (1 + blocks)):
         return full(tree, capacitances, sink_nodes)
-    c_inner = capacitance[np.ix_(inner, inner)]
+
+    # keep the wire as its branches, because a dense matrix of a long line costs more than the whole reduction
+    count = len(tree.nodes)
+    children = np.arange(1, count)
+    parents = np.asarray(tree.parents[1:], dtype=np.intp)
+    values = 1.0 / np.asarray(tree.resistances[1:], dtype=float)
+    node_capacitance = np.asarray(capacitances, dtype=float)
+    diagonal_all = np.zeros(count)
+    np.add.at(diagonal_all, children, values)
+    np.add.at(diagonal_all, parents, values)
+    held = np.zeros(count, dtype=bool)
+    held[ports] = True
+    inner = np.flatnonzero(~held)
 
     # solve the inner nodes' conductance along the tree, each node after its parent
-    position = {node: at for at, node in enumerate(inner)}
-    parent = [position.get(tree.parents[node], -1) for node in inner]
-    link = [1.0 / tree.resistances[node] for node in inner]
-    diagonal = conductance[inner, inner]
+    position = np.full(count, -1)
+    position[inner] = np.arange(len(inner))
+    parent = position[np.asarray(tree.parents, dtype=np.intp)[inner]]
+    link = 1.0 / np.asarray(tree.resistances, dtype=float)[inner]
+    diagonal = diagonal_all[inner]
+
+    # couple each inner node to the ports beside it
+    column = np.full(count, -1)
+    column[ports] = np.arange(len(ports))
+    coupling = np.zeros((len(inner), len(ports)))
+    for near, far in ((children, parents), (parents, children)):
+        touching = ~held[near] & held[far]
+        np.add.at(coupling, (position[near[touching]], column[far[touching]]), -values[touching])
 
     def solve(right):
         arrays = kernel.Arrays()
@@ -105,26 +123,31 @@ def reduced(tree, capacitances, sink_nodes, blocks=BLOCKS):
         return found
 
     # block Krylov vectors over the inner nodes
-    block = solve(-conductance[np.ix_(inner, ports)])
+    block = solve(-coupling)
     columns = []
     for _ in range(blocks):
         block = _orthonormal(block, columns)
         if block.shape[1] == 0:
             break
         columns.append(block)
-        block = solve(-(c_inner @ block))
+        block = solve(-(node_capacitance[inner, None] * block))
     basis_inner = np.hstack(columns) if columns else np.zeros((len(inner), 0))
 
     # ports as node voltages, then the inner vectors
-    basis = np.zeros((len(tree.nodes), len(ports) + basis_inner.shape[1]))
+    basis = np.zeros((count, len(ports) + basis_inner.shape[1]))
     for at, node in enumerate(ports):
         basis[node, at] = 1.0
     basis[inner, len(ports):] = basis_inner
     sinks = tuple(ports.index(node) for node in sink_nodes)
 
+    # project the branches and the node capacitances
+    across = basis[children] - basis[parents]
+    conductance = across.T @ (values[:, None] * across)
+    capacitance = basis.T @ (node_capacitance[:, None] * basis)
+
     # express every node at one volt in the basis, which holds it exactly
-    uniform, _, _, _ = np.linalg.lstsq(basis, np.ones(len(tree.nodes)), rcond=None)
-    return Network(basis.T @ conductance @ basis, basis.T @ capacitance @ basis, sinks, uniform, reduced=True)
+    uniform, _, _, _ = np.linalg.lstsq(basis, np.ones(count), rcond=None)
+    return Network(conductance, capacitance, sinks, uniform, reduced=True)
 
 
 def _orthonormal(block, earlier):

@@ -94,6 +94,13 @@ def test_each_net_is_driven_by_the_bench_cell():
         assert tree.receivers == original.receivers and tree.capacitances == original.capacitances
 
 
+def test_a_named_net_is_read_alone():
+    trees = driver_pin.read_nets(nets.FOLDER, cells.cell("onloaddelay__buf_hvt_16"), ["long_04"])
+    print(f"read {[tree.name for tree in trees]}, {len(trees[0].nodes)} nodes")
+    assert [tree.name for tree in trees] == ["long_04"]
+    assert trees[0].capacitances == spef.read_spef((nets.FOLDER / "long_04.spef").read_text()).capacitances
+
+
 def test_subcircuit_is_found_through_the_netlist_includes(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f'* The cells of bench driver_pin_inv\n.include "{CELL_FILE}"')
@@ -200,6 +207,15 @@ def test_stage_tables_of_another_corner_exit_with_both_names(bench_files, capsys
     message = capsys.readouterr().err
     print(message)
     assert "holds corner ss_n40C_1v60" in message and CORNER.name in message
+
+
+def test_an_unknown_net_exits_with_its_name(bench_files, capsys):
+    options, environment, _ = bench_files
+    print("the bench folder holds short_01 alone")
+    assert driver_pin.main(options + ["--net", "short_01", "--net", "long_08"], environment) == driver_pin.STOPPED
+    message = capsys.readouterr().err
+    print(message)
+    assert "no verification net long_08" in message and "short_01" in message
 
 
 @pytest.mark.parametrize("change, message", [

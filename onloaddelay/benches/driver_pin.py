@@ -128,10 +128,20 @@ def with_driver(tree, cell):
     return replace(tree, driver=pin, nodes=(pin.node, *tree.nodes[1:]))
 
 
-def read_nets(folder, cell):
+def read_nets(folder, cell, names=None):
+    """The nets of folder driven by cell: every net, or those that names lists."""
     paths = sorted(Path(folder).glob("*.spef"))
     if not paths:
         raise BenchError(f"no verification net in {folder}")
+
+    # keep the named nets
+    if names:
+        wanted, known = set(names), {path.stem for path in paths}
+        unknown = sorted(wanted - known)
+        if unknown:
+            raise BenchError(f"no verification net {', '.join(unknown)} in {folder}; it holds "
+                             f"{', '.join(sorted(known))}")
+        paths = [path for path in paths if path.stem in wanted]
     return [with_driver(spef.read_spef(path.read_text()), cell) for path in paths]
 
 
@@ -176,8 +186,10 @@ def cases_of(cell, net, results, values):
     return found, ceff_found
 
 
-def run(cell_name, environment, libraries=LIBRARIES, tables=TABLES, folder=nets.FOLDER, workers=1, stream=None):
-    """Every case of the driver at signoff's corner. A missing input raises BenchError, a failed run RunError."""
+def run(cell_name, environment, libraries=LIBRARIES, tables=TABLES, folder=nets.FOLDER, workers=1, stream=None,
+        names=None):
+    """Every case of the driver at signoff's corner, on every net or on those that names lists. A missing input raises
+    BenchError, a failed run RunError."""
     stream = stream or sys.stdout
     started = time.monotonic()
 
@@ -191,7 +203,7 @@ def run(cell_name, environment, libraries=LIBRARIES, tables=TABLES, folder=nets.
     stage_folder = Path(tables) / corner.name
     calculate.driver_model(library, cell.name, stage_folder)
     text = subcircuit(environment["SIGNOFF_NETLIST"], cell.name)
-    trees = read_nets(folder, cell)
+    trees = read_nets(folder, cell, names)
     capacitances = {tree.name: nets.pin_capacitances(library_path, tree) for tree in trees}
     print(f"{cell.name} at {corner.name}: {len(trees)} nets, input slews "
           f"{' and '.join(f'{slew * 1e12:g}' for slew in SLEWS)} ps, both edges", file=stream, flush=True)
@@ -248,6 +260,8 @@ def main(argv=None, environment=None):
     parser.add_argument("--lib", default=LIBRARIES, help="folder of the corners' Liberty files (default build/lib)")
     parser.add_argument("--tables", default=TABLES, help="folder of the corners' stage tables (default build/tables)")
     parser.add_argument("--nets", default=nets.FOLDER, help="folder of the verification nets (default tests/cases/nets)")
+    parser.add_argument("--net", action="append", dest="names", metavar="NAME",
+                        help="run this verification net alone; give it once a net (default every net of --nets)")
     # Run one deck at a time by default, because signoff already runs the corners of both benches side by side.
     parser.add_argument("--workers", type=int, default=1, help="ngspice runs at a time (default 1)")
     arguments = parser.parse_args(argv)
@@ -256,7 +270,7 @@ def main(argv=None, environment=None):
 
     try:
         found, ceff_found = run(arguments.cell, environment, arguments.lib, arguments.tables, arguments.nets,
-                                arguments.workers)
+                                arguments.workers, names=arguments.names)
         shares = worst_shares(found, ceff_found)
     except RunError as error:
         print(f"{STUDY}: {error}", file=sys.stderr, flush=True)

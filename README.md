@@ -27,6 +27,8 @@ You need Python 3.11 or later with its `venv` module, and `PDK_ROOT` pointing at
 
 `make run` needs only ngspice and `PDK_ROOT`. The Python packages are numpy, scipy, pandas, matplotlib and liberty-parser, with pytest and mpmath (a 50-digit reference in the tests) for testing, all from PyPI, and every one of them was served.
 
+The calculator's inner loops (the stepper of driver, net and receivers, the tree solve of the reduction and the moment recursion) are C in `onloaddelay/kernel.c`, which `make install` compiles with the system's C compiler (`cc -O2`, for the baseline x86-64 target, without `-march=native`) into `onloaddelay/_kernel.so` and the package loads with ctypes. No Python package was added for it. `.ci/run` installs gcc from Debian where no `cc` is found. A missing kernel, or one older than its source, fails by name and asks for `make install`.
+
 ## Running
 
     make run     # creates .venv, characterises the five cells at tt_025C_1v80, writes their Liberty and prints their delays
@@ -180,6 +182,8 @@ Every cell's tables run from 5 ps to 1.5 ns of input slew and from 0.5 fF up to 
 
 A one-resistor net whose driver pin has no capacitor is timed on its exact series-R load, a ladder whose first capacitor is zero. The pi and the ladder take a first capacitor below 1e-9 of the total as zero.
 
+The command reads each Liberty file once with liberty-parser and keeps what it read in a cache file named by the SHA-256 of the file's content, under `$ONLOADDELAY_CACHE`, else `$XDG_CACHE_HOME/onloaddelay`, else `~/.cache/onloaddelay`. A later run on the same file reads the cache file and does not load liberty-parser, so that a whole `calc` on one net takes about half a second (section Measured figures). A changed Liberty file has another SHA-256 and is parsed again. A cache file of another format version, or one whose checksum does not match, is never read and is written again. A cache folder that cannot be written is passed over, and the run reads the Liberty file as before. A Liberty file with values that the cache cannot hold, such as expressions, is parsed at every run. The tests keep their cache files in a temporary folder of their own. Nothing removes old cache files, so clear the folder by hand when it grows.
+
 Sink rows, wire delay, arrival and sigma are not computed yet, though the receivers' crossings are stepped, and the command says so rather than printing zeros. The command exits with 0 when every row is complete, 1 when a Ceff iteration failed (its cells are left empty and the row's flags name the reason), and 2 on an error named in one line. Without `--net` on a file of several nets it lists them and exits with 2.
 
 ### Receivers
@@ -192,7 +196,7 @@ A receiver's input capacitance is not one number. Its devices' gate capacitance 
 | its receiver capacitance | only a Liberty file holds its `receiver_capacitance` | a charge-defined element that takes `receiver_capacitance1` up to the input threshold and `receiver_capacitance2` beyond, each at the sink's slew from a first pass |
 | its pin capacitance | neither | a capacitor, flagged `pin-capacitance receiver` |
 
-The driver, the net and the receivers are stepped as one system: second-order backward differences on a step that follows a local error estimate (the corrector's distance from a quadratic predictor, held below 2e-4 of the supply a step), Newton at every step, and the crossings found on the quadratic through the last three points. A tree of up to 64 nodes is stepped whole. A larger one is stepped on a reduction that keeps the driver pin and every modelled sink as node voltages and adds four blocks of moment vectors of every port over the other nodes (a congruence projection, so it stays passive). On the 4 mm line of long_04 that is 10 coordinates for 401 nodes. `tests/test_network.py` holds the reduction against the whole tree on every verification net, both bench drivers and their receivers' stages, 30 and 200 ps, both edges, pin and sinks, to the reduction's share of 0.5% or 0.2 ps, and the worst is 0.555 of it (medium_01, buf_hvt_16, 200 ps, pin falling, 15 coordinates for 76 nodes, at commit 0b88288). The Ceff iteration of the notes takes every sink at `receiver_capacitance1` of the pin's edge at the sink's slew, because its t50 sees the first part of the edge, or at its pin capacitance where no table is given.
+The driver, the net and the receivers are stepped as one system: second-order backward differences on a step that follows a local error estimate (the corrector's distance from a quadratic predictor, held below 2e-4 of the supply a step), Newton at every step, and the crossings found on the quadratic through the last three points. Both input edges are stepped in one pass of the compiled stepper, on one step that follows the larger error of the edges still running. A tree of up to 64 nodes is stepped whole. A larger one is stepped on a reduction that keeps the driver pin and every modelled sink as node voltages and adds four blocks of moment vectors of every port over the other nodes (a congruence projection, so it stays passive). On the 4 mm line of long_04 that is 10 coordinates for 401 nodes. `tests/test_network.py` holds the reduction against the whole tree on every verification net, both bench drivers and their receivers' stages, 30 and 200 ps, both edges, pin and sinks, to the reduction's share of 0.5% or 0.2 ps, and the worst is 0.555 of it (medium_01, buf_hvt_16, 200 ps, pin falling, 15 coordinates for 76 nodes, at commit 0b88288). The Ceff iteration of the notes takes every sink at `receiver_capacitance1` of the pin's edge at the sink's slew, because its t50 sees the first part of the edge, or at its pin capacitance where no table is given.
 
 Which model to build was decided by a probe against ngspice with the receivers as their own transistor netlists (`python -m onloaddelay.receiverstudy probe` at commit 6a29a75: tt_025C_1v80, the twelve verification nets, both bench drivers, 30 and 200 ps inputs, both edges). Each entry is the worst error over all cases and, in parentheses, its share of the 5% or 2 ps bound.
 
