@@ -31,7 +31,7 @@ def test_todays_list_passes():
     print(f"{pending.PENDING} against {pending.CONFIGURATION}")
     rows, specs = pending.check()
     print(f"{len(rows)} rows, spec rows {', '.join(specs)}")
-    assert len(specs) == 6 and "ceff_delay_share_buf" in specs
+    assert len(specs) == 7 and {"ceff_delay_share_buf", "ceff_shielding_share_buf"} <= set(specs)
     assert any(row.key == LEFT_OUT.split()[0] for row in rows)
 
 
