@@ -15,6 +15,7 @@ VERSION = 1
 WHOLE = "whole"
 PINS = "pins"
 KINDS = (WHOLE, PINS)
+JSON = "json"
 MAGIC = b"onloaddelay liberty cache"
 
 
@@ -171,10 +172,10 @@ def folder():
         return None
 
 
-def entry_path(digest, kind):
-    """The cache file of a Liberty content's SHA-256 and a kind, or None where there is no cache folder."""
+def entry_path(digest, kind, prefix="liberty"):
+    """The cache file of a content's SHA-256 and a kind, or None where there is no cache folder."""
     found = folder()
-    return None if found is None else found / f"liberty-{digest}-{kind}-v{VERSION}"
+    return None if found is None else found / f"{prefix}-{digest}-{kind}-v{VERSION}"
 
 
 def _head(digest, kind, payload_digest):
@@ -184,6 +185,15 @@ def _head(digest, kind, payload_digest):
 
 def load(path, digest, kind):
     """The Group stored for a content and kind, or None where the file is missing, of another version or garbled."""
+    record = load_record(path, digest, kind)
+    try:
+        return None if record is None else group_of(record)
+    except (ValueError, TypeError, IndexError):
+        return None
+
+
+def load_record(path, digest, kind):
+    """The record stored for a content and kind, or None where the file is missing, of another version or garbled."""
     if path is None:
         return None
     try:
@@ -194,19 +204,24 @@ def load(path, digest, kind):
     if not newline or head + newline != _head(digest, kind, hashlib.sha256(payload).hexdigest()):
         return None
     try:
-        return group_of(marshal.loads(payload))
-    except (EOFError, ValueError, TypeError, IndexError):
+        return marshal.loads(payload)
+    except (EOFError, ValueError, TypeError):
         return None
 
 
 def store(path, digest, kind, group):
     """Write the record of a Group, replacing the file at once; a folder that cannot be written is passed over."""
+    store_record(path, digest, kind, group.record())
+
+
+def store_record(path, digest, kind, record):
+    """Write a record of built-in types, replacing the file at once; a folder that cannot be written is passed over."""
     # import on a write only, which a cached read never reaches
     import tempfile
 
     if path is None:
         return
-    payload = marshal.dumps(group.record())
+    payload = marshal.dumps(record)
     temporary = None
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -251,3 +266,21 @@ def read(path, kind=WHOLE):
         return parsed
     store(where, digest, kind, group)
     return group
+
+
+def read_json(path):
+    """The parsed content of a JSON file, such as a stage table file, from the cache file of its content where sound.
+
+    Text that is not JSON raises ValueError, and a missing or unreadable file NetError.
+    """
+    import json
+
+    data = nets.read_bytes(path)
+    digest = hashlib.sha256(data).hexdigest()
+    where = entry_path(digest, JSON, prefix="json")
+    found = load_record(where, digest, JSON)
+    if found is not None:
+        return found
+    found = json.loads(data)
+    store_record(where, digest, JSON, found)
+    return found

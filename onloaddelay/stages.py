@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, characterise, jobs, kit, spec
+from . import cells, characterise, jobs, kit, libertycache, spec
+from .nets import NetError
 from .errors import ProjectError
 
 STUDY = "stages"
@@ -466,7 +467,7 @@ def read_arcs(folder, cell):
     """
     path = stage_path(folder, cell)
     try:
-        data = json.loads(path.read_text())
+        data = libertycache.read_json(path)
         entries = data["arcs"] if "arcs" in data else {None: data["stages"]}
         found = {}
         for pin, listed in entries.items():
@@ -479,8 +480,8 @@ def read_arcs(folder, cell):
                 tables.append(table(stage, entry["dc_volts"], entry["ac_volts"], dc, ac, entry["frequency"]))
             arc = StageTables(data["cell"], data["corner"], float(data["vdd"]), tuple(tables))
             found[pin if pin is not None else arc.pin] = arc
-    except OSError as error:
-        raise StageError(f"{path}: {error.strerror or error}") from None
+    except NetError as error:
+        raise StageError(str(error)) from None
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise StageError(f"{path}: not a stage table file ({type(error).__name__}: {error})") from None
 

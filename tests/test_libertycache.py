@@ -154,3 +154,29 @@ def test_calc_writes_the_same_csv_from_the_cache(tmp_path, monkeypatch, capsys):
     assert list((tmp_path / "cache").glob("liberty-*"))
     print(written[1].read_text())
     assert written[0].read_bytes() == written[1].read_bytes()
+
+
+# stage table files
+
+def test_json_from_the_cache_equals_the_file_and_follows_a_change(tmp_path, monkeypatch):
+    import json
+    monkeypatch.setenv("ONLOADDELAY_CACHE", str(tmp_path / "cache"))
+    path = tmp_path / "stages.json"
+    path.write_text(json.dumps({"cell": "x", "values": [0.1, -2.5e-15, 3]}))
+    first = libertycache.read_json(path)
+    where = libertycache.entry_path(hashlib.sha256(path.read_bytes()).hexdigest(), libertycache.JSON, prefix="json")
+    print(f"first read wrote {where.name}")
+    assert where.is_file() and libertycache.read_json(path) == first == json.loads(path.read_text())
+
+    print("a garbled cache file is read again from the JSON file")
+    where.write_bytes(where.read_bytes()[:-3] + b"xyz")
+    assert libertycache.read_json(path) == first
+
+    print("a changed file gives its new value")
+    path.write_text(json.dumps({"cell": "x", "values": [0.2]}))
+    assert libertycache.read_json(path)["values"] == [0.2]
+
+    print("text that is not JSON fails")
+    path.write_text("{")
+    with pytest.raises(ValueError):
+        libertycache.read_json(path)

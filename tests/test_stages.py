@@ -383,7 +383,7 @@ def test_arc_that_starts_elsewhere_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    (None, "No such file"),
+    (None, "is missing or not a file"),
     ("{", "not a stage table"),
     (json.dumps({"cell": INVERTER.name, "corner": CORNER.name, "vdd": 1.8}), "not a stage table"),
     (json.dumps({"cell": INVERTER.name, "corner": CORNER.name, "vdd": 1.8, "stages": []}), "0 stages"),
