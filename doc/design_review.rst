@@ -27,7 +27,9 @@ The characterisation path (cells, decks, Liberty writer and sign-off in CI) is
 built. It was then read and run with bad input of every kind, and the faults
 found are P1 to P15. The calculator was then tried as a new user would, on
 hand-written nets and an integrator's extracted SPEF, and the faults found are
-E1 to E16. Every other part is not built yet. A finding that concerns
+E1 to E16. Each repair of E1 to E16 was then undone in a scratch copy, one at a
+time, and the tests run; E17 to E20 are the repairs that no test caught. Every
+other part is not built yet. A finding that concerns
 such a part stands on the pending list ``signoff/pending`` until its test
 passes, so you can see in the CI output which fixes are still unbuilt. For
 these rows the covering test is the planned test of that part.
@@ -527,8 +529,10 @@ these rows the covering test is the planned test of that part.
      - The two-core run after the speed work is timed step by step with the
        gates in, and the closing note of that work proposes which run moves
        to the full build, the anchors first.
-     - Two-core CI step times in the README, section Budget.
-     - Open, and listed on the pending list.
+     - Two-core CI step times in the README, section Budget (commit
+       54e867f: 2837 s with the gates, the compiled stepper and the one-net
+       fault row).
+     - Fixed. The total stays over 45 minutes, so B1 stays open.
    * - G5
      - Time step 0.2%, ladder 0.5% and stage model 3.5% left 0.8% of the
        bound for the receiver model, the part the probe found largest, and no
@@ -861,4 +865,38 @@ these rows the covering test is the planned test of that part.
        down with the output held, whose difference cancels the DC current.
      - ``tests/test_ccsn.py``, within 10%, with measured rise and fall 1.57
        times apart.
+     - Fixed.
+   * - E17
+     - Tests compared farads and seconds with ``pytest.approx`` and its default
+       absolute slack of 1e-12, 1000 fF or 1 ps, so the receiver libraries
+       taken in the wrong order, and a port's ``*L`` left out of the Ceff load,
+       passed. The slack also hid a wrong expected Ceff of the port test.
+     - minor
+     - Every such comparison states ``abs=0``. The port test takes its receiver
+       at pin capacitance, as its expected value does.
+     - ``tests/test_calc_options.py``, ``tests/test_fixture.py``,
+       ``tests/test_network.py``, ``tests/test_libertycache.py``.
+     - Fixed.
+   * - E18
+     - With its stage tables built for the receiver role, a nand2 named as the
+       driver would be stepped if the guard of the driver cells were dropped,
+       and no test had the tables present.
+     - minor
+     - A test asks the build's tables of the nand2 for a driver model.
+     - ``tests/test_calc_options.py``, a built test.
+     - Fixed.
+   * - E19
+     - ``--slew -40ps`` was tested through ``calculate.main`` only, so the
+       ``onloaddelay calc`` entry point could take it as a missing argument.
+     - minor
+     - The command's own entry point is run with both forms.
+     - ``tests/test_calc_options.py``.
+     - Fixed.
+   * - E20
+     - No test reached the removal of the temporary file after a failed rename,
+       or the check that an unwritable ``--csv`` fails before the calculation.
+     - minor
+     - A rename that fails with no space left, and a ``--csv`` folder with the
+       calculation replaced by one that fails if called.
+     - ``tests/test_calc_options.py``.
      - Fixed.

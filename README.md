@@ -34,7 +34,7 @@ The calculator's inner loops (the stepper of driver, net and receivers, the tree
     make run     # creates .venv, characterises the five cells at tt_025C_1v80, writes their Liberty and prints their delays
     make test    # installs, runs pytest, builds the five cells at all corners, maps a design onto each library and runs signoff
 
-`make run` also times the example nets of `tests/cases/nets/` with the calculator and prints their driver-pin table, whose columns carry the names of the CSV of `onloaddelay calc` (section Calculator), with the net, its driver and the calculator's time in milliseconds (`calc_ms`) added. After the install it took 36 s on eight cores from an empty build folder (`onloaddelay --build DIR run`, commit f7d8f80). `make test` took 46 minutes on two cores, including the install (section Budget).
+`make run` also times the example nets of `tests/cases/nets/` with the calculator and prints their driver-pin table, whose columns carry the names of the CSV of `onloaddelay calc` (section Calculator), with the net, its driver and the calculator's time in milliseconds (`calc_ms`) added. After the install it took 36 s on eight cores from an empty build folder (`onloaddelay --build DIR run`, commit f7d8f80). `make test` took 47 minutes on two cores, including the install (section Budget).
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand on the pending list, a clean run ends with SIGNOFF OPEN.
 
@@ -254,6 +254,8 @@ The iteration starts from C1 + C2 Rd / (Rd + R) of the net's pi, with Rd fitted 
 
 The driver-pin benches of the sign-off configuration (`driver_pin_inv` and `driver_pin_buf`) run, at every corner, the transistor driver on the full tree of every verification net in ngspice with signoff's models and netlist, every receiver as its own cell from `cells/` with its output loaded by four times its pin capacitance (a nand2's other input held high), at 30 and 200 ps inputs, and `onloaddelay calc` on the same nets with that corner's Liberty. Each prints its worst delay and slew error as a share of the 5% or 2 ps bound, and the worst error of `ceff_delay_ps` as a share of 10% or 4 ps (`ceff_delay_share`). The spec rows hold each at most 1. Each case's line also gives the pi's Ceff delay and both pass counts, which gate nothing.
 
+A third bench, `shielding_buf`, runs the buffer bench on long_04 alone (`--net long_04`) with its own row `ceff_shielding_share_buf`, so that signoff's faults check reruns one net at each corner for the k=1 fault instead of the whole bench (section Budget).
+
 ## What is checked today
 
 `signoff run signoff/onloaddelay.toml` reads every library with OpenSTA and Yosys, simulates every arc again in ngspice on and between the grid points, compares pin capacitance, leakage and energy within a factor of 1.35, compares the anchors with the kit's shipped tables, and checks that the committed Liberty sample equals the CI build. The project's own tests compare one cell's pin capacitance, leakage and energy of each edge with ngspice runs of their own within 5%, for an inverter and a buffer, and map a design onto every library with Yosys.
@@ -263,6 +265,8 @@ For the nets, OpenSTA reads every written SPEF with each corner's Liberty and a 
 The Ceff solver is checked by hand at R = 0, against a numeric solution of the pi in both regimes of the ramp, against 40-digit references of the response at a tiny load, and on the alternating case of design review L3. After `make build`, the Thevenin source of every arc and edge of the CI sample at tt_025C_1v80 is played into a capacitor at every cell centre of its tables and must give back the table's delay and transition within 1% or 0.2 ps.
 
 OpenSTA reads and times the Liberty and SPEF that onloaddelay writes today: `report_dcalc` on a verification net gives the table delay at its own Ceff, so an integrator can time the drivers with OpenSTA. The correlation study of those figures, the timed paths and SDF are not built yet. OpenSTA also links the gcd fixture's netlist on the kit's tt_025C_1v80 Liberty and reads its OpenRCX SPEF with no warning, and `tests/test_fixture.py` times four of its nets with `calc`, the largest (net197, 50.4 fF of wire and 16 receivers) among them, with the kit's Liberty as `--receiver-lib`. The kit's Liberty holds no receiver_capacitance, so every kit receiver there takes its pin capacitance with the flag `pin-capacitance receiver`, and the test requires the flag and the named model of each sink. On two of them it also runs the transistor netlist of sky130_fd_sc_hd__buf_8 on the full tree in ngspice, with the coupling grounded and each receiver a capacitor of its kit pin capacitance as the calculator takes them, at 30 and 200 ps inputs. The calculator's driver-pin delay and slew lay within 0.033 of the 5% or 2 ps bound on net197 and within 0.015 on net370 (`pytest -m spice tests/test_fixture.py` on the build of tt_025C_1v80 at commit bfb91b4).
+
+The stepper's time step is checked on every verification net with both CI drivers and their receivers' stages, at 30 and 200 ps: halving the error tolerance, and stepping each input edge in a pass of its own, must each move no pin or sink delay or slew by more than a tenth of the 5% or 2 ps bound (`tests/test_network.py`). The compiled kernels are checked against numpy's dense solve of a tree, the moment recursion against 50-digit references, and the root finder of the Ceff iteration against scipy's brentq, which it follows step for step.
 
 The receivers are checked three ways. The driver-pin benches put every receiver of a verification net into ngspice as its own transistor netlist. `tests/test_receiver.py` compares one input transition of each of the four receiver_capacitance tables of inv_lvt_4 with a second ngspice run of its own. `tests/test_receiverstudy.py` holds the calculator's receiver model alone to its 1.0% of the bound, and `tests/test_network.py` holds the reduction that keeps the sinks against the whole tree.
 
@@ -310,32 +314,32 @@ The reductions against the full tree, from `python -m onloaddelay.playback --cor
 | two sections | -4.08% | -3.77% | 92 delay, 90 slew |
 | three sections | +0.25% | +0.07% | 96 delay, 96 slew |
 
-Over the 11,080 nodes of the 50 seeded trees of `tests/test_elmore.py`, the Elmore delay exceeds ngspice's 50% time by at least 22% of itself (receiver r2 of the second long tree, 60.15 ps against 46.89 ps). From `taskset -c 4 make bench` at commit 1395dec, run while a two-core CI run took two other cores, the reduction of a verification net (moments to order 7, pi, ladder and Elmore, averaged over 20 passes) takes 0.8 to 14 ms, 0.19% to 1.3% of one ngspice run of the same net with buf_hvt_16 (both edges, model load included).
+Over the 11,080 nodes of the 50 seeded trees of `tests/test_elmore.py`, the Elmore delay exceeds ngspice's 50% time by at least 22% of itself (receiver r2 of the second long tree, 60.15 ps against 46.89 ps). From `taskset -c 5 make bench` at commit 1529aa0, the reduction of a verification net (moments to order 7 in the compiled kernel, pi, ladder and Elmore, averaged over five passes) takes 0.9 to 3.6 ms.
 
-The driver pin against the transistor driver on the full tree with every receiver as its own transistor netlist, from the driver-pin benches of the signoff run of a two-core CI run (`HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` on a fresh clone of commit 37119cb, twelve nets, 30 and 200 ps inputs, both edges). Each figure is the worst error as a share of the 5% or 2 ps bound, and the spec rows hold each at most 1.
+The driver pin against the transistor driver on the full tree with every receiver as its own transistor netlist, from the driver-pin benches of the signoff run of a two-core CI run (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 54e867f, twelve nets, 30 and 200 ps inputs, both edges). Against the same table from the run of commit 37119cb, before the compiled stepper, no figure rose by more than 0.017. Each figure is the worst error as a share of the 5% or 2 ps bound, and the spec rows hold each at most 1.
 
 | corner | inv_lvt_4 delay | inv_lvt_4 slew | buf_hvt_16 delay | buf_hvt_16 slew |
 |---|---|---|---|---|
-| tt_n40C_1v80 | 0.068 | 0.085 | 0.058 | 0.080 |
-| tt_025C_1v80 | 0.084 | 0.079 | 0.074 | 0.074 |
-| tt_125C_1v80 | 0.106 | 0.115 | 0.059 | 0.107 |
-| tt_n40C_1v60 | 0.066 | 0.101 | 0.056 | 0.107 |
-| tt_025C_1v60 | 0.106 | 0.061 | 0.138 | 0.061 |
-| tt_125C_1v60 | 0.157 | 0.090 | 0.058 | 0.087 |
-| ss_n40C_1v80 | 0.091 | 0.104 | 0.104 | 0.107 |
-| ss_025C_1v80 | 0.130 | 0.104 | 0.099 | 0.074 |
-| ss_125C_1v80 | 0.185 | 0.113 | 0.053 | 0.084 |
-| ss_n40C_1v60 | 0.092 | 0.175 | 0.033 | 0.135 |
-| ss_025C_1v60 | 0.166 | 0.125 | 0.105 | 0.116 |
-| ss_125C_1v60 | 0.258 | 0.150 | 0.098 | 0.084 |
-| ff_n40C_1v80 | 0.070 | 0.128 | 0.066 | 0.083 |
-| ff_025C_1v80 | 0.070 | 0.143 | 0.089 | 0.102 |
-| ff_125C_1v80 | 0.087 | 0.117 | 0.066 | 0.093 |
-| ff_n40C_1v60 | 0.063 | 0.108 | 0.095 | 0.113 |
-| ff_025C_1v60 | 0.078 | 0.131 | 0.066 | 0.101 |
-| ff_125C_1v60 | 0.106 | 0.117 | 0.054 | 0.088 |
+| tt_n40C_1v80 | 0.071 | 0.065 | 0.058 | 0.076 |
+| tt_025C_1v80 | 0.079 | 0.079 | 0.069 | 0.071 |
+| tt_125C_1v80 | 0.100 | 0.112 | 0.074 | 0.109 |
+| tt_n40C_1v60 | 0.072 | 0.079 | 0.046 | 0.111 |
+| tt_025C_1v60 | 0.106 | 0.073 | 0.123 | 0.068 |
+| tt_125C_1v60 | 0.150 | 0.090 | 0.050 | 0.082 |
+| ss_n40C_1v80 | 0.088 | 0.110 | 0.092 | 0.104 |
+| ss_025C_1v80 | 0.124 | 0.104 | 0.116 | 0.073 |
+| ss_125C_1v80 | 0.171 | 0.111 | 0.044 | 0.076 |
+| ss_n40C_1v60 | 0.105 | 0.164 | 0.034 | 0.128 |
+| ss_025C_1v60 | 0.175 | 0.109 | 0.086 | 0.104 |
+| ss_125C_1v60 | 0.252 | 0.126 | 0.115 | 0.081 |
+| ff_n40C_1v80 | 0.062 | 0.124 | 0.056 | 0.075 |
+| ff_025C_1v80 | 0.064 | 0.143 | 0.086 | 0.098 |
+| ff_125C_1v80 | 0.076 | 0.131 | 0.056 | 0.091 |
+| ff_n40C_1v60 | 0.068 | 0.071 | 0.082 | 0.109 |
+| ff_025C_1v60 | 0.074 | 0.128 | 0.061 | 0.098 |
+| ff_125C_1v60 | 0.096 | 0.118 | 0.058 | 0.077 |
 
-The worst case is inv_lvt_4 rising from a 30 ps input on short_01 at ss_125C_1v60, 61.93 ps against 61.14 ps (+1.3%). Before the receivers were modelled, the same calculator missed 10 of the 96 pin delays and 14 of the slews at tt_025C_1v80 alone against these gates (section Receivers).
+The worst case is inv_lvt_4 rising from a 30 ps input on short_01 at ss_125C_1v60, 61.91 ps against 61.14 ps (+1.3%). Before the receivers were modelled, the same calculator missed 10 of the 96 pin delays and 14 of the slews at tt_025C_1v80 alone against these gates (section Receivers).
 
 The table delay at the ladder's Ceff against the same transistor driver and gates, from the same benches. Each figure is `ceff_delay_share`, the worst error as a share of 10% or 4 ps, with every sink at its first receiver capacitance.
 
@@ -360,7 +364,7 @@ The table delay at the ladder's Ceff against the same transistor driver and gate
 | ff_025C_1v60 | 0.670 | 0.546 |
 | ff_125C_1v60 | 0.665 | 0.569 |
 
-The worst case is inv_lvt_4 falling from a 200 ps input on long_05 at ff_n40C_1v80, a 2 mm comb of met1, 121.58 ps against 112.53 ps (+8.0%), where the receivers barely matter and the linear source's own error remains. With every sink at its pin capacitance the worst at tt_025C_1v80 alone was 1.48 (section Receivers). With the k=1 patch, the Ceff delay row of buf_hvt_16 reached 12.1 to 17.9 at the eighteen corners in the same run, so the fault is caught.
+The worst case is inv_lvt_4 falling from a 200 ps input on long_05 at ff_n40C_1v80, a 2 mm comb of met1, 121.58 ps against 112.53 ps (+8.0%), where the receivers barely matter and the linear source's own error remains. With every sink at its pin capacitance the worst at tt_025C_1v80 alone was 1.48 (section Receivers). With the k=1 patch, the Ceff delay row of buf_hvt_16 reached 12.1 to 17.9 at the eighteen corners in the same run, so the fault is caught. The fault is now judged on the one-net row `ceff_shielding_share_buf`, which gives the same caught values, 12.09 to 17.87, because long_04 is the net that catches it in the full bench too, and at most 0.575 without the patch (CI run of commit 54e867f).
 
 The Thevenin source into a capacitor, from `onloaddelay thevenin --report reports/thevenin_playback.md` at commit 5f830fa: 2340 points at the cell centres of every arc and edge of the five cells at tt_025C_1v80, every one with a ramp of zero or more, and the worst within 0.005 of its bound of 1% or 0.2 ps.
 
@@ -371,27 +375,48 @@ The same source, fitted at the ladder's Ceff of each verification net, into the 
 | inv_lvt_4 | +6.69% (long_03, 250 ps, pin rise) | +101.0% (long_04, 40 ps, pin fall) |
 | buf_hvt_16 | +5.44% (long_05, 40 ps, pin rise) | +44.3% (long_04, 40 ps, pin rise) |
 
-The calculator took 0.13 to 0.56 s a net on one core with the stepper of halved fixed steps and no receivers, 0.2 to 1.3 times one ngspice run of the same net with the transistor driver (`make bench` at commit f7d8f80, run while a signoff run took the other cores, so the times are rough). The stepper with a local error estimate and the receivers' stages has not been benched yet, and `make bench` still times ngspice with capacitor receivers.
+The calculator against ngspice on the same net, from `taskset -c 5 make bench` at commit 1529aa0 on an otherwise idle machine: `onloaddelay calc` on one verification net (both edges, the best of five calls in one process after one call that reads the files) against one ngspice run of buf_hvt_16 on the full tree with every receiver as its own cell, the deck of the driver-pin benches (both edges, model load included), at tt_025C_1v80 with a 40 ps input.
+
+| net | nodes | sinks | calc | ngspice | speed-up |
+|---|---|---|---|---|---|
+| long_01 | 101 | 1 | 25.6 ms | 0.63 s | 24.5 |
+| long_02 | 201 | 1 | 22.1 ms | 0.80 s | 36.4 |
+| long_03 | 301 | 1 | 18.6 ms | 1.17 s | 62.5 |
+| long_04 | 401 | 1 | 20.2 ms | 2.18 s | 108.2 |
+| long_05 | 209 | 5 | 36.8 ms | 1.80 s | 48.9 |
+| long_06 | 371 | 7 | 99.5 ms | 2.66 s | 26.7 |
+| long_07 | 348 | 4 | 33.2 ms | 2.37 s | 71.6 |
+| medium_01 | 76 | 2 | 31.4 ms | 0.83 s | 26.3 |
+| medium_02 | 86 | 5 | 53.5 ms | 1.23 s | 23.0 |
+| medium_03 | 44 | 8 | 43.5 ms | 1.31 s | 30.0 |
+| short_01 | 7 | 1 | 19.0 ms | 0.60 s | 31.5 |
+| short_02 | 17 | 2 | 23.1 ms | 0.68 s | 29.4 |
+
+The speed-up is 30.8 at the median and 23.0 at the worst (medium_02), against the targets of 20 and 10. In the same bench, a whole `onloaddelay calc` process on long_04 with inv_lvt_4 took 406 ms and a whole OpenSTA process that reads the same Liberty and SPEF and runs `report_dcalc` took 79 ms (medians of five on one core, the Liberty cache warm). While a two-core CI run took two other cores, the same bench gave 536 ms against 100 ms, and a median speed-up of 32.6 with the worst 21.2. Most of a whole calc process is Python and numpy starting up (0.28 s to import the calculator with numpy); the calculation itself takes 20 to 100 ms a net.
+
+Before this release the calculator took 0.13 to 0.56 s a net, 0.2 to 1.3 times one ngspice run (commit f7d8f80), and the Python stepper of commit 06ca26b, with the receivers' stages, 0.13 to 0.82 s (buf_hvt_16 at tt_025C_1v80, 40 ps, one process on one core). Run against that commit's calculator on the same inputs, the compiled stepper, which steps both edges in one pass on the larger of their errors, moved the 864 driver-pin cases of the benches (2 drivers, 12 nets, 2 slews, both edges, 18 corners) by at most 0.054 of the 5% or 2 ps bound in delay (inv_lvt_4 on medium_03, 30 ps, a falling input at tt_025C_1v80, 175.51 ps against 175.04 ps) and 0.039 in slew, and the ladder's Ceff delay by at most 0.0002 of its 10% or 4 ps bound. At tolerances of a half, a quarter and a sixteenth, the same case gave 175.10, 175.16 and 175.21 ps.
 
 ## Budget
 
-The CI machine may have two cores, and CI must end within 60 minutes. The table gives each step of the plan's budget with its measured wall time on two cores, from `HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` on a fresh clone of commit 37119cb with the specification beside it. Another two-core CI run of commit f1279fe took 3042 s on two other cores at the same time, and a run of commit 163d2a3, alone on the machine, took 3232 s (install 62 s, pytest 248 s, characterisation 1457 s, built tests 191 s, signoff 1273 s with its faults check 402 s), and a run of commit 61ed92e, which differs from 163d2a3 only in text, took 3497 s (install 82 s, pytest 297 s, characterisation 1599 s, built tests 185 s, signoff 1334 s with its faults check 419 s). The same work thus took 3009 s to 3497 s on the same machine within three hours, so the last run left only 103 s of the 60 minutes.
+The CI machine may have two cores, and CI must end within 60 minutes. The table gives each step with its measured wall time on two cores, from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of commit 54e867f with the specification beside it, alone on the machine. The planned steps are priced from measured parts.
 
 | CI step | count | wall time, 2 cores | state |
 |---|---|---|---|
-| install | | 77 s | measured |
-| pytest | 1008 tests, with the reduction playback, the Elmore bound, the stage model, the receiver runs against a second deck, the Ceff solver, the SPEF reader on all 504 nets of the gcd fixture and OpenSTA on that fixture | 283 s | measured |
-| NLDM, pin capacitance with the receiver runs, and leakage | 5 cells, 18 corners, 306 decks | 1066 s | measured |
-| stage tables of the drivers and the receivers | 5 cells, 18 corners, 288 decks | 235 s | measured |
-| Yosys mapping, OpenSTA on the SPEF, the Thevenin playback, calc on the gcd fixture, the receiver share study and the reduction against the whole tree | 18 libraries, 12 nets each, 2340 points, 4 fixture nets, 24 decks and 96 x 2 steppings | 169 s | measured |
-| signoff run, with the driver-pin benches and their receiver gates, and the k=1 fault | 2 drivers x 18 corners x 12 nets x 2 slews, and the buf_hvt_16 bench again at 18 corners | 1171 s | measured |
-| LVF | 50 samples x 2 cells x 25 points x 0.12 s, 100 deck loads | 3 min | planned |
-| sensitivity | 6 devices x 2 signs x 25 points x 0.12 s | 0.5 min | planned |
+| install, with the compiled kernels | | 69 s | measured |
+| pytest | 1052 tests, with the reduction playback, the Elmore bound, the stage model, the receiver runs against a second deck, the Ceff solver, the SPEF reader on all 504 nets of the gcd fixture and OpenSTA on that fixture | 280 s | measured |
+| NLDM, pin capacitance with the receiver runs, leakage, and the stage tables | 5 cells, 18 corners, 306 and 288 decks | 1498 s | measured |
+| Yosys mapping, OpenSTA on the SPEF, the Thevenin playback, calc on the gcd fixture, the receiver share study, the reduction against the whole tree and the stepper's halving test | 18 libraries, 12 nets each | 139 s | measured |
+| signoff run, with the driver-pin benches and their receiver gates, the one-net shielding bench, and the k=1 fault on that bench | 2 drivers x 18 corners x 12 nets x 2 slews, and long_04 alone at 18 corners; faults check 107 s | 850 s | measured |
+| S2P far-end figures and the m2 fault | the driver-pin decks already measure every sink, so the far end adds calculator time only (0.9 s a bench and corner); the m2 fault reruns one net at 18 corners, as the k=1 fault does (107 s) | 2 min | planned |
+| LVF | 50 samples x 25 points of inv_lvt_4 and buf_hvt_16 at 0.054 s and 0.112 s a point, with 100 deck loads | 2 min | planned |
+| sensitivity | 6 devices x 2 signs x 25 points at 0.083 s a point | 0.5 min | planned |
+| rise-into-fall fault | the LVF row of one cell at tt_025C_1v80, 50 x 25 points at 0.054 s | 0.5 min | planned |
+| per-point sigma | 50 Monte Carlo runs of long_04 with the transistor driver and its gates, 3.6 s each | 1.5 min | planned |
 | path benches | 2 paths x 18 corners x 1 s | 0.5 min | planned |
-| S2P and OpenSTA studies | | 1 min | planned |
-| signoff checks of the two other faults | each reruns the row it guards | not estimated | planned |
 
-The measured steps took 3009 s (50 minutes). That is within the 60 minutes CI allows, but five minutes over the 45 minutes that the plan's 25% margin leaves, before the planned steps (5.5 minutes and the two faults). Against the run of commit 5275858, before the receivers, the characterisation step took 1066 s here and 1175 s in the other run against 1130 s, so its receiver runs cost less than the spread between two runs. The stage tables took 235 s against 198 s, because the nand2's are built now, the built tests 169 s against 58 s, and the signoff step 1171 s against 1048 s, with the gates in every bench deck. The signoff step took 1171 s, and its faults check 352 s of that, because signoff reruns the whole buf_hvt_16 bench at every corner for the k=1 fault. The faster calculator and a fault row on one net are the next savings.
+The measured steps took 2837 s (47.3 minutes), against 3009 s to 3497 s for the same steps before this release's faster calculator and one-net fault row. The driver-pin benches now spend 0.9 s a corner in the calculator instead of 8.6 to 10 s, and signoff's faults check takes 107 s instead of 352 to 419 s, so the signoff step fell from 1171 to 1334 s to 850 s. With the planned steps (about 7 minutes) CI would take about 54 minutes. That is within the 60 minutes CI allows, but over the 45 minutes that leave the plan's 25% margin, so row B1 stays on the pending list. The characterisation step (1498 s) is now the largest, and the kit anchors, sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__clkinv_4, take 37% of its NLDM time (`make bench`, 33.5 s of 90.6 s a corner) although the kit's tables compare them at two corners only.
+
+Each fault of the specification is judged on a row that runs only what the fault breaks. The k=1 fault (`no_shielding`) fails `ceff_shielding_share_buf`, the buffer's Ceff delay on long_04 alone, at 12.09 to 17.87 of its bound, while the full benches keep their rows. The m2 sign fault of the S2P wire delay will fail a far-end row of one net at every corner, and the rise-into-fall fault of LVF a row of one cell at tt_025C_1v80, the corner that LVF covers in CI.
 
 ## Layout
 
