@@ -26,18 +26,18 @@ class Arrays:
         self.kept = []
 
     def double(self, values, out=False):
-        array = values if out else np.ascontiguousarray(values, dtype=np.float64)
-        if out and not (isinstance(array, np.ndarray) and array.dtype == np.float64 and array.flags.c_contiguous):
-            raise KernelError("an output array of a kernel is not contiguous doubles")
-        self.kept.append(array)
-        return array.ctypes.data_as(DOUBLE)
+        return self._pointer(values, np.float64, DOUBLE, "doubles", out)
 
     def integer(self, values, out=False):
-        array = values if out else np.ascontiguousarray(values, dtype=np.int32)
-        if out and not (isinstance(array, np.ndarray) and array.dtype == np.int32 and array.flags.c_contiguous):
-            raise KernelError("an output array of a kernel is not contiguous integers")
+        return self._pointer(values, np.int32, INTEGER, "integers", out)
+
+    def _pointer(self, values, dtype, pointer, name, out):
+        """A pointer to the values as a contiguous array; an output array must be one already, to be written in place."""
+        array = values if out else np.ascontiguousarray(values, dtype=dtype)
+        if out and not (isinstance(array, np.ndarray) and array.dtype == dtype and array.flags.c_contiguous):
+            raise KernelError(f"an output array of a kernel is not contiguous {name}")
         self.kept.append(array)
-        return array.ctypes.data_as(INTEGER)
+        return array.ctypes.data_as(pointer)
 
 
 @cache
