@@ -210,7 +210,7 @@ def test_garbled_load_slew_or_edge_fails(load, slew, input_edge, message):
 
 def test_missing_stage_file_fails(tmp_path):
     print("no stage tables for the driver")
-    with pytest.raises(stages.StageError, match="No such file"):
+    with pytest.raises(stages.StageError, match="is missing or not a file"):
         drive.Model(stages.read_stage_tables(tmp_path, DRIVERS[0]))
 
 
