@@ -160,8 +160,11 @@ these rows the covering test is the planned test of that part.
      - The undershoot is accepted. A node is flagged only where a threshold is
        crossed more than once or a pole is not real and negative (the
        architecture, section Wire delay).
-     - S2P test with an undershooting node. S2P far-end study.
-     - Fixed in the plan. S2P not built yet, on the pending list.
+     - ``tests/test_wire.py``: the far end of long_04 at 40 ps dips to
+       -0.077 of the swing, is not flagged, and its 50% time (470.97 ps
+       against ngspice's 481.05 ps) and slew lie within the 5% or 2 ps
+       bound. The S2P far-end study is not built yet.
+     - Fixed.
    * - L3
      - inv_16 rise, 122.5 ps input, 500 um of met1 with 150 fF of sinks (C1
        13.0 fF, R 409 ohm, C2 179 fF). Rd steps from 531 to 626 ohm at the 112

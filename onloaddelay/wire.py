@@ -2,10 +2,11 @@
 
 import math
 import re
+from dataclasses import dataclass
 from functools import partial
 from typing import NamedTuple
 
-from . import jobs, moments, nets
+from . import ceff, jobs, moments, nets
 from .errors import ProjectError
 
 # Raise this when parse_t50 changes what it returns, so finished runs are parsed again.
@@ -152,3 +153,209 @@ def measure(trees, pin_capacitances, runs=None, workers=None, stream=None, **set
     if failures:
         raise WireError(f"{len(failures)} of {len(trees)} step runs failed; " + "; ".join(failures[:3]))
     return {tree.name: margins(tree, pin_capacitances[tree.name], outcome.values) for tree, outcome in zip(trees, found)}
+
+
+# Ramp at the root
+
+RAMP_STEPS = 100
+RAMP_STOP_PER_ELMORE = 6.0
+RAMP_MEASURE = re.compile(r"(t20|t50|t80)_(\d+)\s*=\s*(\S+)")
+
+
+def ramp_deck(tree, pin_capacitance, ramp, reltol=RELTOL):
+    """One transient of the loaded tree under a 1 V ramp of ramp seconds at the driver pin, with the 20%, 50% and
+    80% times of every node, the root included."""
+    largest = float(max(elmore_delays(tree, pin_capacitance)))
+    max_step = min(ramp, largest) / RAMP_STEPS if largest > 0 else ramp / RAMP_STEPS
+    stop = ramp + RAMP_STOP_PER_ELMORE * largest + ramp
+    root = tree.driver.node
+    ports = " ".join([root, *(receiver.node for receiver in tree.receivers)])
+
+    lines = [f"* {tree.name}: ideal ramp of {ramp * 1e12:g} ps at {root}", f".option {OPTIONS} reltol={reltol:g}", "",
+             nets.write_spice(tree, pin_capacitance),
+             f"{INSTANCE} {ports} {tree.name}_loaded", f"vramp {root} 0 pwl(0 0 {ramp:.6g} 1)", "",
+             ".control", f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}"]
+    for at, node in enumerate(tree.nodes):
+        for level in LEVELS:
+            lines.append(f"meas tran t{round(level * 100)}_{at} when v({spice_node(tree, node)})={level:g} rise=1")
+    lines += ["echo finished", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_ramp(text, count):
+    """{node index: (50% time less the root's, 20% to 80% slew)} of every node but the root, in seconds."""
+    if not re.search(r"^finished\s*$", text, re.M):
+        raise WireError("the run did not finish (output cut short)")
+    failed = re.findall(r"^.*\bmeas.*failed!.*$", text, re.M | re.I)
+    if failed:
+        raise WireError(f"a measure failed: {failed[0].strip()}")
+    found = {}
+    for match in RAMP_MEASURE.finditer(text):
+        try:
+            value = float(match[3])
+        except ValueError:
+            raise WireError(f"cannot read {match[0]!r}") from None
+        key = (match[1], int(match[2]))
+        if key in found or not math.isfinite(value):
+            raise WireError(f"{match[1]} of node {match[2]} is measured twice or not finite")
+        found[key] = value
+    missing = [(name, at) for at in range(count) for name in ("t20", "t50", "t80") if (name, at) not in found]
+    if missing:
+        raise WireError(f"{len(missing)} times are missing, first {missing[0][0]} of node {missing[0][1]}")
+    return {at: (found["t50", at] - found["t50", 0], found["t80", at] - found["t20", at]) for at in range(1, count)}
+
+
+# S2P
+
+NOT_MONOTONIC = "not monotonic"
+# the two-pole fit leaves one pole where y2^2 - y1 y3 falls below this share of y2^2
+SINGLE_POLE = 1e-9
+LEVELS = (0.2, 0.5, 0.8)
+# search a crossing out to the ramp and this many of the slowest time constants past it
+TAIL_CONSTANTS = 60
+
+
+@dataclass(frozen=True)
+class NodeResponse:
+    """A node's two-pole response to a unit step at the root: v(t) = 1 + sum of share e^(pole t), shares summing to -1."""
+
+    poles: tuple
+    shares: tuple
+
+    def step(self, time):
+        return 1.0 + sum(share * math.exp(pole * time) for pole, share in zip(self.poles, self.shares)) if time > 0 else 0.0
+
+    def at(self, time, ramp):
+        """The response to a ramp from 0 to 1 over ramp seconds, starting at time zero."""
+        if time <= 0:
+            return 0.0
+        if time <= ramp:
+            return (time + sum(share / pole * math.expm1(pole * time) for pole, share in zip(self.poles, self.shares))) / ramp
+
+        # take the tail from the end of the ramp, whose exponents stay at or below zero
+        return 1.0 + sum(share / (pole * ramp) * (math.exp(pole * time) - math.exp(pole * (time - ramp)))
+                         for pole, share in zip(self.poles, self.shares))
+
+    def pieces(self, ramp):
+        """Times that split [0, inf) into pieces on which the ramp response is monotonic, the last piece unbounded."""
+        found = [0.0]
+
+        # on the ramp the slope is the step response over the ramp, which is zero at 0 and once more at most
+        zero = self._step_zero()
+        if zero is not None and zero < ramp:
+            found.append(zero)
+        found.append(ramp)
+
+        # past it the slope is a sum of two exponentials, which is zero once at most
+        if len(self.poles) == 2:
+            (p1, p2), (u1, u2) = self.poles, self.shares
+            d1, d2 = u1 * math.expm1(p1 * ramp) / ramp, u2 * math.expm1(p2 * ramp) / ramp
+            if d1 != 0 and -d2 / d1 > 0:
+                after = math.log(-d2 / d1) / (p1 - p2)
+                if after > 0:
+                    found.append(ramp + after)
+        return found
+
+    def _step_zero(self):
+        """The time after zero at which the step response returns to zero, or None where it never leaves zero's side."""
+        if len(self.poles) < 2:
+            return None
+        (p1, p2), (u1, u2) = self.poles, self.shares
+        k1, k2 = u1 * p1, u2 * p2
+        if k1 == 0 or not -k2 / k1 > 0:
+            return None
+        turn = math.log(-k2 / k1) / (p1 - p2)
+        if not (turn > 0 and self.step(turn) < 0):
+            return None
+        high = turn
+        while self.step(high) < 0:
+            high += turn
+        return ceff.root(self.step, turn, high, 1e-15 * high)
+
+    def crossings(self, level, ramp):
+        """Every time at which the ramp response crosses level, one at most on each monotonic piece."""
+        slowest = -1.0 / max(self.poles)
+        edges = self.pieces(ramp)
+        ends = [*edges[1:], edges[-1] + TAIL_CONSTANTS * slowest + ramp]
+        found = []
+        for start, end in zip(edges, ends):
+            low, high = self.at(start, ramp) - level, self.at(end, ramp) - level
+            if low == 0:
+                found.append(start)
+            elif low * high < 0:
+                found.append(ceff.root(lambda time: self.at(time, ramp) - level, start, end, 1e-15 * end))
+        return found
+
+    def lowest(self, ramp):
+        """The lowest value of the ramp response, below zero where the node undershoots."""
+        return min(self.at(time, ramp) for time in self.pieces(ramp))
+
+
+@dataclass(frozen=True)
+class S2P:
+    """A node's wire delay (its 50% time less the root's) and 20% to 80% slew under a ramp at the root, in seconds,
+    with its Elmore delay and its lowest value; a flagged node has no delay or slew."""
+
+    node: str
+    elmore: float
+    delay: float
+    slew: float
+    lowest: float
+    flags: tuple = ()
+
+
+def s2p_poles(admittance):
+    """The poles of the [1/2] Pade approximant of Y(s) / s from y1 to y4: one pole where the second vanishes."""
+    y1, y2, y3, y4 = (float(value) for value in moments.moment_array(admittance, 4))
+    determinant = y2 * y2 - y1 * y3
+    if abs(determinant) <= SINGLE_POLE * y2 * y2:
+        return (y1 / y2,)
+    b1 = (y1 * y4 - y2 * y3) / determinant
+    b2 = (y3 * y3 - y2 * y4) / determinant
+    discriminant = b1 * b1 - 4 * b2
+    if not (discriminant > 0 and b2 > 0 and b1 > 0):
+        raise WireError(f"the S2P poles of y1..y4 {y1:.4g}, {y2:.4g}, {y3:.4g}, {y4:.4g} are not real and negative")
+
+    # take the slower pole first, each root without cancellation
+    root = math.sqrt(discriminant)
+    fast = -(b1 + root) / (2 * b2)
+    return (1.0 / (fast * b2), fast)
+
+
+def node_response(poles, elmore):
+    """The NodeResponse whose DC gain is one and whose first moment is -elmore (the Vandermonde step)."""
+    if len(poles) == 1:
+        return NodeResponse(poles, (-1.0,))
+    p1, p2 = poles
+    first = (elmore + 1.0 / p2) / (1.0 / p1 - 1.0 / p2)
+    return NodeResponse(poles, (first, -1.0 - first))
+
+
+def s2p(tree, capacitances, ramp):
+    """The S2P of every node but the root under a ramp of ramp seconds at the root, node capacitances given."""
+    if not (math.isfinite(ramp) and ramp > 0):
+        raise WireError(f"ramp {ramp!r} s is not positive")
+    admittance = moments.admittance(tree.parents, tree.resistances, capacitances, order=4)
+    delays = moments.elmore(tree.parents, tree.resistances, capacitances)
+    if admittance.lumped:
+        return [S2P(node, float(delays[at]), 0.0, 0.6 * ramp, 0.0) for at, node in enumerate(tree.nodes) if at]
+
+    try:
+        poles = s2p_poles(admittance)
+    except WireError:
+        return [S2P(node, float(delays[at]), math.nan, math.nan, math.nan, (NOT_MONOTONIC,))
+                for at, node in enumerate(tree.nodes) if at]
+    root_time = 0.5 * ramp
+    found = []
+    for at, node in enumerate(tree.nodes):
+        if not at:
+            continue
+        response = node_response(poles, float(delays[at]))
+        times = [response.crossings(level, ramp) for level in LEVELS]
+        lowest = response.lowest(ramp)
+        if any(len(crossed) != 1 for crossed in times):
+            found.append(S2P(node, float(delays[at]), math.nan, math.nan, lowest, (NOT_MONOTONIC,)))
+            continue
+        (low,), (middle,), (high,) = times
+        found.append(S2P(node, float(delays[at]), middle - root_time, high - low, lowest))
+    return found

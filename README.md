@@ -111,6 +111,8 @@ One tree is written both as SPEF (IEEE 1481) and as a SPICE subcircuit whose por
 
 `onloaddelay.moments` computes y1 to y7 of the driving-point admittance by the leaf-to-root recursion of the reference notes (Static Timing Analysis, section Recursive Calculation of Moments of Y(s)) in scaled units, because the raw moments span about 70 decades. The pi model follows from y1 to y3, the transfer-function moments of every node from path tracing, and the Elmore delay from downstream-capacitance sums. `onloaddelay.ladder` realises the [3/3] Pade form of Y(s)/s as a ladder C1, R1, C2, R2, C3, R3, C4 by continued-fraction expansion, and falls back to fewer sections, with a flag, where an element would not be positive. On the 4 mm met1 line with a 2 fF receiver the ladder is C 12.18, 58.08, 96.35, 174.19 fF and R 379.0, 821.9, 1253.0 ohm.
 
+`onloaddelay.wire` gives the S2P wire delay of the reference notes (section S2P Algorithm) at every node under a ramp at the driver pin. The two poles are those of the [1/2] Pade form of Y(s)/s from y1 to y4, and a net whose y2^2 - y1 y3 vanishes within rounding (one resistor and one capacitor) has one. Each node's two residues match its DC gain and its Elmore delay, and its ramp response is taken in closed form. Every 20%, 50% and 80% crossing is found by bracketed root search on the pieces where the response is monotonic, so a level crossed twice is seen. Such a node, and every node of a net whose poles are not real and negative, gets no value and the flag `not monotonic`. At the far end of long lines one residue is negative and the response dips below zero before it rises, which is accepted. On long_04 at 40 ps the far end dips to -0.077 of the swing, and its wire delay is 470.97 ps against 481.05 ps in ngspice with the same ramp. Every node of medium_01 lies within 0.28 of the 5% or 2 ps bound at 40 ps (`pytest -m spice tests/test_wire.py`). Sinks of the long trees with several branches fare worse, because the net's two poles are fitted to its slow far end. On long_07 at 40 ps the sink next to the driver has 12.1 ps of S2P delay against 0.25 ps in ngspice, and on long_06 a sink 100 ps down the tree has a slew of 289 ps against 268 ps (a probe of `wire.s2p` against `wire.ramp_deck` in ngspice at every sink of the verification nets, run by hand and not a committed study, listed on the pending list). The calculator's sink rows, the far-end study, its fault and the sink gate are not built yet.
+
 ## Driver stages
 
 A linear Thevenin source misses the driver-pin slew on long nets, so the calculator takes the pin waveform from a current-source model of each stage of the driver. `onloaddelay.stages` characterises every stage of the inverters and buffers alone, driven at its own input (the x16 stage of buf_hvt_16 at the internal node), with two decks a stage. The anchors' stages are taken from their merged kit netlists, as their NLDM decks are.
