@@ -74,25 +74,35 @@ def step_deck(tree, pin_capacitance, steps=STEPS_PER_ELMORE, reltol=RELTOL):
     max_step = largest / steps
     stop = STOP_PER_ELMORE * largest
     root = tree.driver.node
-    ports = " ".join([root, *(receiver.node for receiver in tree.receivers)])
 
-    lines = [f"* {tree.name}: ideal step at {root}", f".option {OPTIONS} reltol={reltol:g}", "",
-             nets.write_spice(tree, pin_capacitance),
-             f"{INSTANCE} {ports} {tree.name}_loaded", f"vstep {root} 0 pwl(0 0 {RISE:g} 1)", "",
-             ".control", f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}"]
-    lines += [f"meas tran t50_{at} trig v({root}) val=0.5 rise=1 targ v({spice_node(tree, node)}) val=0.5 rise=1"
-              for at, node in enumerate(tree.nodes) if at]
-    lines += ["echo finished", "quit", ".endc", ".end", ""]
+    measures = [f"meas tran t50_{at} trig v({root}) val=0.5 rise=1 targ v({spice_node(tree, node)}) val=0.5 rise=1"
+                for at, node in enumerate(tree.nodes) if at]
+    return _deck(tree, pin_capacitance, f"ideal step at {root}", f"vstep {root} 0 pwl(0 0 {RISE:g} 1)", max_step, stop,
+                 measures, reltol)
+
+
+def _deck(tree, pin_capacitance, title, source, max_step, stop, measures, reltol):
+    """The loaded tree under a source at the driver pin, one transient and its measures."""
+    ports = " ".join([tree.driver.node, *(receiver.node for receiver in tree.receivers)])
+    lines = [f"* {tree.name}: {title}", f".option {OPTIONS} reltol={reltol:g}", "", nets.write_spice(tree, pin_capacitance),
+             f"{INSTANCE} {ports} {tree.name}_loaded", source, "",
+             ".control", f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}", *measures,
+             "echo finished", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def parse_t50(text, count):
-    """{node index: seconds from the input's 50% crossing to the node's} for nodes 1 to count - 1."""
+def _check_finished(text):
+    """Fail on a run cut short or a failed measure."""
     if not re.search(r"^finished\s*$", text, re.M):
         raise WireError("the run did not finish (output cut short)")
     failed = re.findall(r"^.*\bmeas.*failed!.*$", text, re.M | re.I)
     if failed:
         raise WireError(f"a measure failed: {failed[0].strip()}")
+
+
+def parse_t50(text, count):
+    """{node index: seconds from the input's 50% crossing to the node's} for nodes 1 to count - 1."""
+    _check_finished(text)
 
     # read every measure line
     found = {}
@@ -169,26 +179,16 @@ def ramp_deck(tree, pin_capacitance, ramp, reltol=RELTOL):
     max_step = min(ramp, largest) / RAMP_STEPS if largest > 0 else ramp / RAMP_STEPS
     stop = ramp + RAMP_STOP_PER_ELMORE * largest + ramp
     root = tree.driver.node
-    ports = " ".join([root, *(receiver.node for receiver in tree.receivers)])
 
-    lines = [f"* {tree.name}: ideal ramp of {ramp * 1e12:g} ps at {root}", f".option {OPTIONS} reltol={reltol:g}", "",
-             nets.write_spice(tree, pin_capacitance),
-             f"{INSTANCE} {ports} {tree.name}_loaded", f"vramp {root} 0 pwl(0 0 {ramp:.6g} 1)", "",
-             ".control", f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}"]
-    for at, node in enumerate(tree.nodes):
-        for level in LEVELS:
-            lines.append(f"meas tran t{round(level * 100)}_{at} when v({spice_node(tree, node)})={level:g} rise=1")
-    lines += ["echo finished", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    measures = [f"meas tran t{round(level * 100)}_{at} when v({spice_node(tree, node)})={level:g} rise=1"
+                for at, node in enumerate(tree.nodes) for level in LEVELS]
+    return _deck(tree, pin_capacitance, f"ideal ramp of {ramp * 1e12:g} ps at {root}", f"vramp {root} 0 pwl(0 0 {ramp:.6g} 1)",
+                 max_step, stop, measures, reltol)
 
 
 def parse_ramp(text, count):
     """{node index: (50% time less the root's, 20% to 80% slew)} of every node but the root, in seconds."""
-    if not re.search(r"^finished\s*$", text, re.M):
-        raise WireError("the run did not finish (output cut short)")
-    failed = re.findall(r"^.*\bmeas.*failed!.*$", text, re.M | re.I)
-    if failed:
-        raise WireError(f"a measure failed: {failed[0].strip()}")
+    _check_finished(text)
     found = {}
     for match in RAMP_MEASURE.finditer(text):
         try:
