@@ -1,12 +1,15 @@
 """Characterisation and reduction speed"""
 
+import os
 import re
 import shutil
 import statistics
+import subprocess
 import sys
 import time
+from pathlib import Path
 
-from . import calculate, characterise, cells, jobs, kit, ladder, moments, nets, playback, spec, spef, spice, stages
+from . import calculate, characterise, cells, jobs, kit, ladder, moments, nets, playback, spec, spef, spice, sta, stages
 from .benches import driver_pin
 from .errors import ProjectError
 
@@ -160,13 +163,6 @@ def process_table(corner, net=PROCESS_NET, count=PROCESS_COUNT, library=None, ta
 
 def process_seconds(corner, net=PROCESS_NET, count=PROCESS_COUNT, library=None, tables=None):
     """(driver, core, calc, dcalc) of process_table, the last two the median seconds of a whole process."""
-    import os
-    import statistics
-    import subprocess
-    from pathlib import Path
-
-    from . import sta
-
     library = Path(library or nets.SAMPLE_LIBRARY).resolve()
     spef_path = (nets.FOLDER / f"{net}.spef").resolve()
     tree = spef.read_spef(spef_path.read_text())

@@ -53,12 +53,17 @@ class Network:
         return len(self.conductance)
 
 
+def branches(tree):
+    """(child nodes, their parents, the conductance between each pair) of every resistor of a tree."""
+    count = len(tree.nodes)
+    return (np.arange(1, count), np.asarray(tree.parents[1:], dtype=np.intp),
+            1.0 / np.asarray(tree.resistances[1:], dtype=float))
+
+
 def matrices(tree, capacitances):
     """(G, C) of a tree over its nodes, node capacitances given."""
     count = len(tree.nodes)
-    children = np.arange(1, count)
-    parents = np.asarray(tree.parents[1:], dtype=np.intp)
-    values = 1.0 / np.asarray(tree.resistances[1:], dtype=float)
+    children, parents, values = branches(tree)
     conductance = np.zeros((count, count))
     np.add.at(conductance, (children, children), values)
     np.add.at(conductance, (parents, parents), values)
@@ -85,9 +90,7 @@ def reduced(tree, capacitances, sink_nodes, blocks=BLOCKS):
 
     # keep the wire as its branches, because a dense matrix of a long line costs more than the whole reduction
     count = len(tree.nodes)
-    children = np.arange(1, count)
-    parents = np.asarray(tree.parents[1:], dtype=np.intp)
-    values = 1.0 / np.asarray(tree.resistances[1:], dtype=float)
+    children, parents, values = branches(tree)
     node_capacitance = np.asarray(capacitances, dtype=float)
     diagonal_all = np.zeros(count)
     np.add.at(diagonal_all, children, values)
