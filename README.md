@@ -394,7 +394,7 @@ The calculator against ngspice on the same net, from `taskset -c 5 make bench` a
 | short_01 | 7 | 1 | 19.0 ms | 0.60 s | 31.5 |
 | short_02 | 17 | 2 | 23.1 ms | 0.68 s | 29.4 |
 
-The speed-up is 30.8 at the median and 23.0 at the worst (medium_02), against the targets of 20 and 10. In the same bench, a whole `onloaddelay calc` process on long_04 with inv_lvt_4 took 406 ms and a whole OpenSTA process that reads the same Liberty and SPEF and runs `report_dcalc` took 79 ms (medians of five on one core, the Liberty cache warm). While a two-core CI run took two other cores, the same bench gave 536 ms against 100 ms, and a median speed-up of 32.6 with the worst 21.2. Most of a whole calc process is Python and numpy starting up (0.28 s to import the calculator with numpy); the calculation itself takes 20 to 100 ms a net.
+The speed-up is 30.8 at the median and 23.0 at the worst (medium_02), against the targets of 20 and 10. In the same bench, a whole `onloaddelay calc` process on long_04 with inv_lvt_4 took 406 ms and a whole OpenSTA process that reads the same Liberty and SPEF and runs `report_dcalc` took 79 ms (medians of five on one core, the Liberty cache warm). While a two-core CI run took two other cores, the same bench gave 536 ms against 100 ms, and a median speed-up of 32.6 with the worst 21.2. Three later runs of the same process table at commit b961c8d, on the same machine with nothing else running, gave 512, 525 and 589 ms against 108, 127 and 105 ms for OpenSTA, so the whole process meets the 0.5 s target only at the machine's faster moments, and the pending list says so. Most of a whole calc process is Python and numpy starting up (0.28 s to import the calculator with numpy); the calculation itself takes 20 to 100 ms a net.
 
 Before this release the calculator took 0.13 to 0.56 s a net, 0.2 to 1.3 times one ngspice run (commit f7d8f80), and the Python stepper of commit 06ca26b, with the receivers' stages, 0.13 to 0.82 s (buf_hvt_16 at tt_025C_1v80, 40 ps, one process on one core). Run against that commit's calculator on the same inputs, the compiled stepper, which steps both edges in one pass on the larger of their errors, moved the 864 driver-pin cases of the benches (2 drivers, 12 nets, 2 slews, both edges, 18 corners) by at most 0.054 of the 5% or 2 ps bound in delay (inv_lvt_4 on medium_03, 30 ps, a falling input at tt_025C_1v80, 175.51 ps against 175.04 ps) and 0.039 in slew, and the ladder's Ceff delay by at most 0.0002 of its 10% or 4 ps bound. At tolerances of a half, a quarter and a sixteenth, the same case gave 175.10, 175.16 and 175.21 ps.
 
