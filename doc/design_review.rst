@@ -163,7 +163,9 @@ these rows the covering test is the planned test of that part.
      - ``tests/test_wire.py``: the far end of long_04 at 40 ps dips to
        -0.077 of the swing, is not flagged, and its 50% time (470.97 ps
        against ngspice's 481.05 ps) and slew lie within the 5% or 2 ps
-       bound. The S2P far-end study is not built yet.
+       bound. The S2P far-end bench (``s2p_far_end``) holds every sink of the
+       verification nets with S2P by branches, whose third moment removes
+       most of the dip (long_04's far end no longer dips below -0.001).
      - Fixed.
    * - L3
      - inv_16 rise, 122.5 ps input, 500 um of met1 with 150 fF of sinks (C1
@@ -353,13 +355,21 @@ these rows the covering test is the planned test of that part.
      - Arrival and slew are gated at every sink against ngspice with the
        transistor driver. Arrivals use enough poles for each node's response,
        and S2P stays as a reported column.
-     - Sink arrival and slew bench at every sink of the verification nets.
+     - The driver-pin benches print ``sink_arrival_share`` and
+       ``sink_slew_share`` over every sink of every verification net against
+       the transistor driver and the receiver gates, held at most 1 at every
+       corner for both drivers. calc takes a sink's arrival from the stepped
+       network that keeps it with its receiver; S2P by branches (the tree cut
+       at its branch points, each branch with its own poles) is the
+       ``s2p_ps`` column and is held by the ``s2p_far_end`` bench at every
+       sink. Before the cuts the short arm's case of this row was long_07 r1,
+       5.92 of the bound; after, every sink lies within 0.54.
      - Partly held in an ideal-element ngspice run. The distributed line gives
        35.32 ps at the short arm's end (117.57 ps at the long arm's end), but
        the S2P evaluation of the plan gives 34.87 ps there, not 24.6 ps. Its
        fitted response at the short arm starts at -0.96 of the swing, so the
-       rule of gating every sink is kept. Open, not built yet, and listed on
-       the pending list.
+       rule of gating every sink is kept. Fixed: the sink rows and the sink
+       gate are built, and the far-end bench holds S2P at every sink.
    * - R4
      - A driver that is a constant current over the first half of the swing and
        a resistor after it, on a 2 mm line (28 fF, 857 ohm, 141 fF), Rd 630 ohm
@@ -425,9 +435,10 @@ these rows the covering test is the planned test of that part.
        3.5%, wire model 2.5% of the wire delay.
      - Time step: ``tests/test_characterise.py``. Ladder:
        ``tests/test_playback.py``. Stage model: ``tests/test_drive.py``
-       at tt_025C_1v80. Wire model: the S2P study when built.
-     - Time step, ladder and stage shares checked. The wire model share is on
-       the pending list.
+       at tt_025C_1v80. Wire model: ``wire_model_share`` of the
+       ``s2p_far_end`` bench, printed beside the far-end share.
+     - Time step, ladder and stage shares checked. The wire model measures
+       1.07 of its share (long_05 r2 at 40 ps) and is on the pending list.
    * - D4
      - The gated Ceff delay comes from the ladder's iteration, so a k=1 patch
        in the pi's solver alone leaves it unchanged and the fault

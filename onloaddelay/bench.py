@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import calculate, characterise, cells, jobs, kit, ladder, moments, nets, playback, spec, spef, spice, sta, stages
+from . import calculate, characterise, cells, jobs, kit, ladder, moments, nets, playback, spec, spef, spice, sta, stages, wire
 from .benches import driver_pin
 from .errors import ProjectError
 
@@ -73,12 +73,14 @@ def net_table(corner, header, repeats=REPEATS):
         print(f"stage tables of {', '.join(names)} failed: {failures}", file=sys.stderr)
         return 1
 
-    print(f"{'net':10} {'nodes':>5} {'sinks':>5} {'reduce ms':>9} {'calc ms':>8} {'ngspice s':>9} {'speed-up':>8}")
+    print(f"{'net':10} {'nodes':>5} {'sinks':>5} {'reduce ms':>9} {'s2p ms':>7} {'calc ms':>8} {'ngspice s':>9} "
+          f"{'speed-up':>8}")
     speed_ups = []
     for path in sorted(nets.FOLDER.glob("*.spef")):
         tree = driver_pin.with_driver(spef.read_spef(path.read_text()), cell)
         pins = nets.pin_capacitances(nets.SAMPLE_LIBRARY, tree)
         reduction = reduction_seconds(tree, nets.loaded_capacitances(tree, pins), repeats)
+        s2p = s2p_seconds(tree, nets.loaded_capacitances(tree, pins), ramp, repeats)
 
         # time the calculator on the driver pin, both edges, after one call that reads the files
         try:
@@ -101,8 +103,9 @@ def net_table(corner, header, repeats=REPEATS):
             return 1
         seconds = time.perf_counter() - started
         speed_ups.append(seconds / calculation)
-        print(f"{tree.name:10} {len(tree.nodes):5d} {len(tree.receivers):5d} {reduction * 1e3:9.2f} "
+        print(f"{tree.name:10} {len(tree.nodes):5d} {len(tree.receivers):5d} {reduction * 1e3:9.2f} {s2p * 1e3:7.2f} "
               f"{calculation * 1e3:8.1f} {seconds:9.2f} {speed_ups[-1]:8.1f}", flush=True)
+    print("s2p ms: S2P by branches at every sink of the net under the ideal ramp, a capacitor at each sink", flush=True)
     print(f"speed-up of onloaddelay calc over ngspice: median {statistics.median(speed_ups):.1f}, "
           f"worst {min(speed_ups):.1f} (target {MEDIAN_TARGET:g} and {WORST_TARGET:g})", flush=True)
     return 0
@@ -113,6 +116,14 @@ def calculation_seconds(tree, tables):
     started = time.perf_counter()
     calculate.calculate(nets.SAMPLE_LIBRARY, tree, NET_DRIVER, NET_SLEW, tables)
     return time.perf_counter() - started
+
+
+def s2p_seconds(tree, loaded, ramp, count=REPEATS):
+    """Mean seconds of S2P by branches at every sink over count runs."""
+    started = time.perf_counter()
+    for _ in range(count):
+        wire.s2p_branches(tree, loaded, ramp)
+    return (time.perf_counter() - started) / count
 
 
 def reduce(tree, loaded):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ceff, cells, characterise, drive, jobs, kit, ladder, liberty, libertycache, moments, nets, network, stages
+from . import ceff, cells, characterise, drive, jobs, kit, ladder, liberty, libertycache, moments, nets, network, stages, wire
 from .spef import SeveralNets, read_spef
 from .table import Table, TableError
 from .errors import ProjectError
@@ -31,9 +31,11 @@ TWO_PART_RECEIVER = "receiver capacitance"
 PIN_RECEIVER = "pin capacitance"
 # volts past each rail, as a share of the supply, over which a two-part receiver keeps its end capacitance
 TWO_PART_MARGIN = 0.5
-COLUMNS = ("node", "edge", "driver_delay_ps", "driver_slew_ps", "ceff_pi_ff", "ceff_ladder_ff", "ceff_delay_ps",
-           "ceff_slew_ps", "ceff_pi_passes", "ceff_ladder_passes", "flags")
-NOT_COMPUTED = ("elmore_ps", "s2p_ps", "arrival_ps", "slew_ps", "sigma_ps")
+DRIVER_COLUMNS = ("driver_delay_ps", "driver_slew_ps", "ceff_pi_ff", "ceff_ladder_ff", "ceff_delay_ps", "ceff_slew_ps",
+                  "ceff_pi_passes", "ceff_ladder_passes")
+SINK_COLUMNS = ("elmore_ps", "s2p_ps", "arrival_ps", "slew_ps")
+COLUMNS = ("node", "edge", *DRIVER_COLUMNS, *SINK_COLUMNS, "flags")
+NOT_COMPUTED = ("sigma_ps",)
 SLEW_UNITS = {"ps": 1e-12, "ns": 1e-9}
 SLEW = re.compile(r"\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([a-zA-Z]*)\s*")
 
@@ -74,6 +76,29 @@ class Row:
 
 
 @dataclass(frozen=True)
+class SinkRow:
+    """A sink for one input edge (seconds): its Elmore delay and S2P wire delay from the driver pin's 50% point, and
+    its arrival from the input's 50% point and its slew.
+
+    The S2P figures come from the pin's waveform through the sink's transfer function, each receiver a capacitor. A
+    sink kept in the stepped network takes its arrival and slew from that pass, where its receiver is a gate or
+    its receiver capacitance; any other sink takes the S2P figures. A flagged sink has no S2P figures.
+    """
+
+    node: str
+    edge: str
+    input_edge: str
+    elmore: float
+    s2p: float
+    arrival: float
+    slew: float
+    flags: tuple = ()
+    s2p_arrival: float = math.nan
+    s2p_slew: float = math.nan
+    stepped: bool = False
+
+
+@dataclass(frozen=True)
 class Sink:
     """How the calculator models one receiver: its pin, the model's name and, for Ceff, its Liberty tables."""
 
@@ -94,6 +119,7 @@ class Result:
     rows: tuple
     sinks: tuple = ()
     stepped: object = None
+    sink_rows: tuple = ()
 
 
 # Input slew
@@ -402,6 +428,14 @@ def first_capacitance(sink, edge, slew):
     return float(_lookup(slews, values, slew))
 
 
+def second_capacitance(sink, edge, slew):
+    """The receiver's capacitance over the second part of an edge at the sink's slew, else its pin capacitance."""
+    if not sink.tables:
+        return sink.capacitance
+    slews, values = sink.tables[f"receiver_capacitance2_{edge}"]
+    return float(_lookup(slews, values, slew))
+
+
 def _lookup(slews, values, slew):
     """Linear in the input transition, the end intervals extended past the table."""
     at = min(max(int(np.searchsorted(slews, slew)) - 1, 0), len(slews) - 2) if len(slews) > 1 else 0
@@ -447,14 +481,15 @@ def load_network(tree, sinks, reduce=True):
         raise CalculateError(str(error)) from None
 
 
-def first_load(tree, sinks, edge, slews):
-    """Node capacitances with every sink at its first receiver capacitance of the edge (a port at its *L load)."""
+def first_load(tree, sinks, edge, slews, part=first_capacitance):
+    """Node capacitances with every sink at its first receiver capacitance of the edge (a port at its *L load), or
+    at the part given."""
     loaded = list(tree.capacitances)
     for receiver in tree.receivers:
         if receiver.port:
             loaded[tree.nodes.index(receiver.node)] += receiver.load or 0.0
     for sink in sinks:
-        loaded[tree.nodes.index(sink.pin.node)] += first_capacitance(sink, edge, slews.get(sink.pin.node, 0.0))
+        loaded[tree.nodes.index(sink.pin.node)] += part(sink, edge, slews.get(sink.pin.node, 0.0))
     return loaded
 
 
@@ -526,7 +561,64 @@ def calculate(liberty_path, spef, driver_cell, slew, tables=None, net=None, rece
         row_flags = (*flags, *((LOWER_ORDER,) if reduced.flagged else ()), *((EXTRAPOLATED,) if outside else ()), *failed)
         rows.append(Row(tree.driver.node, found.edge, input_edge, found.delay, found.slew, row_flags, on_pi, on_ladder))
     rows.sort(key=lambda row: drive.EDGES.index(row.edge))
-    return Result(tree.name, driver_cell, library.corner, slew, reduced, tuple(rows), tuple(sinks), load)
+
+    # every sink under the pin's waveform, the sinks at their first and second receiver capacitance of the edge
+    sink_rows = []
+    kinds = {sink.pin.node: sink.kind for sink in sinks}
+    for input_edge, found in sorted(zip(drive.EDGES, passes), key=lambda pair: drive.EDGES.index(pair[1].edge)):
+        edge_slews = {node: values[found.edge] for node, values in slews.items()}
+        loads = [first_load(tree, sinks, found.edge, edge_slews, part) for part in (first_capacitance, second_capacitance)]
+        kept = {sink.pin.node: (delay, sink_slew) for sink, delay, sink_slew in zip(modelled, found.sink_delays, found.sink_slews)}
+        sink_rows += sink_edge(tree, loads, found, input_edge, library, kinds, kept)
+    return Result(tree.name, driver_cell, library.corner, slew, reduced, tuple(rows), tuple(sinks), load,
+                  tuple(sink_rows))
+
+
+def sink_edge(tree, loads, found, input_edge, library, kinds=None, kept=None):
+    """The SinkRow of every receiver of the tree for one stepped edge (a network.Crossings).
+
+    loads holds the node capacitances with every sink at its first and at its second receiver capacitance. As the
+    receiver model splits an edge at the sink's delay threshold, the first load times the edge up to the sink's 50%
+    point, and the second its part after it, taken from the same 50% point. kept holds {node: (arrival, slew)} of
+    the sinks that the pass stepped with their receivers.
+    """
+    kinds, kept = kinds or {}, kept or {}
+    nodes = [tree.nodes.index(receiver.node) for receiver in tree.receivers]
+    delays = moments.elmore(tree.parents, tree.resistances, loads[0])
+    marks = library.header.thresholds(found.edge)
+    start, end = found.pin_volts[0], (library.vdd if found.edge == "rise" else 0.0)
+    # the output level, then the slew levels in the order the edge crosses them, as shares of the swing
+    shares = [(mark * library.vdd - start) / (end - start) for mark in (marks.slew_lower, marks.slew_upper)]
+    levels = [(marks.output * library.vdd - start) / (end - start), min(shares), max(shares)]
+    timed = []
+    for capacitances in loads:
+        try:
+            transfers = wire.transfers(tree, capacitances, nodes)
+            timed.append(wire.sink_times(found.pin_times, found.pin_volts, start, end,
+                                         {tree.nodes[node]: transfers[node] for node in nodes}, levels))
+            pin, = wire.sink_times(found.pin_times, found.pin_volts, start, end, {tree.driver.node: wire.Transfer(1.0)},
+                                   levels)
+        except wire.WireError as error:
+            raise CalculateError(f"{tree.name} {found.edge}: {error}") from None
+    rows = []
+    for node, first, second in zip(nodes, *timed):
+        flags = (*dict.fromkeys(first.flags + second.flags),
+                 *((PIN_CAPACITANCE_RECEIVER,) if kinds.get(first.node) == PIN_RECEIVER else ()))
+        stepped = kept.get(first.node)
+        if first.flags or second.flags:
+            arrival, slew = stepped or (math.nan, math.nan)
+            rows.append(SinkRow(first.node, found.edge, input_edge, float(delays[node]), math.nan, arrival, slew, flags,
+                                stepped=bool(stepped)))
+            continue
+        # the wire delay from the pin's own 50% point on the same waveform, and the pin's delay from the stepper
+        middle, early, _ = first.times
+        later_middle, _, late = second.times
+        s2p = middle - pin.times[0]
+        s2p_arrival, s2p_slew = found.delay + s2p, (middle - early) + (late - later_middle)
+        arrival, slew = stepped or (s2p_arrival, s2p_slew)
+        rows.append(SinkRow(first.node, found.edge, input_edge, float(delays[node]), s2p, arrival, slew, flags,
+                            s2p_arrival, s2p_slew, bool(stepped)))
+    return rows
 
 
 def reduce_first(tree, sinks, edge, slews):
@@ -565,6 +657,15 @@ def cells_of(row):
             "flags": "; ".join(row.flags)}
 
 
+def sink_cells(row):
+    """The CSV cells of a sink row; a flagged sink leaves its S2P, arrival and slew empty and its reason in the flags."""
+    timed = not math.isnan(row.arrival)
+    return {"node": row.node, "edge": row.edge, "elmore_ps": f"{row.elmore * 1e12:.3f}",
+            "s2p_ps": "" if math.isnan(row.s2p) else f"{row.s2p * 1e12:.3f}",
+            "arrival_ps": f"{row.arrival * 1e12:.3f}" if timed else "",
+            "slew_ps": f"{row.slew * 1e12:.3f}" if timed else "", "flags": "; ".join(row.flags)}
+
+
 def settled(result):
     """Whether every row has a Ceff on the pi and on the ladder."""
     return all(row.ceff_pi and row.ceff_ladder for row in result.rows)
@@ -594,12 +695,21 @@ def table(result):
              f"stepped into {stepped(result)}; Ceff on a ladder of {result.load.sections} "
              f"section{'' if result.load.sections == 1 else 's'} with each receiver at its first capacitance",
              *receiver_lines(result),
-             f"{'node':24} {'edge':5} " + " ".join(f"{name:>{len(name)}}" for name in COLUMNS[2:-1]) + "  flags"]
+             f"{'node':24} {'edge':5} " + " ".join(f"{name:>{len(name)}}" for name in DRIVER_COLUMNS) + "  flags"]
     for row in result.rows:
         found = cells_of(row)
-        lines.append(f"{found['node']:24} {found['edge']:5} " + " ".join(f"{found[name]:>{len(name)}}" for name in COLUMNS[2:-1])
+        lines.append(f"{found['node']:24} {found['edge']:5} " + " ".join(f"{found[name]:>{len(name)}}" for name in DRIVER_COLUMNS)
                      + f"  {found['flags']}".rstrip())
-    lines.append("Not computed in this release, so left out rather than written as zero: the sink rows and the columns "
+    lines.append("sinks: elmore_ps and s2p_ps (S2P by branches under the driver pin's waveform, each receiver at its "
+                 "receiver capacitance) from the pin's 50% point; arrival_ps from the input's 50% point and slew_ps from "
+                 "the pass that stepped the driver, where it kept the sink with its receiver, else from S2P")
+    lines.append(f"{'node':24} {'edge':5} " + " ".join(f"{name:>{max(len(name), 9)}}" for name in SINK_COLUMNS) + "  flags")
+    for row in result.sink_rows:
+        found = sink_cells(row)
+        lines.append(f"{found['node']:24} {found['edge']:5} "
+                     + " ".join(f"{found[name] or '-':>{max(len(name), 9)}}" for name in SINK_COLUMNS)
+                     + f"  {found['flags']}".rstrip())
+    lines.append("Not computed in this release, so left out rather than written as zero: the column "
                  + ", ".join(NOT_COMPUTED) + ".")
     return "\n".join(lines) + "\n"
 
@@ -609,6 +719,7 @@ def csv_text(result):
     writer = csv.DictWriter(buffer, fieldnames=COLUMNS, lineterminator="\n")
     writer.writeheader()
     writer.writerows(cells_of(row) for row in result.rows)
+    writer.writerows(sink_cells(row) for row in result.sink_rows)
     return buffer.getvalue()
 
 

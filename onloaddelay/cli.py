@@ -155,7 +155,12 @@ def net_table(corner, folder=BUILD, slew=40e-12, stream=None):
                   + f"  {found['flags'] or '-'}", file=stream)
         for line in calculate.receiver_lines(result):
             print(f"  {line}", file=stream)
-    print(f"input slew {slew * 1e12:g} ps; edge is the driver pin's; sink rows are not computed yet", file=stream, flush=True)
+        for row in result.sink_rows:
+            found = calculate.sink_cells(row)
+            print(f"  sink {row.node:8} {row.edge:5} elmore {found['elmore_ps']:>9} s2p {found['s2p_ps'] or '-':>9} "
+                  f"arrival {found['arrival_ps'] or '-':>9} slew {found['slew_ps'] or '-':>9} ps  {found['flags'] or '-'}",
+                  file=stream)
+    print(f"input slew {slew * 1e12:g} ps; edge is the driver pin's and its sinks'", file=stream, flush=True)
 
 
 def chosen_command(argv):

@@ -39,6 +39,11 @@ typedef struct {
 
     double *crossed, *failed_time;
     int *steps, *outside;
+
+    /* the pin's waveform of each edge: up to trace_limit (time, volts) pairs, and how many were kept */
+    int trace_limit;
+    double *trace;
+    int *trace_count;
 } Pass;
 
 /* Look up one stage's tables: values and their derivatives by input and output voltage */
@@ -278,6 +283,12 @@ int integrate(const Pass *pass)
     }
     for (size_t k = 0; k < (size_t)count * watched * 3; k++)
         pass->crossed[k] = NAN;
+    for (int e = 0; e < count; e++) {
+        double *slot = pass->trace + (size_t)e * pass->trace_limit * 2;
+        slot[0] = 0.0;
+        slot[1] = pass->state[(size_t)e * n + pass->watched[0]];
+        pass->trace_count[e] = 1;
+    }
 
     double step = pass->ramp * pass->first_step;
     int steps = 0, status = STEP_LIMIT;
@@ -424,6 +435,15 @@ int integrate(const Pass *pass)
         times[points] = time;
         points++;
 
+        /* keep the pin's point of every edge still running */
+        for (int e = 0; e < count; e++)
+            if (active[e] && pass->trace_count[e] < pass->trace_limit) {
+                double *slot = pass->trace + ((size_t)e * pass->trace_limit + pass->trace_count[e]) * 2;
+                slot[0] = time;
+                slot[1] = x[(size_t)e * n + pass->watched[0]];
+                pass->trace_count[e]++;
+            }
+
         /* finish each edge whose pin and sinks have crossed every level */
         int running = 0;
         for (int e = 0; e < count; e++) {
@@ -513,4 +533,22 @@ int tree_moments(int size, const int *parent, const double *resistance, int orde
     }
     free(through);
     return DONE;
+}
+
+/* Filter a piecewise-linear waveform through exponentials: out[k * points + i] is the integral of the waveform's
+   slope times e^(pole[k] (t_i - s)) ds from the first point to the i-th, exact on every linear piece. */
+void exponential_filter(int points, const double *times, const double *values, int poles, const double *pole,
+                        double *out)
+{
+    for (int k = 0; k < poles; k++) {
+        double p = pole[k], z = 0.0, *row = out + (size_t)k * points;
+        row[0] = 0.0;
+        for (int i = 1; i < points; i++) {
+            double step = times[i] - times[i - 1];
+            double slope = step > 0 ? (values[i] - values[i - 1]) / step : 0.0;
+            double decay = exp(p * step);
+            z = z * decay + slope * expm1(p * step) / p;
+            row[i] = z;
+        }
+    }
 }

@@ -58,4 +58,6 @@ def library():
     found.tree_solve.restype = ctypes.c_int
     found.tree_moments.argtypes = [ctypes.c_int, INTEGER, DOUBLE, ctypes.c_int, DOUBLE]
     found.tree_moments.restype = ctypes.c_int
+    found.exponential_filter.argtypes = [ctypes.c_int, DOUBLE, DOUBLE, ctypes.c_int, DOUBLE, DOUBLE]
+    found.exponential_filter.restype = None
     return found

@@ -2,7 +2,7 @@
 
 import ctypes
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import lru_cache
 
 import numpy as np
@@ -20,6 +20,8 @@ NEWTON_LIMIT = 40
 NEWTON_VOLTS = 1e-7
 NEWTON_STRIDE = 0.3
 STEP_LIMIT = 200000
+# points of the pin's waveform kept for each edge
+TRACE_LIMIT = 20000
 
 # step control: local error per step as a share of the supply, first step and floor as shares of the ramp
 TOLERANCE = 2e-4
@@ -197,6 +199,11 @@ class Crossings:
     sink_delays: tuple
     sink_slews: tuple
     extrapolated: bool = False
+    # the input's 50% time from the start of its ramp
+    input_mid: float = 0.0
+    # the pin's waveform, seconds from the start of the input ramp and volts, up to its last crossing
+    pin_times: np.ndarray = field(default=None, compare=False, repr=False)
+    pin_volts: np.ndarray = field(default=None, compare=False, repr=False)
 
 
 def integrate(model, network, receivers, slew, input_edge, header, tolerance=None, limit=STEP_LIMIT):
@@ -317,6 +324,9 @@ def integrate_edges(model, network, receivers, slew, input_edges, header, tolera
     steps, outside, failed = np.zeros(count, dtype=np.int32), np.zeros(count, dtype=np.int32), np.zeros(1)
     found.crossed, found.failed_time = arrays.double(crossed, out=True), arrays.double(failed, out=True)
     found.steps, found.outside = arrays.integer(steps, out=True), arrays.integer(outside, out=True)
+    trace, kept = np.zeros((count, TRACE_LIMIT, 2)), np.zeros(count, dtype=np.int32)
+    found.trace_limit, found.trace = TRACE_LIMIT, arrays.double(trace, out=True)
+    found.trace_count = arrays.integer(kept, out=True)
     status = _kernel().integrate(ctypes.byref(found))
     if status == kernel.NEWTON_FAILED:
         raise NetworkError(f"{model.cell}: Newton did not converge in {NEWTON_LIMIT} iterations at {failed[0] * 1e12:.4g} ps")
@@ -327,9 +337,12 @@ def integrate_edges(model, network, receivers, slew, input_edges, header, tolera
         raise NetworkError(f"{model.cell}: the pin or a sink did not cross its {late} thresholds in {limit} steps")
     if status != kernel.DONE:
         raise NetworkError(f"{model.cell}: the stepper stopped with status {status}")
+    if np.any(kept >= TRACE_LIMIT):
+        raise NetworkError(f"{model.cell}: the pin's waveform takes more than {TRACE_LIMIT} points")
     return [Crossings(float(times[0, 0] - mid), float(times[0, 2] - times[0, 1]), edge, int(taken),
-                      tuple(map(float, times[1:, 0] - mid)), tuple(map(float, times[1:, 2] - times[1:, 1])), bool(off))
-            for times, mid, edge, taken, off in zip(crossed, input_mid, edges, steps, outside)]
+                      tuple(map(float, times[1:, 0] - mid)), tuple(map(float, times[1:, 2] - times[1:, 1])), bool(off),
+                      float(mid), wave[:length, 0].copy(), wave[:length, 1].copy())
+            for times, mid, edge, taken, off, wave, length in zip(crossed, input_mid, edges, steps, outside, trace, kept)]
 
 
 # Compiled stepper
@@ -355,7 +368,8 @@ class _Pass(ctypes.Structure):
                 ("least_step", ctypes.c_double), ("growth", ctypes.c_double), ("shrink", ctypes.c_double),
                 ("error_weight", ctypes.c_double), ("newton_volts", ctypes.c_double),
                 ("newton_stride", ctypes.c_double), ("newton_limit", ctypes.c_int), ("step_limit", ctypes.c_int),
-                ("crossed", _DOUBLE), ("failed_time", _DOUBLE), ("steps", _INTEGER), ("outside", _INTEGER)]
+                ("crossed", _DOUBLE), ("failed_time", _DOUBLE), ("steps", _INTEGER), ("outside", _INTEGER),
+                ("trace_limit", ctypes.c_int), ("trace", _DOUBLE), ("trace_count", _INTEGER)]
 
 
 def _tables(arrays, tables):

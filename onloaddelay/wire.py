@@ -6,7 +6,9 @@ from dataclasses import dataclass
 from functools import partial
 from typing import NamedTuple
 
-from . import ceff, jobs, moments, nets
+import numpy as np
+
+from . import ceff, jobs, kernel, moments, nets
 from .errors import ProjectError
 
 # Raise this when parse_t50 changes what it returns, so finished runs are parsed again.
@@ -358,4 +360,281 @@ def s2p(tree, capacitances, ramp):
             continue
         (low,), (middle,), (high,) = times
         found.append(S2P(node, float(delays[at]), middle - root_time, high - low, lowest))
+    return found
+
+
+# S2P by branches
+#
+# A node's response is the product of one factor a branch on its path: the tree is cut at the root and at every
+# branch point, because the part below a cut point depends on the rest only through that point's voltage. Each
+# factor takes the notes' two poles from y1 to y4 of its own branch's driving-point admittance, and matches the
+# first three moments of its transfer function with two residues and a direct term. The direct term carries the
+# share of a step that reaches a node near the cut point at once, which two residues alone cannot.
+
+# poles of two factors closer than this share are moved apart by it, so that the product's residues stay finite
+POLE_SPLIT = 1e-6
+# crossings are searched on this many points along the ramp and as many after it
+SEARCH_POINTS = 300
+
+
+@dataclass(frozen=True)
+class Transfer:
+    """A node's transfer function from the root, H(s) = direct + sum of residue / (s - pole), with H(0) = 1."""
+
+    direct: float
+    poles: tuple = ()
+    residues: tuple = ()
+
+    @property
+    def shares(self):
+        """The step response is 1 + sum of share e^(pole t)."""
+        return tuple(residue / pole for pole, residue in zip(self.poles, self.residues))
+
+    def times(self, other):
+        """The product of two transfer functions, by partial fractions."""
+        terms = [(pole, other.direct * residue) for pole, residue in zip(self.poles, self.residues)]
+        terms += [(pole, self.direct * residue) for pole, residue in zip(other.poles, other.residues)]
+        for pole, residue in zip(self.poles, self.residues):
+            for other_pole, other_residue in zip(other.poles, other.residues):
+                if abs(pole - other_pole) <= POLE_SPLIT * abs(pole):
+                    other_pole = other_pole * (1 + POLE_SPLIT)
+                part = residue * other_residue / (pole - other_pole)
+                terms += [(pole, part), (other_pole, -part)]
+        merged = {}
+        for pole, residue in terms:
+            merged[pole] = merged.get(pole, 0.0) + residue
+        return Transfer(self.direct * other.direct, tuple(merged), tuple(merged.values()))
+
+    def ramp_value(self, time, ramp):
+        """The response at one time to a ramp from 0 to 1 over ramp seconds from time zero."""
+        if time <= 0:
+            return 0.0
+        if time <= ramp:
+            return (time + sum(share / pole * math.expm1(pole * time) for pole, share in zip(self.poles, self.shares))) / ramp
+        return 1.0 + sum(share / (pole * ramp) * (math.exp(pole * time) - math.exp(pole * (time - ramp)))
+                         for pole, share in zip(self.poles, self.shares))
+
+    def ramp_response(self, time, ramp):
+        """The response at each time (an array) to a ramp from 0 to 1 over ramp seconds from time zero."""
+        time = np.asarray(time, dtype=float)
+        on, after = np.minimum(time, ramp), np.maximum(time, ramp)
+        value = on.copy()
+        for pole, share in zip(self.poles, self.shares):
+            value += share / pole * np.where(time <= ramp, np.expm1(pole * on),
+                                             np.exp(pole * after) - np.exp(pole * (after - ramp)))
+        return np.where(time > 0, value / ramp, 0.0)
+
+
+def branch_admittances(tree, capacitances):
+    """y1..y4 of the admittance into each node's branch, seen from its parent through its resistor (row 0 unused)."""
+    count = len(tree.nodes)
+    below = np.zeros((count, 4))
+    below[:, 0] = capacitances
+    branch = np.zeros((count, 4))
+    for node in range(count - 1, 0, -1):
+        y1, y2, y3, y4 = below[node]
+        r = tree.resistances[node]
+        branch[node] = (y1, y2 - r * y1 * y1, y3 - 2 * r * y1 * y2 + r * r * y1 ** 3,
+                        y4 - r * (2 * y1 * y3 + y2 * y2) + 3 * r * r * y1 * y1 * y2 - r ** 3 * y1 ** 4)
+        below[tree.parents[node]] += branch[node]
+    return branch
+
+
+def factor(poles, transfer):
+    """The Transfer with the given poles and a direct term whose first three moments are transfer's m0 to m2."""
+    if not poles:
+        return Transfer(1.0)
+    if len(poles) == 1:
+        (pole,) = poles
+        c1 = -1.0 / pole
+        n1 = transfer[1] + c1
+        return Transfer(n1 / c1, (pole,), ((1 + n1 * pole) / c1,))
+    p1, p2 = poles
+    c1, c2 = -(1 / p1 + 1 / p2), 1 / (p1 * p2)
+    n1, n2 = transfer[1] + c1, transfer[2] + c1 * transfer[1] + c2
+    residues = [(1 + n1 * pole + n2 * pole * pole) / (c2 * (pole - other)) for pole, other in ((p1, p2), (p2, p1))]
+    return Transfer(n2 / c2, (p1, p2), tuple(residues))
+
+
+def _divided(moments_at, moments_from):
+    """The first three moments of the factor from one node to another: the quotient of their series."""
+    found = [1.0, 0.0, 0.0]
+    for k in (1, 2):
+        found[k] = moments_at[k] - sum(moments_from[j] * found[k - j] for j in range(1, k + 1))
+    return found
+
+
+def transfers(tree, capacitances, nodes):
+    """{node index: Transfer, or None where a branch's poles are not real and negative} for the nodes asked."""
+    branch = branch_admittances(tree, capacitances)
+    transfer_moments = moments.transfer_moments(tree.parents, tree.resistances, capacitances, 2)
+    children = np.bincount(np.asarray(tree.parents[1:], dtype=int), minlength=len(tree.nodes))
+    poles_of, found = {}, {}
+    for node in nodes:
+        path = [node]
+        while path[-1]:
+            path.append(tree.parents[path[-1]])
+        path.reverse()
+
+        # one factor from each cut point on the path to the next, the last to the node
+        cuts = [0, *(at for at in path[1:-1] if children[at] >= 2)]
+        result = Transfer(1.0)
+        for cut, end in zip(cuts, [*cuts[1:], node]):
+            first = path[path.index(cut) + 1]
+            if first not in poles_of:
+                y1, y2 = branch[first][:2]
+                try:
+                    poles_of[first] = () if moments.is_lumped(y1, y2) else s2p_poles(branch[first])
+                except WireError:
+                    poles_of[first] = None
+            if poles_of[first] is None:
+                result = None
+                break
+            result = result.times(factor(poles_of[first], _divided(transfer_moments[end], transfer_moments[cut])))
+        found[node] = result
+    return found
+
+
+def ramp_crossings(transfer, ramp, levels):
+    """[Every time at which the response to a ramp of ramp seconds crosses the level] for each level, searched on
+    SEARCH_POINTS points along the ramp and as many out to TAIL_CONSTANTS of the slowest time constant past it."""
+    if not transfer.poles:
+        return [[level * ramp] for level in levels]
+    slowest = -1.0 / max(transfer.poles)
+    times = np.concatenate([np.linspace(0.0, ramp, SEARCH_POINTS),
+                            ramp + np.geomspace(ramp / SEARCH_POINTS, TAIL_CONSTANTS * slowest + ramp, SEARCH_POINTS)])
+    response = transfer.ramp_response(times, ramp)
+    found = []
+    for level in levels:
+        values = response - level
+        crossed = [ceff.root(lambda time: transfer.ramp_value(time, ramp) - level, times[at], times[at + 1],
+                             1e-15 * times[at + 1])
+                   for at in np.flatnonzero(np.sign(values[:-1]) * np.sign(values[1:]) < 0)]
+        found.append(sorted(crossed + [float(times[at]) for at in np.flatnonzero(values == 0)]))
+    return found
+
+
+def s2p_branches(tree, capacitances, ramp, nodes=None):
+    """The S2P by branches of the nodes (default every sink) under a ramp of ramp seconds at the root."""
+    if not (math.isfinite(ramp) and ramp > 0):
+        raise WireError(f"ramp {ramp!r} s is not positive")
+    if nodes is None:
+        nodes = [tree.nodes.index(receiver.node) for receiver in tree.receivers]
+    delays = moments.elmore(tree.parents, tree.resistances, capacitances)
+    found = []
+    for node, transfer in transfers(tree, capacitances, nodes).items():
+        name, elmore = tree.nodes[node], float(delays[node])
+        if transfer is None:
+            found.append(S2P(name, elmore, math.nan, math.nan, math.nan, (NOT_MONOTONIC,)))
+            continue
+        times = ramp_crossings(transfer, ramp, LEVELS)
+        lowest = float(np.min(transfer.ramp_response(np.linspace(0.0, 2 * ramp, SEARCH_POINTS), ramp)))
+        if any(len(crossed) != 1 for crossed in times):
+            found.append(S2P(name, elmore, math.nan, math.nan, lowest, (NOT_MONOTONIC,)))
+            continue
+        (low,), (middle,), (high,) = times
+        found.append(S2P(name, elmore, middle - 0.5 * ramp, high - low, lowest))
+    return found
+
+
+# Sinks under the driver pin's waveform
+
+# the pin's waveform is carried past its last point as an exponential approach to the rail, on this many points
+# out to TAIL_CONSTANTS of its own time constant
+TAIL_POINTS = 200
+
+
+class SinkTimes(NamedTuple):
+    """Times from the start of the input ramp at which a sink crosses each level, or the flags of a sink without."""
+
+    node: str
+    times: tuple
+    flags: tuple = ()
+
+
+def extended(times, levels):
+    """The pin's waveform, rising from 0 to 1, carried past its last point as an exponential approach to 1 with the
+    time constant of its last slope."""
+    times, levels = np.asarray(times, dtype=float), np.asarray(levels, dtype=float)
+    if len(times) < 2 or not np.all(np.diff(times) > 0):
+        raise WireError(f"a pin waveform of {len(times)} points is not two or more points in time order")
+    slope = (levels[-1] - levels[-2]) / (times[-1] - times[-2])
+    left = 1.0 - levels[-1]
+    if not (slope > 0 and left > 0):
+        raise WireError(f"the pin's waveform ends at {levels[-1]:.4f} of its swing and not rising towards the rail")
+    constant = left / slope
+    after = np.geomspace(constant / TAIL_POINTS, TAIL_CONSTANTS * constant, TAIL_POINTS)
+    return np.concatenate([times, times[-1] + after]), np.concatenate([levels, 1.0 - left * np.exp(-after / constant)])
+
+
+# each piece of the stepped pin waveform is cut into this many, on the parabola through its point and the two before
+PIECE_PARTS = 4
+
+
+def refined(times, levels, parts=PIECE_PARTS):
+    """The waveform with parts - 1 points added inside each piece after the second, on the parabola through the
+    piece's end and the two points before it, the curve on which the stepper finds its own crossings."""
+    times, levels = np.asarray(times, dtype=float), np.asarray(levels, dtype=float)
+    if len(times) < 3 or parts < 2:
+        return times, levels
+    t0, t1, t2 = times[:-2], times[1:-1], times[2:]
+    v0, v1, v2 = levels[:-2], levels[1:-1], levels[2:]
+    share = np.arange(1, parts) / parts
+    inside = t1[:, None] + (t2 - t1)[:, None] * share[None, :]
+
+    # Lagrange form of the parabola through the three points
+    value = (v0[:, None] * (inside - t1[:, None]) * (inside - t2[:, None]) / ((t0 - t1) * (t0 - t2))[:, None]
+             + v1[:, None] * (inside - t0[:, None]) * (inside - t2[:, None]) / ((t1 - t0) * (t1 - t2))[:, None]
+             + v2[:, None] * (inside - t0[:, None]) * (inside - t1[:, None]) / ((t2 - t0) * (t2 - t1))[:, None])
+    new_times = np.concatenate([times[:2], np.column_stack([inside, t2]).ravel()])
+    new_levels = np.concatenate([levels[:2], np.column_stack([value, v2]).ravel()])
+    return new_times, new_levels
+
+
+def sink_times(times, volts, start, end, transfers_of, levels):
+    """The SinkTimes of each sink ({name: Transfer or None}) under the pin's waveform (seconds, volts) as it moves
+    from start to end volts, at levels given as shares of that swing; exact on every linear piece of the waveform,
+    whose pieces are first cut on the stepper's parabolas (refined)."""
+    times, levels_in = extended(*refined(times, (np.asarray(volts, dtype=float) - start) / (end - start)))
+    poles = sorted({pole for transfer in transfers_of.values() if transfer for pole in transfer.poles})
+    filtered = np.zeros((len(poles), len(times)))
+    if poles:
+        arrays = kernel.Arrays()
+        library = kernel.library()
+        library.exponential_filter(len(times), arrays.double(times), arrays.double(levels_in), len(poles),
+                                   arrays.double(poles), arrays.double(filtered, out=True))
+    index = {pole: at for at, pole in enumerate(poles)}
+    slopes = np.diff(levels_in) / np.diff(times)
+
+    found = []
+    for name, transfer in transfers_of.items():
+        if transfer is None:
+            found.append(SinkTimes(name, (), (NOT_MONOTONIC,)))
+            continue
+        rows = [index[pole] for pole in transfer.poles]
+        shares = np.array(transfer.shares)
+        response = levels_in + shares @ filtered[rows] if rows else levels_in
+
+        def within(at, offset):
+            """The response at offset seconds into the piece that starts at point at."""
+            value = levels_in[at] + slopes[at] * offset
+            for pole, share, row in zip(transfer.poles, shares, rows):
+                value += share * (filtered[row, at] * math.exp(pole * offset) + slopes[at] * math.expm1(pole * offset) / pole)
+            return value
+
+        crossed, flags = [], ()
+        for level in levels:
+            places = np.flatnonzero((response[:-1] - level) * (response[1:] - level) < 0)
+            exact = np.flatnonzero(response == level)
+            if len(places) + len(exact) != 1:
+                flags = (NOT_MONOTONIC,) if len(places) + len(exact) > 1 else (f"does not cross {level:g} of the swing",)
+                break
+            if len(exact):
+                crossed.append(float(times[exact[0]]))
+                continue
+            at = int(places[0])
+            length = times[at + 1] - times[at]
+            offset = ceff.root(lambda offset: within(at, offset) - level, 0.0, length, 1e-15 * times[at + 1])
+            crossed.append(float(times[at] + offset))
+        found.append(SinkTimes(name, tuple(crossed) if not flags else (), flags))
     return found

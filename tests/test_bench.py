@@ -28,13 +28,19 @@ def ceff_case(delay, reference, net="long_04"):
 def test_worst_shares_take_each_quantity_over_every_case_in_either_order(order):
     found = [case(103e-12, 100e-12, 190e-12, 200e-12, "delay_worst"), case(100.5e-12, 100e-12, 212e-12, 200e-12, "slew_worst")]
     ceff_found = [ceff_case(104e-12, 100e-12, "smaller"), ceff_case(88e-12, 100e-12, "larger")]
+    sink_found = [case(310e-12, 300e-12, 200e-12, 200e-12, "r1 arrival_worst"),
+                  case(300e-12, 300e-12, 207e-12, 200e-12, "r2 slew_worst")]
     found, ceff_found = [found[at] for at in order], [ceff_found[at] for at in order]
-    print(f"cases in the order {[entry.load for entry in found]} and {[entry.load for entry in ceff_found]}")
-    shares = driver_pin.worst_shares(found, ceff_found)
+    sink_found = [sink_found[at] for at in order]
+    print(f"cases in the order {[entry.load for entry in found]}, {[entry.load for entry in ceff_found]} and "
+          f"{[entry.load for entry in sink_found]}")
+    shares = driver_pin.worst_shares(found, ceff_found, sink_found)
     print(shares)
     assert shares["delay"] == pytest.approx(3 / 5, rel=1e-9, abs=0)
     assert shares["transition"] == pytest.approx(12 / 10, rel=1e-9, abs=0)
     assert shares["ceff_delay"] == pytest.approx(12 / 10, rel=1e-9, abs=0)
+    assert shares["sink_arrival"] == pytest.approx(10 / 15, rel=1e-9, abs=0)
+    assert shares["sink_slew"] == pytest.approx(7 / 10, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("reference, error, expected", [
@@ -44,11 +50,11 @@ def test_worst_shares_take_each_quantity_over_every_case_in_either_order(order):
 def test_share_is_the_error_over_five_percent_or_two_picoseconds(reference, error, expected):
     branch = "5%" if spec.ARC_ERROR_FRACTION * reference > spec.ARC_ERROR_SECONDS else "2 ps"
     print(f"{error * 1e12:+g} ps on {reference * 1e12:g} ps, the {branch} branch")
-    shares = driver_pin.worst_shares([case(reference + error, reference, reference + error, reference)],
-                                     [ceff_case(reference, reference)])
-    assert shares["delay"] == pytest.approx(expected, rel=1e-9, abs=0)
-    assert shares["transition"] == pytest.approx(expected, rel=1e-9, abs=0)
-    assert (shares["delay"] <= 1) == (expected < 1)
+    off = case(reference + error, reference, reference + error, reference)
+    shares = driver_pin.worst_shares([off], [ceff_case(reference, reference)], [off])
+    for quantity in ("delay", "transition", "sink_arrival", "sink_slew"):
+        assert shares[quantity] == pytest.approx(expected, rel=1e-9, abs=0)
+        assert (shares[quantity] <= 1) == (expected < 1)
 
 
 @pytest.mark.parametrize("reference, error, expected", [
@@ -58,19 +64,23 @@ def test_share_is_the_error_over_five_percent_or_two_picoseconds(reference, erro
 def test_ceff_share_is_the_error_over_ten_percent_or_four_picoseconds(reference, error, expected):
     branch = "10%" if spec.CEFF_ERROR_FRACTION * reference > spec.CEFF_ERROR_SECONDS else "4 ps"
     print(f"Ceff delay {error * 1e12:+g} ps on {reference * 1e12:g} ps, the {branch} branch")
-    shares = driver_pin.worst_shares([case(reference, reference)], [ceff_case(reference + error, reference)])
+    shares = driver_pin.worst_shares([case(reference, reference)], [ceff_case(reference + error, reference)],
+                                     [case(reference, reference)])
     assert shares["ceff_delay"] == pytest.approx(expected, rel=1e-9, abs=0)
     assert (shares["ceff_delay"] <= 1) == (expected < 1)
 
 
 def test_figures_are_printed_as_name_and_number():
-    lines = driver_pin.figure_lines({"delay": 0.25, "transition": 1.5, "ceff_delay": 0.75})
+    lines = driver_pin.figure_lines({"delay": 0.25, "transition": 1.5, "ceff_delay": 0.75, "sink_arrival": 0.5,
+                                     "sink_slew": 1.25})
     print(lines)
-    assert lines == ["pin_delay_share = 0.2500", "pin_slew_share = 1.5000", "ceff_delay_share = 0.7500"]
-    with pytest.raises(driver_pin.BenchError, match="no case"):
-        driver_pin.worst_shares([], [ceff_case(1e-10, 1e-10)])
-    with pytest.raises(driver_pin.BenchError, match="no case"):
-        driver_pin.worst_shares([case(1e-10, 1e-10)], [])
+    assert lines == ["pin_delay_share = 0.2500", "pin_slew_share = 1.5000", "ceff_delay_share = 0.7500",
+                     "sink_arrival_share = 0.5000", "sink_slew_share = 1.2500"]
+    for found, ceff_found, sink_found in (([], [ceff_case(1e-10, 1e-10)], [case(1e-10, 1e-10)]),
+                                          ([case(1e-10, 1e-10)], [], [case(1e-10, 1e-10)]),
+                                          ([case(1e-10, 1e-10)], [ceff_case(1e-10, 1e-10)], [])):
+        with pytest.raises(driver_pin.BenchError, match="no case"):
+            driver_pin.worst_shares(found, ceff_found, sink_found)
 
 
 def test_bench_slews_lie_between_the_grid_indices():
@@ -177,7 +187,9 @@ def test_the_bench_runs_on_a_stand_in_and_prints_every_figure(bench_files, capsy
     printed = capsys.readouterr().out
     print(printed[-800:])
     figures = [line for line in printed.splitlines() if " = " in line]
-    assert [line.split(" = ")[0] for line in figures] == ["pin_delay_share", "pin_slew_share", "ceff_delay_share"]
+    assert [line.split(" = ")[0] for line in figures] == ["pin_delay_share", "pin_slew_share", "ceff_delay_share",
+                                                          "sink_arrival_share", "sink_slew_share",
+                                                          "s2p_sink_arrival_share", "s2p_sink_slew_share"]
     assert all(float(line.split(" = ")[1]) > 0 for line in figures)
 
 
@@ -240,4 +252,4 @@ def test_a_row_without_ceff_fails_the_run():
     values = {f"{i} tree {driver_pin.playback.PIN}": [50e-12, 60e-12, 55e-12, 65e-12] for i in range(len(driver_pin.SLEWS))}
     print("a row whose ladder Ceff failed leaves no Ceff delay to compare, so the run fails by name")
     with pytest.raises(driver_pin.RunError, match="long_04 at 30 ps, fall: no Ceff on the ladder"):
-        driver_pin.cases_of(cell, "long_04", results, values)
+        driver_pin.cases_of(cell, spef.read_spef((nets.FOLDER / "long_04.spef").read_text()), results, values)

@@ -225,14 +225,29 @@ def test_csv_holds_the_driver_pin_rows_and_the_computed_columns(tmp_path, linear
         rows = list(reader)
     assert tuple(reader.fieldnames) == calculate.COLUMNS
     flag = calculate.PIN_CAPACITANCE_RECEIVER
-    assert [(row["node"], row["edge"], row["flags"]) for row in rows] == [("driver:Y", "rise", flag), ("driver:Y", "fall", flag)]
+    assert [(row["node"], row["edge"], row["flags"]) for row in rows] == [
+        ("driver:Y", "rise", flag), ("driver:Y", "fall", flag), ("r1:A", "rise", flag), ("r1:A", "fall", flag)]
+    drivers, sinks = rows[:2], rows[2:]
 
     print("the printout names the receiver model of each sink")
     assert f"receiver r1:A ({RECEIVER[0]} A): its pin capacitance ({flag})" in printed
-    assert all(float(row["driver_delay_ps"]) > 0 and float(row["driver_slew_ps"]) > 0 for row in rows)
+    assert all(float(row["driver_delay_ps"]) > 0 and float(row["driver_slew_ps"]) > 0 for row in drivers)
+    assert all(row[name] == "" for row in drivers for name in calculate.SINK_COLUMNS)
+    assert all(row[name] == "" for row in sinks for name in calculate.DRIVER_COLUMNS)
+
+    print("a milliohm delays nothing: each sink takes the pin's arrival and slew, and its Elmore delay by hand")
+    receiver = nets.pin_capacitances(LIBRARY, spef.read_spef(hand_spef()))[RECEIVER]
+    for driver, sink in zip(drivers, sinks):
+        print(f"  {sink['edge']}: sink {sink['arrival_ps']} and {sink['slew_ps']} ps, pin {driver['driver_delay_ps']} and "
+              f"{driver['driver_slew_ps']} ps, elmore {sink['elmore_ps']} ps, s2p {sink['s2p_ps']} ps")
+        assert float(sink["arrival_ps"]) == pytest.approx(float(driver["driver_delay_ps"]), rel=0, abs=2e-3)
+        # the stepper takes its crossings on one parabola, the S2P route on the waveform cut on such parabolas
+        assert float(sink["slew_ps"]) == pytest.approx(float(driver["driver_slew_ps"]), rel=0, abs=0.05)
+        assert float(sink["s2p_ps"]) == pytest.approx(0.0, rel=0, abs=2e-3)
+        assert float(sink["elmore_ps"]) == pytest.approx(0.001 * (WIRE[1] + receiver) * 1e12, rel=0, abs=1e-3)
 
     print("the printout says what is not computed")
-    assert "Not computed in this release" in printed and "sink rows" in printed
+    assert "Not computed in this release" in printed
     assert all(column in printed for column in calculate.NOT_COMPUTED)
     assert not set(calculate.NOT_COMPUTED) & set(reader.fieldnames)
 
@@ -241,7 +256,7 @@ def test_ceff_columns_of_an_unshielded_net_by_hand(tmp_path, linear_folder):
     target = tmp_path / "out.csv"
     assert run_main(tmp_path, hand_spef(), tables=linear_folder, extra=["--csv", str(target)]) == 0
     with open(target, newline="") as stream:
-        rows = {row["edge"]: row for row in csv.DictReader(stream)}
+        rows = {row["edge"]: row for row in csv.DictReader(stream) if row["node"] == "driver:Y"}
 
     # A milliohm shields nothing, so Ceff is the wire and the receiver's first capacitance of the pin's edge at
     # the pin's slew, which the sink shares.
@@ -277,7 +292,7 @@ def test_a_ceff_that_fails_leaves_its_cells_empty_and_exits_one(tmp_path, linear
     print(printed.err)
     assert "hand: the Ceff iteration failed" in printed.err
     with open(target, newline="") as stream:
-        rows = list(csv.DictReader(stream))
+        rows = [row for row in csv.DictReader(stream) if row["node"] == "driver:Y"]
     assert len(rows) == 2
     for row in rows:
         assert all(row[name] == "" for name in calculate.COLUMNS if name.startswith("ceff_"))

@@ -179,8 +179,12 @@ def test_net_table_prints_both_edges_of_every_example_net(tmp_path):
     cli.net_table(CORNER, tmp_path, stream=stream)
     lines = stream.getvalue().splitlines()
     print("\n".join(lines[:4]))
-    rows = [line.split() for line in lines[1:-1] if not line.startswith("  receiver ")]
+    rows = [line.split() for line in lines[1:-1] if not line.startswith(("  receiver ", "  sink "))]
     receivers = [line for line in lines if line.startswith("  receiver ")]
+    sinks = [line.split() for line in lines if line.startswith("  sink ")]
+    print("each sink has a row of each edge with its arrival and slew")
+    assert len(sinks) == 2 * len(receivers)
+    assert all(float(row[row.index("arrival") + 1]) > 0 and float(row[row.index("slew") + 1]) > 0 for row in sinks)
     print("each sink's receiver model is named under its net")
     assert len(receivers) == sum(path.read_text().count("*I r") for path in cli.nets.FOLDER.glob("*.spef"))
     print("the value columns carry the names of calc's CSV")
@@ -189,4 +193,4 @@ def test_net_table_prints_both_edges_of_every_example_net(tmp_path):
     assert {row[2] for row in rows} == {"rise", "fall"}
     assert all(float(row[3]) > 0 and float(row[4]) > 0 for row in rows)
     assert all(float(row[5]) > 0 and float(row[6]) > 0 for row in rows)
-    assert lines[-1].endswith("sink rows are not computed yet")
+    assert lines[-1].endswith("edge is the driver pin's and its sinks'")

@@ -133,10 +133,18 @@ def test_calc_against_the_transistor_driver_on_a_net_of_the_extraction(tmp_path,
                    partial(playback.parse_net, count=len(driver_pin.SLEWS), names=playback.labels([load])))
     outcome, = jobs.run_all([job], 1, tmp_path / "runs")
     assert outcome.error is None, outcome.error
-    cases, _ = driver_pin.cases_of(cell, tree.name, results, outcome.values)
+    cases, _, sink_cases, _ = driver_pin.cases_of(cell, tree, results, outcome.values)
     for case in cases:
         print(f"  {case.slew * 1e12:g} ps, pin {case.edge}: delay {case.delay * 1e12:.2f} ps against "
               f"{case.reference_delay * 1e12:.2f} ps, slew {case.transition * 1e12:.2f} ps against "
               f"{case.reference_transition * 1e12:.2f} ps, {case.share():.3f} of the bound")
     assert len(cases) == 2 * len(driver_pin.SLEWS)
     assert drive.worst(cases).share() <= 1
+
+    print("every sink's arrival and slew, S2P by branches under the pin's waveform")
+    for case in sink_cases:
+        print(f"  {case.load} {case.slew * 1e12:g} ps {case.edge}: arrival {case.delay * 1e12:.2f} ps against "
+              f"{case.reference_delay * 1e12:.2f} ps, slew {case.transition * 1e12:.2f} ps against "
+              f"{case.reference_transition * 1e12:.2f} ps, {case.share():.3f} of the bound")
+    assert len(sink_cases) == len(cases) * len(tree.receivers)
+    assert drive.worst(sink_cases).share() <= 1

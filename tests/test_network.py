@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from onloaddelay import calculate, drive, kit, nets, network, receiverstudy, spec, spef
+from onloaddelay import calculate, characterise, drive, kit, nets, network, receiverstudy, spec, spef
 from test_calculate import CORNER, closed_form
 
 HEADER = kit.read_header()
@@ -43,6 +43,17 @@ def test_linear_driver_into_a_capacitor_matches_the_closed_form(slew, edge):
     print("twice the capacitance is far outside that")
     double = closed_form(slew, 2 * LINEAR_OHMS * capacitance)
     assert abs(found.delay - double[0]) > 10 * spec.TIME_STEP_SHARE * spec.arc_bound(delay)
+
+    print("the pin's waveform starts at its rail, steps forward in time and ends past its last crossing")
+    vdd = CORNER.vdd
+    start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    assert 3 <= len(found.pin_times) <= found.steps + 1 and found.pin_times[0] == 0.0
+    assert np.all(np.diff(found.pin_times) > 0)
+    assert found.pin_volts[0] == pytest.approx(start, rel=0, abs=1e-6)
+    share = (found.pin_volts[-1] - start) / (end - start)
+    print(f"  {len(found.pin_times)} points, the last at {share:.4f} of the swing")
+    assert 0.8 <= share < 1
+    assert found.input_mid == pytest.approx(0.5 * slew * characterise.ramp_per_slew(HEADER), rel=1e-12, abs=0)
 
 
 def test_halving_the_tolerance_moves_little():

@@ -31,7 +31,8 @@ def test_todays_list_passes():
     print(f"{pending.PENDING} against {pending.CONFIGURATION}")
     rows, specs = pending.check()
     print(f"{len(rows)} rows, spec rows {', '.join(specs)}")
-    assert len(specs) == 7 and {"ceff_delay_share_buf", "ceff_shielding_share_buf"} <= set(specs)
+    assert len(specs) == 13 and {"ceff_delay_share_buf", "ceff_shielding_share_buf", "s2p_far_end_share",
+                                 "sink_arrival_share_inv", "sink_slew_share_buf", "wire_model_share"} <= set(specs)
     assert any(row.key == LEFT_OUT.split()[0] for row in rows)
 
 

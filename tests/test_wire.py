@@ -235,3 +235,163 @@ def test_the_far_end_of_the_4mm_line_undershoots_and_keeps_its_50_percent_time(t
           f"{delay * 1e12:.2f} ps, slew {far.slew * 1e12:.2f} ps against {slew * 1e12:.2f} ps, flags {far.flags}")
     assert far.lowest < -0.05 and not far.flags
     assert abs(far.delay - delay) <= spec.arc_bound(delay) and abs(far.slew - slew) <= spec.arc_bound(slew)
+
+
+# S2P by branches
+
+def fork():
+    """Driver pin, 100 ohm to a branch point of 40 fF; 300 ohm to r1 (20 fF), and 200 ohm to 60 fF then 150 ohm to r2
+    (30 fF). The receivers are listed out of node order."""
+    driver = Pin("driver:X", "driver", "onloaddelay__buf_hvt_16", "X")
+    r1, r2 = Pin("r1:A", "r1", *RECEIVER), Pin("r2:A", "r2", *RECEIVER)
+    return Tree("fork", driver, ("driver:X", "fork:1", "r1:A", "fork:2", "r2:A"), (-1, 0, 1, 1, 3),
+                (0.0, 100.0, 300.0, 200.0, 150.0), (0.0, 40e-15, 20e-15, 60e-15, 30e-15), (r2, r1))
+
+
+def series_moments(transfer, count=3):
+    """m0 to m(count - 1) of direct + sum residue / (s - pole) about s = 0."""
+    found = [transfer.direct - sum(k / p for p, k in zip(transfer.poles, transfer.residues))]
+    found += [-sum(k / p ** (n + 1) for p, k in zip(transfer.poles, transfer.residues)) for n in range(1, count)]
+    return found
+
+
+def test_s2p_by_branches_by_hand_on_a_fork():
+    tree = fork()
+    c = tree.capacitances
+
+    # the branch behind the first resistor is the whole tree; its moments by hand, leaves to root
+    def series(r, y):
+        return [y[0], y[1] - r * y[0] ** 2, y[2] - 2 * r * y[0] * y[1] + r ** 2 * y[0] ** 3,
+                y[3] - r * (y[1] ** 2 + 2 * y[0] * y[2]) + 3 * r ** 2 * y[0] ** 2 * y[1] - r ** 3 * y[0] ** 4]
+
+    r2_branch = series(150.0, [c[4], 0, 0, 0])
+    middle = series(200.0, [c[3] + r2_branch[0], *r2_branch[1:]])
+    r1_branch = series(300.0, [c[2], 0, 0, 0])
+    below = [c[1] + middle[0] + r1_branch[0], middle[1] + r1_branch[1], middle[2] + r1_branch[2], middle[3] + r1_branch[3]]
+    whole = series(100.0, below)
+    found = wire.branch_admittances(tree, c)
+    assert list(found[1]) == pytest.approx(whole, rel=1e-12, abs=0)
+    assert list(found[2]) == pytest.approx(r1_branch, rel=1e-12, abs=0)
+
+    print("r1: the whole tree's two poles to the branch point, then r1's own single pole")
+    transfers = wire.transfers(tree, c, [2, 4])
+    poles = wire.s2p_poles(whole)
+    own = -1 / (300.0 * c[2])
+    assert sorted(transfers[2].poles) == pytest.approx(sorted([*poles, own]), rel=1e-12, abs=0)
+    assert sorted(transfers[4].poles) == pytest.approx(sorted([*poles, *wire.s2p_poles(middle)]), rel=1e-12, abs=0)
+
+    print("each factor matches three moments, so each product matches the node's m0 to m2")
+    exact = moments.transfer_moments(tree.parents, tree.resistances, c, 2)
+    for node in (2, 4):
+        print(f"  {tree.nodes[node]}: {series_moments(transfers[node])} against {list(exact[node])}")
+        assert series_moments(transfers[node]) == pytest.approx(list(exact[node]), rel=1e-9, abs=0)
+    print("  and the Elmore delay of r1 by hand is -m1")
+    assert -exact[2][1] == pytest.approx(100.0 * sum(c[1:]) + 300.0 * c[2], rel=1e-12, abs=0)
+
+    # r1's 50% time under a ramp, by bisection on the response written out from the shares
+    ramp = 40e-12
+    transfer = transfers[2]
+
+    def by_hand(time):
+        inside = min(time, ramp)
+        value = inside + sum(u / p * math.expm1(p * inside) for u, p in zip(transfer.shares, transfer.poles))
+        if time > ramp:
+            value = ramp + sum(u / p * (math.exp(p * time) - math.exp(p * (time - ramp)))
+                               for u, p in zip(transfer.shares, transfer.poles))
+        return value / ramp
+
+    low, high = 0.0, 20 * ramp
+    for _ in range(200):
+        middle_time = 0.5 * (low + high)
+        low, high = (middle_time, high) if by_hand(middle_time) < 0.5 else (low, middle_time)
+    rows = {row.node: row for row in wire.s2p_branches(tree, c, ramp)}
+    print(f"r1 wire delay {rows['r1:A'].delay * 1e12:.6f} ps, by hand {(low - ramp / 2) * 1e12:.6f} ps")
+    assert rows["r1:A"].delay == pytest.approx(low - ramp / 2, rel=1e-9, abs=0)
+    assert list(rows) == ["r2:A", "r1:A"] and not any(row.flags for row in rows.values())
+
+
+def test_the_product_of_two_transfer_functions_is_their_product_at_any_s():
+    first = wire.Transfer(0.2, (-1e10, -3e11), (-5e9, -3e10))
+    second = wire.Transfer(0.0, (-2e10,), (2e10,))
+    product = first.times(second)
+
+    def value(transfer, s):
+        return transfer.direct + sum(k / (s - p) for p, k in zip(transfer.poles, transfer.residues))
+
+    for s in (1e9, 3e10 + 2e10j, -5e9 + 1e11j):
+        print(f"s = {s}: {value(product, s)} against {value(first, s) * value(second, s)}")
+        assert abs(value(product, s) - value(first, s) * value(second, s)) <= 1e-12 * abs(value(first, s) * value(second, s))
+    print("equal poles are moved apart, not divided by zero")
+    again = first.times(wire.Transfer(0.0, (-1e10,), (1e10,)))
+    assert all(math.isfinite(k) for k in again.residues)
+
+
+def test_a_sink_under_an_exponential_pin_by_hand():
+    """The pin 1 - e^(-t / 60 ps) through one pole of 25 ps: the sink's response is written out in closed form."""
+    constant, pole = 60e-12, -1 / 25e-12
+    times = np.linspace(0.0, 400e-12, 4001)
+    volts = 1.8 * (1 - np.exp(-times / constant))
+    transfer = wire.Transfer(0.0, (pole,), (-pole,))
+    a = -pole
+
+    def by_hand(time):
+        return 1 - (a * math.exp(-time / constant) - math.exp(-a * time) / constant) / (a - 1 / constant)
+
+    found = wire.sink_times(times, volts, 0.0, 1.8, {"r1:A": transfer}, (0.5, 0.2, 0.8))
+    for level, time in zip((0.5, 0.2, 0.8), found[0].times):
+        low, high = 0.0, 1e-9
+        for _ in range(200):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if by_hand(middle) < level else (low, middle)
+        print(f"{level:g} of the swing at {time * 1e12:.6f} ps, by hand {low * 1e12:.6f} ps")
+        assert time == pytest.approx(low, rel=1e-6, abs=0)
+
+
+def test_a_falling_pin_is_timed_as_its_swing():
+    times = np.linspace(0.0, 400e-12, 2001)
+    transfer = wire.Transfer(0.0, (-1 / 25e-12,), (1 / 25e-12,))
+    rising = wire.sink_times(times, 1.8 * (1 - np.exp(-times / 60e-12)), 0.0, 1.8, {"r": transfer}, (0.5,))
+    falling = wire.sink_times(times, 1.8 * np.exp(-times / 60e-12), 1.8, 0.0, {"r": transfer}, (0.5,))
+    print(rising, falling)
+    assert falling[0].times == pytest.approx(rising[0].times, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("times, levels, message", [
+    ([0.0], [0.0], "not two or more points"),
+    ([0.0, 2e-12, 1e-12], [0.0, 0.5, 0.9], "not two or more points in time order"),
+    ([0.0, 1e-12, 2e-12], [0.0, 0.6, 0.5], "not rising towards the rail"),
+    ([0.0, 1e-12, 2e-12], [0.0, 0.6, 1.0], "not rising towards the rail"),
+])
+def test_a_pin_waveform_that_cannot_be_carried_on_fails(times, levels, message):
+    with pytest.raises(wire.WireError, match=message):
+        wire.extended(times, levels)
+
+
+def test_a_sink_that_never_crosses_or_crosses_twice_is_flagged():
+    times = np.linspace(0.0, 400e-12, 2001)
+    volts = 1 - np.exp(-times / 60e-12)
+    print("a direct term of 1.5 overshoots to past 1.2 of the swing and falls back through it")
+    overshoot = wire.Transfer(1.5, (-1 / 100e-12,), (-0.5 / 100e-12,))
+    fast = np.linspace(0.0, 150e-12, 1501)
+    (found,) = wire.sink_times(fast, 1 - np.exp(-fast / 10e-12), 0.0, 1.0, {"r": overshoot}, (1.2,))
+    print(found)
+    assert found.flags == (wire.NOT_MONOTONIC,) and found.times == ()
+    print("one pole never reaches 1.2 of the swing")
+    (found,) = wire.sink_times(times, volts, 0.0, 1.0, {"r": wire.Transfer(0.0, (-1 / 25e-12,), (1 / 25e-12,))}, (1.2,))
+    print(found)
+    assert found.flags == ("does not cross 1.2 of the swing",) and found.times == ()
+    print("a sink whose branch has no real negative poles")
+    (found,) = wire.sink_times(times, volts, 0.0, 1.0, {"r": None}, (0.5,))
+    assert found.flags == (wire.NOT_MONOTONIC,)
+
+
+def test_refined_points_lie_on_the_parabola_of_the_pieces():
+    times = np.array([0.0, 1e-12, 3e-12, 4e-12, 7e-12])
+    curve = lambda time: 0.1 + 2e11 * time + 3e22 * time ** 2
+    found_times, found_levels = wire.refined(times, curve(times), parts=4)
+    print(f"{len(times)} points become {len(found_times)}")
+    assert len(found_times) == len(times) + 3 * (len(times) - 2)
+    assert np.all(np.diff(found_times) > 0)
+    assert found_levels == pytest.approx(curve(found_times), rel=1e-12, abs=0)
+    print("two points stay as they are")
+    assert wire.refined(times[:2], curve(times[:2]))[0].tolist() == times[:2].tolist()

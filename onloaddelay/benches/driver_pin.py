@@ -18,7 +18,8 @@ STUDY = "driver_pin"
 LIBRARIES = jobs.ROOT / liberty.LIBRARIES
 TABLES = calculate.TABLES
 SLEWS = (30e-12, 200e-12)
-FIGURES = {"delay": "pin_delay_share", "transition": "pin_slew_share", "ceff_delay": "ceff_delay_share"}
+FIGURES = {"delay": "pin_delay_share", "transition": "pin_slew_share", "ceff_delay": "ceff_delay_share",
+           "sink_arrival": "sink_arrival_share", "sink_slew": "sink_slew_share"}
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER",
                "SIGNOFF_NETLIST")
 INCLUDE_DEPTH = 4
@@ -58,14 +59,16 @@ class CeffCase:
         return abs(self.delay - self.reference) / spec.ceff_bound(self.reference)
 
 
-def worst_shares(cases, ceff_cases):
-    """{quantity: the greatest share of its bound}: delay and transition of the stage model over 5% or 2 ps, and
-    the Ceff delay over 10% or 4 ps."""
-    cases, ceff_cases = list(cases), list(ceff_cases)
-    if not cases or not ceff_cases:
+def worst_shares(cases, ceff_cases, sink_cases):
+    """{quantity: the greatest share of its bound}: delay and transition of the stage model over 5% or 2 ps, the
+    Ceff delay over 10% or 4 ps, and each sink's arrival and slew over 5% or 2 ps."""
+    cases, ceff_cases, sink_cases = list(cases), list(ceff_cases), list(sink_cases)
+    if not cases or not ceff_cases or not sink_cases:
         raise BenchError("no case to take the worst of")
     found = {quantity: max(case.share_of(quantity) for case in cases) for quantity in ("delay", "transition")}
     found["ceff_delay"] = max(case.share() for case in ceff_cases)
+    found["sink_arrival"] = max(case.share_of("delay") for case in sink_cases)
+    found["sink_slew"] = max(case.share_of("transition") for case in sink_cases)
     return found
 
 
@@ -164,9 +167,12 @@ def net_deck(cell, corner, library, tree, pin_capacitance, text, header_path, ne
 
 # Bench
 
-def cases_of(cell, net, results, values):
-    """(drive.Case, CeffCase) lists of every slew and edge: the calculator beside the transistor driver on the full tree."""
-    found, ceff_found, first_edges = [], [], playback.edges(cell)
+def cases_of(cell, tree, results, values):
+    """(drive.Case, CeffCase, sink drive.Case, S2P sink drive.Case) lists of every slew and edge: the calculator
+    beside the transistor driver on the full tree, the sinks' arrival from the input's 50% point and their slew as
+    calc gives them, and the same from S2P under the pin's waveform alone."""
+    net = tree.name
+    found, ceff_found, sink_found, s2p_found, first_edges = [], [], [], [], playback.edges(cell)
     for i, slew in enumerate(SLEWS):
         reference = values[f"{i} tree {playback.PIN}"]
         rows = {row.input_edge: row for row in results[net, slew].rows}
@@ -183,7 +189,20 @@ def cases_of(cell, net, results, values):
             pi_delay, pi_passes = (row.ceff_pi.delay, row.ceff_pi.count) if row.ceff_pi else (math.nan, 0)
             ceff_found.append(CeffCase(net, slew, row.edge, row.ceff_ladder.delay, reference[2 * half], pi_delay,
                                        (pi_passes, row.ceff_ladder.count)))
-    return found, ceff_found
+
+            # every sink of the edge
+            sinks = {sink.node: sink for sink in results[net, slew].sink_rows if sink.input_edge == input_edge}
+            for receiver in tree.receivers:
+                sink = sinks.get(receiver.node)
+                if sink is None or math.isnan(sink.arrival):
+                    raise RunError(f"{net} at {slew * 1e12:g} ps, {row.edge}: sink {receiver.node} has no arrival "
+                                   f"({'; '.join(sink.flags) if sink else 'no row'})")
+                measured = values[f"{i} tree {receiver.instance}"]
+                sink_found.append(drive.Case(cell.name, f"{net} {receiver.node}", slew, sink.edge, sink.arrival, sink.slew,
+                                             measured[2 * half], measured[2 * half + 1]))
+                s2p_found.append(drive.Case(cell.name, f"{net} {receiver.node}", slew, sink.edge, sink.s2p_arrival,
+                                            sink.s2p_slew, measured[2 * half], measured[2 * half + 1]))
+    return found, ceff_found, sink_found, s2p_found
 
 
 def run(cell_name, environment, libraries=LIBRARIES, tables=TABLES, folder=nets.FOLDER, workers=1, stream=None,
@@ -233,17 +252,24 @@ def run(cell_name, environment, libraries=LIBRARIES, tables=TABLES, folder=nets.
     print(f"simulated {len(outcomes)} nets in {time.monotonic() - calculated:.1f} s with {workers} at a time",
           file=stream, flush=True)
 
-    found, ceff_found = [], []
-    for outcome in outcomes:
-        cases, ceff_cases = cases_of(cell, outcome.job.name, results, outcome.values)
+    found, ceff_found, sink_found, s2p_found = [], [], [], []
+    for tree, outcome in zip(trees, outcomes):
+        cases, ceff_cases, sink_cases, s2p_cases = cases_of(cell, tree, results, outcome.values)
         found += cases
         ceff_found += ceff_cases
-    return found, ceff_found
+        sink_found += sink_cases
+        s2p_found += s2p_cases
+    return found, ceff_found, sink_found, s2p_found
 
 
-def report(found, ceff_found, stream=None):
+def report(found, ceff_found, sink_found=(), stream=None):
     """Print each case as a progress line that is not a figure."""
     stream = stream or sys.stdout
+    for case in sink_found:
+        print(f"{case.load} {case.slew * 1e12:g} ps {case.edge}: arrival {case.delay * 1e12:.2f} ps against "
+              f"{case.reference_delay * 1e12:.2f} ps, share {case.share_of('delay'):.3f}; slew "
+              f"{case.transition * 1e12:.2f} ps against {case.reference_transition * 1e12:.2f} ps, share "
+              f"{case.share_of('transition'):.3f}", file=stream, flush=True)
     for case, ceff_case in zip(found, ceff_found):
         print(f"{case.load} {case.slew * 1e12:g} ps {case.edge}: delay {case.delay * 1e12:.2f} ps against "
               f"{case.reference_delay * 1e12:.2f} ps, share {case.share_of('delay'):.3f}; slew "
@@ -269,9 +295,9 @@ def main(argv=None, environment=None):
     started = time.monotonic()
 
     try:
-        found, ceff_found = run(arguments.cell, environment, arguments.lib, arguments.tables, arguments.nets,
-                                arguments.workers, names=arguments.names)
-        shares = worst_shares(found, ceff_found)
+        found, ceff_found, sink_found, s2p_found = run(arguments.cell, environment, arguments.lib, arguments.tables,
+                                                       arguments.nets, arguments.workers, names=arguments.names)
+        shares = worst_shares(found, ceff_found, sink_found)
     except RunError as error:
         print(f"{STUDY}: {error}", file=sys.stderr, flush=True)
         return FAILED
@@ -279,10 +305,18 @@ def main(argv=None, environment=None):
         print(f"{STUDY}: {error}", file=sys.stderr, flush=True)
         return STOPPED
 
-    report(found, ceff_found)
-    print(f"{len(found)} cases in {time.monotonic() - started:.1f} s", flush=True)
+    report(found, ceff_found, sink_found)
+    print(f"{len(found)} cases and {len(sink_found)} sink cases in {time.monotonic() - started:.1f} s", flush=True)
     for line in figure_lines(shares):
         print(line, flush=True)
+
+    # S2P under the pin's waveform alone, printed beside the gated figures
+    timed = [case for case in s2p_found if not math.isnan(case.delay)]
+    if len(timed) != len(s2p_found):
+        print(f"{len(s2p_found) - len(timed)} sink cases have no S2P figures", flush=True)
+    if timed:
+        print(f"s2p_sink_arrival_share = {max(case.share_of('delay') for case in timed):.4f}")
+        print(f"s2p_sink_slew_share = {max(case.share_of('transition') for case in timed):.4f}", flush=True)
     return DONE
 
 

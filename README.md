@@ -1,6 +1,6 @@
 # onloaddelay
 
-onloaddelay times a sky130 driver cell into a resistive RC net. You give it a driver netlist, and it characterises the driver with ngspice 45 into Liberty, so that OpenSTA and Yosys can read it. It is written for the output drivers of an SRAM-style macro whose integrators time it behind long routes. S2P wire delay, sink rows and a one-sigma figure for every point follow in later releases.
+onloaddelay times a sky130 driver cell into a resistive RC net. You give it a driver netlist, and it characterises the driver with ngspice 45 into Liberty, so that OpenSTA and Yosys can read it. It is written for the output drivers of an SRAM-style macro whose integrators time it behind long routes. A one-sigma figure for every point follows in a later release.
 
 This release holds the characterisation path and the net half of the calculator. Five cells are characterised at all eighteen corners of the sign-off configuration and written as one Liberty file a corner:
 
@@ -12,7 +12,7 @@ This release holds the characterisation path and the net half of the calculator.
 | onloaddelay__buf_hvt_16 | buffer | own cell, two stages, the largest size |
 | onloaddelay__nand2_hvt_4 | nand2 | own cell, two arcs, the third cell class that Yosys's `abc -liberty` needs |
 
-RC nets are generated from the kit's metal stack, written as SPEF and SPICE, and reduced to the pi model of the reference notes and to a three-section RC ladder. The driver stages of every inverter and buffer, own and anchor, are modelled at every corner, written into Liberty as CCS noise groups, and `onloaddelay calc` gives the driver pin's delay and slew on a net of a SPEF file, an extractor's included, with the effective capacitance of the reference notes on the pi and on the ladder and the table delay there. S2P wire delay, sink rows and per-point sigma are not built yet. Everything that is not built yet, and every measured miss, stands on the pending list `signoff/pending`, which CI prints.
+RC nets are generated from the kit's metal stack, written as SPEF and SPICE, and reduced to the pi model of the reference notes and to a three-section RC ladder. The driver stages of every inverter and buffer, own and anchor, are modelled at every corner, written into Liberty as CCS noise groups, and `onloaddelay calc` gives the driver pin's delay and slew on a net of a SPEF file, an extractor's included, with the effective capacitance of the reference notes on the pi and on the ladder and the table delay there, and every sink's Elmore and S2P wire delay, arrival and slew. Per-point sigma is not built yet. Everything that is not built yet, and every measured miss, stands on the pending list `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -111,7 +111,11 @@ One tree is written both as SPEF (IEEE 1481) and as a SPICE subcircuit whose por
 
 `onloaddelay.moments` computes y1 to y7 of the driving-point admittance by the leaf-to-root recursion of the reference notes (Static Timing Analysis, section Recursive Calculation of Moments of Y(s)) in scaled units, because the raw moments span about 70 decades. The pi model follows from y1 to y3, the transfer-function moments of every node from path tracing, and the Elmore delay from downstream-capacitance sums. `onloaddelay.ladder` realises the [3/3] Pade form of Y(s)/s as a ladder C1, R1, C2, R2, C3, R3, C4 by continued-fraction expansion, and falls back to fewer sections, with a flag, where an element would not be positive. On the 4 mm met1 line with a 2 fF receiver the ladder is C 12.18, 58.08, 96.35, 174.19 fF and R 379.0, 821.9, 1253.0 ohm.
 
-`onloaddelay.wire` gives the S2P wire delay of the reference notes (section S2P Algorithm) at every node under a ramp at the driver pin. The two poles are those of the [1/2] Pade form of Y(s)/s from y1 to y4, and a net whose y2^2 - y1 y3 vanishes within rounding (one resistor and one capacitor) has one. Each node's two residues match its DC gain and its Elmore delay, and its ramp response is taken in closed form. Every 20%, 50% and 80% crossing is found by bracketed root search on the pieces where the response is monotonic, so a level crossed twice is seen. Such a node, and every node of a net whose poles are not real and negative, gets no value and the flag `not monotonic`. At the far end of long lines one residue is negative and the response dips below zero before it rises, which is accepted. On long_04 at 40 ps the far end dips to -0.077 of the swing, and its wire delay is 470.97 ps against 481.05 ps in ngspice with the same ramp. Every node of medium_01 lies within 0.28 of the 5% or 2 ps bound at 40 ps (`pytest -m spice tests/test_wire.py`). Sinks of the long trees with several branches fare worse, because the net's two poles are fitted to its slow far end. On long_07 at 40 ps the sink next to the driver has 12.1 ps of S2P delay against 0.25 ps in ngspice, and on long_06 a sink 100 ps down the tree has a slew of 289 ps against 268 ps (a probe of `wire.s2p` against `wire.ramp_deck` in ngspice at every sink of the verification nets, run by hand and not a committed study, listed on the pending list). The calculator's sink rows, the far-end study, its fault and the sink gate are not built yet.
+`onloaddelay.wire` gives the S2P wire delay of the reference notes (section S2P Algorithm). `wire.s2p` is the notes' form at every node under a ramp at the driver pin: the two poles of the [1/2] Pade form of Y(s)/s from y1 to y4 (one pole where y2^2 - y1 y3 vanishes within rounding), two residues a node matching its DC gain and its Elmore delay, and the ramp response in closed form. A node whose response crosses a 20%, 50% or 80% level more than once, and every node of a net whose poles are not real and negative, gets no value and the flag `not monotonic`. At the far end of long lines one residue is negative and the response dips below zero before it rises, which is accepted: on long_04 at 40 ps the far end dips to -0.077 of the swing, and its wire delay is 470.97 ps against 481.05 ps in ngspice with the same ramp (`pytest -m spice tests/test_wire.py`).
+
+The notes' form misses the sinks of branched trees, because the net's two poles belong to its slow far end: in a probe of every sink of the verification nets at 40 ps, the sink next to the driver on long_07 had 12.10 ps of S2P delay against 0.25 ps in ngspice, and the worst sink stood at 5.92 of the 5% or 2 ps bound. The calculator and the far-end study therefore take S2P by branches (`wire.s2p_branches`). The part of a tree below a node depends on the rest only through that node's voltage, so a sink's transfer function is exactly the product of one factor a branch on its path, the tree being cut at the root and at every branch point. Each factor takes the notes' two poles from y1 to y4 of its own branch's driving-point admittance, the recursive moments of the notes (section Recursive Calculation of Moments of Y(s)) taken at that branch, and matches the first three moments of its transfer function with two residues and a direct term. The direct term is the share of a step that reaches a node near the cut at once; without it a node a short way down a long trunk is timed as if it lay at the far end. The product is expanded in partial fractions, and its ramp response is searched for each level on 600 points and refined by Brent's method, so a level crossed twice is still seen and flagged. In the same probe, cuts alone left long_06 r1 at 1.85 of the bound, the third moment alone (no cuts) left long_07 r2 at 3.28, and both together 0.54. Nodes in the middle of a long single line, which no verification net holds as a sink, stay poorly timed: on long_04 at 40 ps the nodes a third of the way along lie 3.19 of the bound early (97.36 ps against 115.85 ps at node 117), listed on the pending list.
+
+The S2P far-end bench (`python -m onloaddelay.benches.s2p_far_end`, signoff bench `s2p_far_end`) runs every sink of the twelve verification nets in ngspice under an ideal ramp of 40 and 250 ps slew at the driver pin, with a capacitor of its pin capacitance at each sink, and prints `s2p_far_end_share`, the worst 50% delay or 20% to 80% slew error as a share of 5% or 2 ps, and beside it `wire_model_share`, the worst delay error as a share of the wire model's part in the share table (2.5% of the wire delay, or 1 ps, half the bound's floor). It carries no corner, because the nets have one RC value for every corner and an ideal ramp takes no device model. A sink without an S2P value fails the bench by name. The `m2_sign` fault (`tests/faults/m2_sign.patch`) changes the sign of y2 in `wire.s2p_poles`, and the bench fails with it.
 
 ## Driver stages
 
@@ -158,7 +162,7 @@ Each example net of `tests/cases/nets/` names its own driver in *CONN, and `make
 | onloaddelay__inv_lvt_4 | short_01, medium_01, long_01, long_04, long_06 |
 | onloaddelay__buf_hvt_16 | short_02, medium_02, medium_03, long_02, long_03, long_05, long_07 |
 
-The printout first names the receiver model that each sink took, one line a sink. The table and the CSV hold one row for each edge of the driver pin. The edge is the edge at the driver pin, so a rising input to an inverter gives the row `fall`.
+The printout first names the receiver model that each sink took, one line a sink. The table and the CSV hold one row for each edge of the driver pin, then one row for each sink and edge. The edge is the edge at the driver pin and its sinks, so a rising input to an inverter gives the rows `fall`. In the CSV a driver row leaves the sink columns empty and a sink row the driver columns.
 
 | column | unit | meaning |
 |---|---|---|
@@ -169,7 +173,13 @@ The printout first names the receiver model that each sink took, one line a sink
 | ceff_pi_ff, ceff_ladder_ff | fF | Ceff by the notes' iteration on the pi and on the ladder |
 | ceff_delay_ps, ceff_slew_ps | ps | the arc's table delay and transition at the ladder's Ceff |
 | ceff_pi_passes, ceff_ladder_passes | | passes of each iteration |
+| elmore_ps | ps | a sink's Elmore delay, each receiver at its first receiver capacitance |
+| s2p_ps | ps | a sink's S2P wire delay by branches: driver pin 50% to sink 50% under the pin's waveform of the stage model |
+| arrival_ps | ps | input 50% to sink 50% |
+| slew_ps | ps | sink 20% to 80% |
 | flags | | what the row rests on, from the list below, and the reason of a Ceff that failed |
+
+A sink's arrival and slew come from the pass that steps the driver: the reduced network keeps every sink whose receiver is a stage model or a receiver capacitance, and the pin's waveform reaches it through that network and that receiver. A sink at its pin capacitance (a kit cell without receiver tables) is not kept, and takes its arrival and slew from S2P by branches instead: the pin's waveform of the stage model is passed through the sink's transfer function, exactly on every straight piece of the stepped waveform and past its end as an exponential approach to the rail, so that a shielded net's fast start and slow tail reach the sink. There each receiver is a capacitor, at its first receiver capacitance up to the sink's 50% point and at its second after it. The design review (row R3) asks that arrivals use enough poles for each node's response and that S2P stay a reported column. On the receiver gates of the verification nets the S2P route alone misses the slew by up to 1.25 of the 5% or 2 ps bound (onloaddelay__buf_hvt_16 at tt_025C_1v80, long_05 r4, 260.49 ps against 277.83 ps), because a capacitor cannot follow a gate's Miller charge, while the stepped route lies within 0.08 (section Measured figures).
 
 | flag | meaning |
 |---|---|
@@ -179,6 +189,8 @@ The printout first names the receiver model that each sink took, one line a sink
 | `driver CELL in place of OTHER` | `--replace-driver` timed the net with another cell |
 | `port NAME without load` | an output port of the design is a sink with no `*L` load, so it adds nothing |
 | `pin-capacitance receiver` | a sink's cell has neither stage tables in `--tables` nor `receiver_capacitance` in any Liberty given, so it is a capacitor of its pin capacitance, the model that section Receivers shows missing by up to 14% |
+| `not monotonic` | on a sink row: the sink's S2P response crosses a level more than once, or a branch on its path has poles that are not real and negative, so it has no S2P figures |
+| `does not cross L of the swing` | on a sink row: the sink's S2P response never reaches that level |
 
 Every cell's tables run from 5 ps to 1.5 ns of input slew and from 0.5 fF up to a load that differs by cell: 700 fF for onloaddelay__inv_lvt_4, 2.3 pF for onloaddelay__buf_hvt_16, 750 fF for onloaddelay__nand2_hvt_4, 1.3 pF for sky130_fd_sc_hd__buf_8 and 780 fF for sky130_fd_sc_hd__clkinv_4 (`cells/grids.toml`). Outside them the nearest edge cell of each table is extended in the same bilinear form, and the row is flagged `extrapolated`. No such figure is checked against ngspice, so treat a flagged row as a rough estimate.
 
@@ -186,7 +198,7 @@ A one-resistor net whose driver pin has no capacitor is timed on its exact serie
 
 The command reads each Liberty file once with liberty-parser and keeps what it read in a cache file named by the SHA-256 of the file's content, under `$ONLOADDELAY_CACHE`, else `$XDG_CACHE_HOME/onloaddelay`, else `~/.cache/onloaddelay`. A later run on the same file reads the cache file and does not load liberty-parser, so that a whole `calc` on one net takes about half a second (section Measured figures). A changed Liberty file has another SHA-256 and is parsed again. A cache file of another format version, or one whose checksum does not match, is never read and is written again. A cache folder that cannot be written is passed over, and the run reads the Liberty file as before. A Liberty file with values that the cache cannot hold, such as expressions, is parsed at every run. The tests keep their cache files in a temporary folder of their own. Nothing removes old cache files, so clear the folder by hand when it grows.
 
-Sink rows, wire delay, arrival and sigma are not computed yet, though the receivers' crossings are stepped, and the command says so rather than printing zeros. The command exits with 0 when every row is complete, 1 when a Ceff iteration failed (its cells are left empty and the row's flags name the reason), and 2 on an error named in one line. Without `--net` on a file of several nets it lists them and exits with 2.
+Per-point sigma (`sigma_ps`) is not computed yet, and the command says so rather than printing zeros. The command exits with 0 when every row is complete, 1 when a Ceff iteration failed (its cells are left empty and the row's flags name the reason), and 2 on an error named in one line. Without `--net` on a file of several nets it lists them and exits with 2.
 
 ### Receivers
 
@@ -254,7 +266,7 @@ The iteration starts from C1 + C2 Rd / (Rd + R) of the net's pi, with Rd fitted 
 
 ### Driver-pin benches
 
-The driver-pin benches of the sign-off configuration (`driver_pin_inv` and `driver_pin_buf`) run, at every corner, the transistor driver on the full tree of every verification net in ngspice with signoff's models and netlist, every receiver as its own cell from `cells/` with its output loaded by four times its pin capacitance (a nand2's other input held high), at 30 and 200 ps inputs, and `onloaddelay calc` on the same nets with that corner's Liberty. Each prints its worst delay and slew error as a share of the 5% or 2 ps bound, and the worst error of `ceff_delay_ps` as a share of 10% or 4 ps (`ceff_delay_share`). The spec rows hold each at most 1. Each case's line also gives the pi's Ceff delay and both pass counts, which gate nothing.
+The driver-pin benches of the sign-off configuration (`driver_pin_inv` and `driver_pin_buf`) run, at every corner, the transistor driver on the full tree of every verification net in ngspice with signoff's models and netlist, every receiver as its own cell from `cells/` with its output loaded by four times its pin capacitance (a nand2's other input held high), at 30 and 200 ps inputs, and `onloaddelay calc` on the same nets with that corner's Liberty. Each prints its worst driver-pin delay and slew error as a share of the 5% or 2 ps bound, the worst error of `ceff_delay_ps` as a share of 10% or 4 ps (`ceff_delay_share`), and the worst arrival and slew error over every sink of every net (`sink_arrival_share`, `sink_slew_share`), each against the same ngspice run with the receiver gates. The spec rows hold each at most 1 at every corner for both drivers. Each case's line also gives the pi's Ceff delay and both pass counts, and beside the gated figures the bench prints `s2p_sink_arrival_share` and `s2p_sink_slew_share`, the same sinks timed by S2P by branches alone under the pin's waveform, which gate nothing.
 
 A third bench, `shielding_buf`, runs the buffer bench on long_04 alone (`--net long_04`) with its own row `ceff_shielding_share_buf`, so that signoff's faults check reruns one net at each corner for the k=1 fault instead of the whole bench (section Budget).
 
