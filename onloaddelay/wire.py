@@ -428,16 +428,34 @@ class Transfer:
 def branch_admittances(tree, capacitances):
     """y1..y4 of the admittance into each node's branch, seen from its parent through its resistor (row 0 unused)."""
     count = len(tree.nodes)
-    below = np.zeros((count, 4))
-    below[:, 0] = capacitances
-    branch = np.zeros((count, 4))
+    below = [[float(value), 0.0, 0.0, 0.0] for value in capacitances]
+    branch = [(0.0, 0.0, 0.0, 0.0)] * count
+    parents, resistances = tree.parents, tree.resistances
     for node in range(count - 1, 0, -1):
         y1, y2, y3, y4 = below[node]
-        r = tree.resistances[node]
-        branch[node] = (y1, y2 - r * y1 * y1, y3 - 2 * r * y1 * y2 + r * r * y1 ** 3,
-                        y4 - r * (2 * y1 * y3 + y2 * y2) + 3 * r * r * y1 * y1 * y2 - r ** 3 * y1 ** 4)
-        below[tree.parents[node]] += branch[node]
-    return branch
+        r = resistances[node]
+        found = (y1, y2 - r * y1 * y1, y3 - 2 * r * y1 * y2 + r * r * y1 ** 3,
+                 y4 - r * (2 * y1 * y3 + y2 * y2) + 3 * r * r * y1 * y1 * y2 - r ** 3 * y1 ** 4)
+        branch[node] = found
+        target = below[parents[node]]
+        for k in range(4):
+            target[k] += found[k]
+    return np.array(branch)
+
+
+def transfer_moments(tree, capacitances):
+    """m0, m1 and m2 of every node's transfer function from the root, by path tracing in SI units."""
+    count = len(tree.nodes)
+    parents, resistances = tree.parents, tree.resistances
+    found = [[1.0, 0.0, 0.0] for _ in range(count)]
+    for k in (1, 2):
+        # charge below each node of the order beneath, then each node's moment from its parent's
+        charge = [float(capacitances[node]) * found[node][k - 1] for node in range(count)]
+        for node in range(count - 1, 0, -1):
+            charge[parents[node]] += charge[node]
+        for node in range(1, count):
+            found[node][k] = found[parents[node]][k] - resistances[node] * charge[node]
+    return found
 
 
 def factor(poles, transfer):
@@ -467,7 +485,7 @@ def _divided(moments_at, moments_from):
 def transfers(tree, capacitances, nodes):
     """{node index: Transfer, or None where a branch's poles are not real and negative} for the nodes asked."""
     branch = branch_admittances(tree, capacitances)
-    transfer_moments = moments.transfer_moments(tree.parents, tree.resistances, capacitances, 2)
+    node_moments = transfer_moments(tree, capacitances)
     children = np.bincount(np.asarray(tree.parents[1:], dtype=int), minlength=len(tree.nodes))
     poles_of, found = {}, {}
     for node in nodes:
@@ -490,7 +508,7 @@ def transfers(tree, capacitances, nodes):
             if poles_of[first] is None:
                 result = None
                 break
-            result = result.times(factor(poles_of[first], _divided(transfer_moments[end], transfer_moments[cut])))
+            result = result.times(factor(poles_of[first], _divided(node_moments[end], node_moments[cut])))
         found[node] = result
     return found
 
@@ -634,7 +652,7 @@ def sink_times(times, volts, start, end, transfers_of, levels):
                 continue
             at = int(places[0])
             length = times[at + 1] - times[at]
-            offset = ceff.root(lambda offset: within(at, offset) - level, 0.0, length, 1e-15 * times[at + 1])
+            offset = ceff.root(lambda offset: within(at, offset) - level, 0.0, length, 1e-6 * length)
             crossed.append(float(times[at] + offset))
         found.append(SinkTimes(name, tuple(crossed) if not flags else (), flags))
     return found

@@ -102,6 +102,17 @@ def test_cases_carry_the_reference_of_their_own_node():
         assert math.isfinite(case.share())
 
 
+def test_values_read_back_from_a_finished_run_carry_text_keys():
+    tree = fork()
+    capacitances = {RECEIVER: 5e-15}
+    values = {1: (3e-12, 41e-12), 2: (8.5e-12, 40.5e-12), 3: (11.5e-12, 41.5e-12)}
+    print("a reused run's values come back from JSON with the node indices as text")
+    fresh = s2p_far_end.cases_of(tree, capacitances, SLEW, RAMP, values)
+    reused = s2p_far_end.cases_of(tree, capacitances, SLEW, RAMP, {str(key): list(value) for key, value in values.items()})
+    assert [(case.reference_delay, case.reference_slew) for case in reused] == \
+        [(case.reference_delay, case.reference_slew) for case in fresh]
+
+
 def test_a_flagged_sink_fails_by_net_and_sink(monkeypatch):
     flagged = wire.S2P("r1:A", 8.5e-12, math.nan, math.nan, math.nan, (wire.NOT_MONOTONIC,))
     monkeypatch.setattr(wire, "s2p_branches", lambda tree, capacitances, ramp: [flagged])

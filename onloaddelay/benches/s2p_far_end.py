@@ -68,7 +68,9 @@ def plan(trees, capacitances, ramps):
 
 
 def cases_of(tree, capacitances, slew, ramp, values):
-    """The SinkCase of every sink of the tree; a sink without an S2P value fails by name."""
+    """The SinkCase of every sink of the tree; a sink without an S2P value fails by name. values holds
+    {node index: (delay, slew)}, its keys written as text where a finished run's values were read back."""
+    values = {int(key): value for key, value in values.items()}
     found = []
     for row in wire.s2p_branches(tree, nets.loaded_capacitances(tree, capacitances), ramp):
         if row.flags:

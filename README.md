@@ -320,6 +320,33 @@ The merged and the unmerged anchor netlists print the same delays and transition
 
 On all eight cores the characterisation of the five cells at eighteen corners took 266 s (`onloaddelay --build DIR build --cells sample --corners all` into an empty folder, commit f9a1b6a).
 
+Every sink of the verification nets against the transistor driver and the receiver gates on the full tree, from the driver-pin benches (`sink_arrival_share`, `sink_slew_share`, the worst over 30 and 200 ps inputs and both edges, as a share of the 5% or 2 ps bound), run at every corner with signoff's settings by hand (`python -m onloaddelay.benches.driver_pin --cell CELL` with signoff's variables, on the CI build of all eighteen corners, code of commit 2e8ab7e). The last two columns are the same sinks by S2P by branches alone under the pin's waveform, which gate nothing.
+
+| corner | inv_lvt_4 arrival | inv_lvt_4 slew | buf_hvt_16 arrival | buf_hvt_16 slew | S2P alone arrival, worst | S2P alone slew, worst |
+|---|---|---|---|---|---|---|
+| tt_n40C_1v80 | 0.069 | 0.068 | 0.043 | 0.080 | 0.347 | 1.201 |
+| tt_025C_1v80 | 0.078 | 0.075 | 0.067 | 0.076 | 0.342 | 1.249 |
+| tt_125C_1v80 | 0.098 | 0.113 | 0.074 | 0.111 | 0.269 | 1.165 |
+| tt_n40C_1v60 | 0.069 | 0.080 | 0.043 | 0.113 | 0.252 | 1.144 |
+| tt_025C_1v60 | 0.104 | 0.076 | 0.123 | 0.068 | 0.302 | 1.030 |
+| tt_125C_1v60 | 0.148 | 0.095 | 0.050 | 0.081 | 0.241 | 0.865 |
+| ss_n40C_1v80 | 0.085 | 0.112 | 0.091 | 0.104 | 0.245 | 1.153 |
+| ss_025C_1v80 | 0.122 | 0.105 | 0.116 | 0.073 | 0.269 | 1.022 |
+| ss_125C_1v80 | 0.168 | 0.121 | 0.043 | 0.078 | 0.271 | 0.823 |
+| ss_n40C_1v60 | 0.100 | 0.166 | 0.031 | 0.128 | 0.169 | 1.076 |
+| ss_025C_1v60 | 0.172 | 0.108 | 0.086 | 0.108 | 0.239 | 0.944 |
+| ss_125C_1v60 | 0.250 | 0.136 | 0.114 | 0.081 | 0.242 | 0.786 |
+| ff_n40C_1v80 | 0.061 | 0.123 | 0.055 | 0.070 | 0.350 | 1.161 |
+| ff_025C_1v80 | 0.061 | 0.133 | 0.085 | 0.099 | 0.298 | 1.237 |
+| ff_125C_1v80 | 0.075 | 0.118 | 0.056 | 0.086 | 0.296 | 1.335 |
+| ff_n40C_1v60 | 0.065 | 0.085 | 0.082 | 0.111 | 0.306 | 1.210 |
+| ff_025C_1v60 | 0.072 | 0.129 | 0.060 | 0.104 | 0.290 | 1.251 |
+| ff_125C_1v60 | 0.092 | 0.117 | 0.059 | 0.075 | 0.279 | 1.142 |
+
+S2P by branches at every sink under an ideal ramp at the driver pin, from `python -m onloaddelay.benches.s2p_far_end` (commit 2e8ab7e with the read-back fix of the next commit): `s2p_far_end_share` 0.5353, worst at long_05 r2 at 40 ps (56.77 ps against 58.33 ps in ngspice, slew 147.16 ps against 147.20 ps), and `wire_model_share` 1.0705 at the same sink. The undershoot test of the notes' form (`pytest -m spice tests/test_wire.py`): long_04's far end at 40 ps dips to -0.077 of the swing, with no flag, and its wire delay is 470.97 ps against 481.05 ps.
+
+The time of S2P by branches at every sink of each net (`s2p ms`, a capacitor at each sink, under a 66.7 ps ramp) and of a whole `calc` of both edges with its sink rows, from the net table of `make bench` (`bench.net_table` at tt_025C_1v80 on two otherwise idle cores, while CI ran on two others, code of the next commit after 2e8ab7e): long_01 3.3 and 41.1 ms, long_02 3.8 and 44.0, long_03 5.1 and 56.1, long_04 5.5 and 34.1, long_05 13.5 and 115.6, long_06 13.2 and 172.8, long_07 9.2 and 94.6, medium_01 4.1 and 49.5, medium_02 10.2 and 84.7, medium_03 16.7 and 84.5, short_01 1.2 and 26.5, short_02 3.0 and 34.5. The calculator's speed-up over ngspice fell with the sink rows from a median of 30.8 (commit 1529aa0) to 18.4, worst 12.9, against targets of 20 and 10; the median is on the pending list.
+
 The reductions against the full tree, from `python -m onloaddelay.playback --corner tt_025C_1v80 --report reports/reduction_playback.md` at commit 2c05eec (96 cases: two drivers, twelve nets, 40 and 250 ps inputs, both edges). The three-section ladder uses at most 0.50 of its share, on inv_lvt_4 into the 4 mm met1 line.
 
 | load | worst delay error | worst slew error | cases within 0.5% or 0.2 ps |
@@ -421,7 +448,7 @@ The CI machine may have two cores, and CI must end within 60 minutes. The table 
 | NLDM, pin capacitance with the receiver runs, leakage, and the stage tables | 5 cells, 18 corners, 306 and 288 decks | 1498 s | measured |
 | Yosys mapping, OpenSTA on the SPEF, the Thevenin playback, calc on the gcd fixture, the receiver share study, the reduction against the whole tree and the stepper's halving test | 18 libraries, 12 nets each | 139 s | measured |
 | signoff run, with the driver-pin benches and their receiver gates, the one-net shielding bench, and the k=1 fault on that bench | 2 drivers x 18 corners x 12 nets x 2 slews, and long_04 alone at 18 corners; faults check 107 s | 850 s | measured |
-| S2P far-end figures and the m2 fault | the driver-pin decks already measure every sink, so the far end adds calculator time only (0.9 s a bench and corner); the m2 fault reruns one net at 18 corners, as the k=1 fault does (107 s) | 2 min | planned |
+| S2P far-end bench, the sink gate and the m2 fault | 24 ramp decks of passive trees, run once (no corners), and again under the m2 patch; the sink rows add calculator time to the driver-pin benches | see the closing run below | built |
 | LVF | 50 samples x 25 points of inv_lvt_4 and buf_hvt_16 at 0.054 s and 0.112 s a point, with 100 deck loads | 2 min | planned |
 | sensitivity | 6 devices x 2 signs x 25 points at 0.083 s a point | 0.5 min | planned |
 | rise-into-fall fault | the LVF row of one cell at tt_025C_1v80, 50 x 25 points at 0.054 s | 0.5 min | planned |
@@ -430,7 +457,7 @@ The CI machine may have two cores, and CI must end within 60 minutes. The table 
 
 The measured steps took 2837 s (47.3 minutes), against 3009 s to 3497 s for the same steps before this release's faster calculator and one-net fault row. The driver-pin benches now spend 0.9 s a corner in the calculator instead of 8.6 to 10 s, and signoff's faults check takes 107 s instead of 352 to 419 s, so the signoff step fell from 1171 to 1334 s to 850 s. With the planned steps (about 7 minutes) CI would take about 54 minutes. That is within the 60 minutes CI allows, but over the 45 minutes that leave the plan's 25% margin, so row B1 stays on the pending list. The characterisation step (1498 s) is now the largest, and the kit anchors, sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__clkinv_4, take 37% of its NLDM time (`make bench`, 33.5 s of 90.6 s a corner) although the kit's tables compare them at two corners only.
 
-Each fault of the specification is judged on a row that runs only what the fault breaks. The k=1 fault (`no_shielding`) fails `ceff_shielding_share_buf`, the buffer's Ceff delay on long_04 alone, at 12.09 to 17.87 of its bound, while the full benches keep their rows. The m2 sign fault of the S2P wire delay will fail a far-end row of one net at every corner, and the rise-into-fall fault of LVF a row of one cell at tt_025C_1v80, the corner that LVF covers in CI.
+Each fault of the specification is judged on a row that runs only what the fault breaks. The k=1 fault (`no_shielding`) fails `ceff_shielding_share_buf`, the buffer's Ceff delay on long_04 alone, at 12.09 to 17.87 of its bound, while the full benches keep their rows. The m2 sign fault (`m2_sign`) fails `s2p_far_end_share`: under the patch the first sink of long_01 has no S2P value and the far-end bench fails by name. The rise-into-fall fault of LVF a row of one cell at tt_025C_1v80, the corner that LVF covers in CI.
 
 ## Layout
 
