@@ -448,7 +448,7 @@ The CI machine may have two cores, and CI must end within 60 minutes. The table 
 | NLDM, pin capacitance with the receiver runs, leakage, and the stage tables | 5 cells, 18 corners, 306 and 288 decks | 1498 s | measured |
 | Yosys mapping, OpenSTA on the SPEF, the Thevenin playback, calc on the gcd fixture, the receiver share study, the reduction against the whole tree and the stepper's halving test | 18 libraries, 12 nets each | 139 s | measured |
 | signoff run, with the driver-pin benches and their receiver gates, the one-net shielding bench, and the k=1 fault on that bench | 2 drivers x 18 corners x 12 nets x 2 slews, and long_04 alone at 18 corners; faults check 107 s | 850 s | measured |
-| S2P far-end bench, the sink gate and the m2 fault | 24 ramp decks of passive trees, run once (no corners), and again under the m2 patch; the sink rows add calculator time to the driver-pin benches | see the closing run below | built |
+| S2P far-end bench, the sink gate and the m2 fault | 24 ramp decks of passive trees, run once (no corners), and again under the m2 patch; the sink rows add calculator time to the driver-pin benches | not yet timed apart in a two-core run | built |
 | LVF | 50 samples x 25 points of inv_lvt_4 and buf_hvt_16 at 0.054 s and 0.112 s a point, with 100 deck loads | 2 min | planned |
 | sensitivity | 6 devices x 2 signs x 25 points at 0.083 s a point | 0.5 min | planned |
 | rise-into-fall fault | the LVF row of one cell at tt_025C_1v80, 50 x 25 points at 0.054 s | 0.5 min | planned |
