@@ -587,6 +587,8 @@ def extended(times, levels):
 
 # each piece of the stepped pin waveform is cut into this many, on the parabola through its point and the two before
 PIECE_PARTS = 4
+# a sink's crossing is found on this many points of its piece, and on a straight line between the two about it
+PIECE_POINTS = 33
 
 
 def refined(times, levels, parts=PIECE_PARTS):
@@ -623,6 +625,7 @@ def sink_times(times, volts, start, end, transfers_of, levels):
                                    arrays.double(poles), arrays.double(filtered, out=True))
     index = {pole: at for at, pole in enumerate(poles)}
     slopes = np.diff(levels_in) / np.diff(times)
+    level_array = np.asarray(levels, dtype=float)
 
     found = []
     for name, transfer in transfers_of.items():
@@ -633,26 +636,34 @@ def sink_times(times, volts, start, end, transfers_of, levels):
         shares = np.array(transfer.shares)
         response = levels_in + shares @ filtered[rows] if rows else levels_in
 
-        def within(at, offset):
-            """The response at offset seconds into the piece that starts at point at."""
-            value = levels_in[at] + slopes[at] * offset
-            for pole, share, row in zip(transfer.poles, shares, rows):
-                value += share * (filtered[row, at] * math.exp(pole * offset) + slopes[at] * math.expm1(pole * offset) / pole)
-            return value
+        pole_array = np.array(transfer.poles)
 
+        def within(at, offsets):
+            """The response at each offset (seconds) into the piece that starts at point at, exact on the piece."""
+            decay = np.exp(np.outer(offsets, pole_array))
+            return (levels_in[at] + slopes[at] * offsets
+                    + (decay * filtered[rows, at] + slopes[at] * (decay - 1) / pole_array) @ shares)
+
+        # count each level's crossings at once: sign changes between points, and points on the level
+        apart = response[None, :] - level_array[:, None]
+        changes = apart[:, :-1] * apart[:, 1:] < 0
+        on = apart == 0
+        counts = changes.sum(axis=1) + on.sum(axis=1)
         crossed, flags = [], ()
-        for level in levels:
-            places = np.flatnonzero((response[:-1] - level) * (response[1:] - level) < 0)
-            exact = np.flatnonzero(response == level)
-            if len(places) + len(exact) != 1:
-                flags = (NOT_MONOTONIC,) if len(places) + len(exact) > 1 else (f"does not cross {level:g} of the swing",)
+        for level, count, change, touch in zip(levels, counts, changes, on):
+            if count != 1:
+                flags = (NOT_MONOTONIC,) if count > 1 else (f"does not cross {level:g} of the swing",)
                 break
-            if len(exact):
-                crossed.append(float(times[exact[0]]))
+            if touch.any():
+                crossed.append(float(times[int(np.argmax(touch))]))
                 continue
-            at = int(places[0])
-            length = times[at + 1] - times[at]
-            offset = ceff.root(lambda offset: within(at, offset) - level, 0.0, length, 1e-6 * length)
-            crossed.append(float(times[at] + offset))
+            # the piece on a grid of PIECE_POINTS, then a straight line between the two points about the level
+            at = int(np.argmax(change))
+            offsets = np.linspace(0.0, times[at + 1] - times[at], PIECE_POINTS)
+            values = within(at, offsets) - level if rows else levels_in[at] + slopes[at] * offsets - level
+            inside = int(np.flatnonzero(values[:-1] * values[1:] <= 0)[0])
+            low, high = values[inside], values[inside + 1]
+            share = low / (low - high) if high != low else 0.0
+            crossed.append(float(times[at] + offsets[inside] + share * (offsets[inside + 1] - offsets[inside])))
         found.append(SinkTimes(name, tuple(crossed) if not flags else (), flags))
     return found
