@@ -407,12 +407,7 @@ class Transfer:
 
     def ramp_value(self, time, ramp):
         """The response at one time to a ramp from 0 to 1 over ramp seconds from time zero."""
-        if time <= 0:
-            return 0.0
-        if time <= ramp:
-            return (time + sum(share / pole * math.expm1(pole * time) for pole, share in zip(self.poles, self.shares))) / ramp
-        return 1.0 + sum(share / (pole * ramp) * (math.exp(pole * time) - math.exp(pole * (time - ramp)))
-                         for pole, share in zip(self.poles, self.shares))
+        return NodeResponse(self.poles, self.shares).at(time, ramp)
 
     def ramp_response(self, time, ramp):
         """The response at each time (an array) to a ramp from 0 to 1 over ramp seconds from time zero."""

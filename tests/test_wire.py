@@ -202,6 +202,12 @@ def test_parse_ramp_fails_on_a_missing_time():
 
 # S2P against ngspice with the same ramp at the root
 
+def characterise_ramp():
+    """Seconds of ramp a second of 20% to 80% slew."""
+    from onloaddelay import characterise, kit
+    return characterise.ramp_per_slew(kit.read_header())
+
+
 def ramp_case(tmp_path, name, slew):
     from onloaddelay import characterise, kit, spec, spef, spice
     tree = spef.read_spef((nets.FOLDER / f"{name}.spef").read_text())
@@ -224,6 +230,19 @@ def test_every_node_of_a_medium_tree_against_ngspice(tmp_path):
                             f"{row.slew * 1e12:.2f} ps against {slew * 1e12:.2f} ps")
     print(f"{len(found)} nodes of medium_01 at 40 ps: worst {worst[0]:.3f} of the 5% or 2 ps bound, {worst[1]}")
     assert worst[0] <= 1
+
+    print("S2P by branches at every node of the same tree and ramp")
+    ramp = 40e-12 * characterise_ramp()
+    branches = wire.s2p_branches(tree, nets.loaded_capacitances(tree, nets.pin_capacitances(nets.SAMPLE_LIBRARY, tree)),
+                                 ramp, nodes=range(1, len(tree.nodes)))
+    worst = (0.0, "")
+    for row in branches:
+        delay, slew = values[tree.nodes.index(row.node)]
+        share = max(abs(row.delay - delay) / spec.arc_bound(delay), abs(row.slew - slew) / spec.arc_bound(slew))
+        if share >= worst[0]:
+            worst = (share, f"{row.node}: delay {row.delay * 1e12:.2f} ps against {delay * 1e12:.2f} ps")
+    print(f"  worst {worst[0]:.3f} of the bound, {worst[1]}")
+    assert len(branches) == len(found) and worst[0] <= 1
 
 
 @pytest.mark.spice
