@@ -72,8 +72,10 @@ def test_calc_times_a_net_of_the_extraction(tmp_path, name, capsys):
     print(printed)
 
     with open(target, newline="") as stream:
-        rows = list(csv.DictReader(stream))
+        every = list(csv.DictReader(stream))
     tree = spef.read_spef(SPEF.read_text(), name)
+    rows = [row for row in every if row["node"] == tree.driver.node]
+    sinks = [row for row in every if row["node"] != tree.driver.node]
 
     print("the kit's Liberty holds no receiver_capacitance, so each kit receiver takes its pin capacitance, named")
     kit_receivers = [receiver for receiver in tree.receivers if not receiver.port and receiver.cell not in cells.ANCHORS]
@@ -83,10 +85,17 @@ def test_calc_times_a_net_of_the_extraction(tmp_path, name, capsys):
     assert [row["edge"] for row in rows] == ["rise", "fall"]
     for row in rows:
         assert row["node"] == tree.driver.node
-        assert all(row[column] for column in calculate.COLUMNS if column != "flags")
+        assert all(row[column] for column in ("node", "edge", *calculate.DRIVER_COLUMNS))
         assert float(row["driver_delay_ps"]) > 0 and float(row["driver_slew_ps"]) > 0
         assert calculate.COUPLING in row["flags"]
         assert (f"driver {driver} in place of" in row["flags"]) is replaced
+
+    print("every receiver has a sink row of each edge, with its wire delay, arrival and slew")
+    assert sorted((row["node"], row["edge"]) for row in sinks) == \
+        sorted((receiver.node, edge) for receiver in tree.receivers for edge in ("rise", "fall"))
+    for row in sinks:
+        assert all(row[column] for column in calculate.SINK_COLUMNS), row
+        assert float(row["arrival_ps"]) > 0 and float(row["slew_ps"]) > 0
 
 
 def test_receivers_take_the_kit_pin_capacitance():
