@@ -481,9 +481,14 @@ def load_network(tree, sinks, reduce=True):
         raise CalculateError(str(error)) from None
 
 
-def first_load(tree, sinks, edge, slews, part=first_capacitance):
-    """Node capacitances with every sink at its first receiver capacitance of the edge (a port at its *L load), or
-    at the part given."""
+def first_load(tree, sinks, edge, slews):
+    """Node capacitances with every sink at its first receiver capacitance of the edge (a port at its *L load)."""
+    return receiver_load(tree, sinks, edge, slews, first_capacitance)
+
+
+def receiver_load(tree, sinks, edge, slews, part):
+    """Node capacitances with every sink at part(sink, edge, slew), its first or second receiver capacitance (a port at
+    its *L load)."""
     loaded = list(tree.capacitances)
     for receiver in tree.receivers:
         if receiver.port:
@@ -567,7 +572,7 @@ def calculate(liberty_path, spef, driver_cell, slew, tables=None, net=None, rece
     kinds = {sink.pin.node: sink.kind for sink in sinks}
     for input_edge, found in sorted(zip(drive.EDGES, passes), key=lambda pair: drive.EDGES.index(pair[1].edge)):
         edge_slews = {node: values[found.edge] for node, values in slews.items()}
-        loads = [first_load(tree, sinks, found.edge, edge_slews, part) for part in (first_capacitance, second_capacitance)]
+        loads = [receiver_load(tree, sinks, found.edge, edge_slews, part) for part in (first_capacitance, second_capacitance)]
         kept = {sink.pin.node: (delay, sink_slew) for sink, delay, sink_slew in zip(modelled, found.sink_delays, found.sink_slews)}
         sink_rows += sink_edge(tree, loads, found, input_edge, library, kinds, kept)
     return Result(tree.name, driver_cell, library.corner, slew, reduced, tuple(rows), tuple(sinks), load,
@@ -591,15 +596,14 @@ def sink_edge(tree, loads, found, input_edge, library, kinds=None, kept=None):
     shares = [(mark * library.vdd - start) / (end - start) for mark in (marks.slew_lower, marks.slew_upper)]
     levels = [(marks.output * library.vdd - start) / (end - start), min(shares), max(shares)]
     timed = []
-    for capacitances in loads:
-        try:
+    try:
+        pin, = wire.sink_times(found.pin_times, found.pin_volts, start, end, {tree.driver.node: wire.Transfer(1.0)}, levels)
+        for capacitances in loads:
             transfers = wire.transfers(tree, capacitances, nodes)
             timed.append(wire.sink_times(found.pin_times, found.pin_volts, start, end,
                                          {tree.nodes[node]: transfers[node] for node in nodes}, levels))
-            pin, = wire.sink_times(found.pin_times, found.pin_volts, start, end, {tree.driver.node: wire.Transfer(1.0)},
-                                   levels)
-        except wire.WireError as error:
-            raise CalculateError(f"{tree.name} {found.edge}: {error}") from None
+    except wire.WireError as error:
+        raise CalculateError(f"{tree.name} {found.edge}: {error}") from None
     rows = []
     for node, first, second in zip(nodes, *timed):
         flags = (*dict.fromkeys(first.flags + second.flags),
