@@ -311,6 +311,8 @@ def s2p_poles(admittance):
     y1, y2, y3, y4 = (float(value) for value in moments.moment_array(admittance, 4))
     determinant = y2 * y2 - y1 * y3
     if abs(determinant) <= SINGLE_POLE * y2 * y2:
+        if not y1 / y2 < 0:
+            raise WireError(f"the S2P pole of y1 {y1:.4g} and y2 {y2:.4g} is not negative")
         return (y1 / y2,)
     b1 = (y1 * y4 - y2 * y3) / determinant
     b2 = (y3 * y3 - y2 * y4) / determinant

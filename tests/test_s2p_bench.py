@@ -1,5 +1,6 @@
 """S2P far-end bench"""
 
+import io
 import math
 import re
 import shutil
@@ -113,12 +114,21 @@ def test_values_read_back_from_a_finished_run_carry_text_keys():
         [(case.reference_delay, case.reference_slew) for case in fresh]
 
 
-def test_a_flagged_sink_fails_by_net_and_sink(monkeypatch):
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_flagged_sink_leaves_the_figure_without_a_value(monkeypatch, order):
     flagged = wire.S2P("r1:A", 8.5e-12, math.nan, math.nan, math.nan, (wire.NOT_MONOTONIC,))
-    monkeypatch.setattr(wire, "s2p_branches", lambda tree, capacitances, ramp: [flagged])
+    valued = wire.S2P("r2:A", 11.5e-12, 12e-12, 41e-12, 0.0)
+    rows = [[flagged, valued][at] for at in order]
+    monkeypatch.setattr(wire, "s2p_branches", lambda tree, capacitances, ramp: rows)
     print("S2P by branches flags r1:A as not monotonic, so the sink has no value to compare")
-    with pytest.raises(BenchError, match=re.escape("fork r1:A at 40 ps: no S2P value (not monotonic)")):
-        s2p_far_end.cases_of(fork(), {RECEIVER: 5e-15}, SLEW, RAMP, {1: (0.0, 0.0), 2: (0.0, 0.0), 3: (0.0, 0.0)})
+    cases = s2p_far_end.cases_of(fork(), {RECEIVER: 5e-15}, SLEW, RAMP, {1: (0.0, 0.0), 2: (9e-12, 40e-12),
+                                                                           3: (11.5e-12, 41e-12)})
+    found = s2p_far_end.worst(cases, s2p_far_end.SinkCase.share)
+    print(f"worst {found.sink} {found.flags}, share {found.share()}")
+    assert found.sink == "r1:A" and found.flags == (wire.NOT_MONOTONIC,) and math.isnan(found.share())
+    stream = io.StringIO()
+    s2p_far_end.report(cases, stream)
+    assert "fork r1:A 40 ps: no S2P value (not monotonic)" in stream.getvalue()
 
 
 def test_plan_takes_one_ramp_deck_a_net_and_slew():

@@ -414,3 +414,12 @@ def test_refined_points_lie_on_the_parabola_of_the_pieces():
     assert found_levels == pytest.approx(curve(found_times), rel=1e-12, abs=0)
     print("two points stay as they are")
     assert wire.refined(times[:2], curve(times[:2]))[0].tolist() == times[:2].tolist()
+
+
+def test_a_single_pole_that_is_not_negative_fails():
+    tree = single_rc(1000.0, 20e-15)
+    y = moments.admittance(tree.parents, tree.resistances, tree.capacitances, order=4)
+    print(f"y1 {y.moments[0]:.4g}, y2 {y.moments[1]:.4g}; with y2's sign changed the one pole turns positive")
+    wrong = moments.Admittance(np.array([y.moments[0], -y.moments[1], *y.moments[2:4]]), False)
+    with pytest.raises(wire.WireError, match="is not negative"):
+        wire.s2p_poles(wrong)

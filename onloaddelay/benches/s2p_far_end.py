@@ -40,6 +40,7 @@ class SinkCase:
     slew_out: float
     reference_delay: float
     reference_slew: float
+    flags: tuple = ()
 
     def share(self):
         """The larger of the delay and slew errors, each as a share of 5% or 2 ps."""
@@ -52,11 +53,12 @@ class SinkCase:
 
 
 def worst(cases, share):
-    """The case of the greatest share."""
+    """The case of the greatest share, or the first sink without an S2P value, whose share is not a number."""
     cases = list(cases)
     if not cases:
         raise BenchError("no sink to take the worst of")
-    return max(cases, key=share)
+    unvalued = [case for case in cases if math.isnan(share(case))]
+    return unvalued[0] if unvalued else max(cases, key=share)
 
 
 def plan(trees, capacitances, ramps):
@@ -68,18 +70,17 @@ def plan(trees, capacitances, ramps):
 
 
 def cases_of(tree, capacitances, slew, ramp, values):
-    """The SinkCase of every sink of the tree; a sink without an S2P value fails by name. values holds
-    {node index: (delay, slew)}, its keys written as text where a finished run's values were read back."""
+    """The SinkCase of every sink of the tree; a sink without an S2P value keeps its flags, and its share is not a
+    number. values holds {node index: (delay, slew)}, its keys written as text where a finished run's values were
+    read back."""
     values = {int(key): value for key, value in values.items()}
     found = []
     for row in wire.s2p_branches(tree, nets.loaded_capacitances(tree, capacitances), ramp):
-        if row.flags:
-            raise BenchError(f"{tree.name} {row.node} at {slew * 1e12:g} ps: no S2P value ({', '.join(row.flags)})")
         at = tree.nodes.index(row.node)
         if at not in values:
             raise BenchError(f"{tree.name} {row.node}: the ramp run holds no time of the sink")
         delay, slew_out = values[at]
-        found.append(SinkCase(tree.name, row.node, slew, row.delay, row.slew, delay, slew_out))
+        found.append(SinkCase(tree.name, row.node, slew, row.delay, row.slew, delay, slew_out, tuple(row.flags)))
     return found
 
 
@@ -108,6 +109,10 @@ def run(folder=nets.FOLDER, library=nets.SAMPLE_LIBRARY, runs=RUNS, workers=1, s
 def report(cases, stream=None):
     stream = stream or sys.stdout
     for case in cases:
+        if case.flags:
+            print(f"{case.net} {case.sink} {case.slew * 1e12:g} ps: no S2P value ({', '.join(case.flags)}), against "
+                  f"{case.reference_delay * 1e12:.2f} ps and {case.reference_slew * 1e12:.2f} ps in ngspice", file=stream)
+            continue
         print(f"{case.net} {case.sink} {case.slew * 1e12:g} ps: delay {case.delay * 1e12:.2f} ps against "
               f"{case.reference_delay * 1e12:.2f} ps, slew {case.slew_out * 1e12:.2f} ps against "
               f"{case.reference_slew * 1e12:.2f} ps, share {case.share():.3f}, wire model share "
@@ -132,7 +137,12 @@ def main(argv=None, environment=None):
         print(f"{STUDY}: {error}", file=sys.stderr, flush=True)
         return FAILED
 
+    # a sink without an S2P value leaves the figures without one, which fails their rows
     report(cases)
+    unvalued = [case for case in cases if case.flags]
+    if unvalued:
+        print(f"{len(unvalued)} of {len(cases)} sinks and slews have no S2P value, the first {unvalued[0].net} "
+              f"{unvalued[0].sink}", file=sys.stderr, flush=True)
     far, model = worst(cases, SinkCase.share), worst(cases, SinkCase.wire_share)
     print(f"{len(cases)} sinks and slews in {time.monotonic() - started:.1f} s; worst {far.net} {far.sink} at "
           f"{far.slew * 1e12:g} ps; worst against the wire model's part {model.net} {model.sink} at "
