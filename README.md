@@ -343,9 +343,26 @@ Every sink of the verification nets against the transistor driver and the receiv
 | ff_025C_1v60 | 0.072 | 0.129 | 0.060 | 0.104 | 0.290 | 1.251 |
 | ff_125C_1v60 | 0.092 | 0.117 | 0.059 | 0.075 | 0.279 | 1.142 |
 
-S2P by branches at every sink under an ideal ramp at the driver pin, from `python -m onloaddelay.benches.s2p_far_end` (commit 2e8ab7e with the read-back fix of the next commit): `s2p_far_end_share` 0.5353, worst at long_05 r2 at 40 ps (56.77 ps against 58.33 ps in ngspice, slew 147.16 ps against 147.20 ps), and `wire_model_share` 1.0705 at the same sink. The undershoot test of the notes' form (`pytest -m spice tests/test_wire.py`): long_04's far end at 40 ps dips to -0.077 of the swing, with no flag, and its wire delay is 470.97 ps against 481.05 ps.
+S2P by branches at every sink under an ideal ramp at the driver pin, from `python -m onloaddelay.benches.s2p_far_end` (commit c8a8e01): `s2p_far_end_share` 0.5353, worst at long_05 r2 at 40 ps (56.77 ps against 58.33 ps in ngspice, slew 147.16 ps against 147.20 ps), and `wire_model_share` 1.0705 at the same sink. The undershoot test of the notes' form (`pytest -m spice tests/test_wire.py`): long_04's far end at 40 ps dips to -0.077 of the swing, with no flag, and its wire delay is 470.97 ps against 481.05 ps.
 
-The time of S2P by branches at every sink of each net (`s2p ms`, a capacitor at each sink, under a 66.7 ps ramp) and of a whole `calc` of both edges with its sink rows, from the net table of `make bench` (`bench.net_table` at tt_025C_1v80 on two otherwise idle cores, while CI ran on two others, code of the next commit after 2e8ab7e): long_01 3.3 and 41.1 ms, long_02 3.8 and 44.0, long_03 5.1 and 56.1, long_04 5.5 and 34.1, long_05 13.5 and 115.6, long_06 13.2 and 172.8, long_07 9.2 and 94.6, medium_01 4.1 and 49.5, medium_02 10.2 and 84.7, medium_03 16.7 and 84.5, short_01 1.2 and 26.5, short_02 3.0 and 34.5. The calculator's speed-up over ngspice fell with the sink rows from a median of 30.8 (commit 1529aa0) to 18.4, worst 12.9, against targets of 20 and 10; the median is on the pending list.
+The time of S2P by branches at every sink of each net (`s2p ms`, a capacitor at each sink, under a 66.7 ps ramp) and of a whole `calc` of both edges with its sink rows (`calc ms`), from the net table of `make bench` (`bench.net_table` at tt_025C_1v80 on two cores with nothing else running, commit c8a8e01):
+
+| net | sinks | s2p ms | calc ms | speed-up over ngspice |
+|---|---|---|---|---|
+| long_01 | 1 | 3.03 | 43.3 | 18.7 |
+| long_02 | 1 | 3.60 | 45.0 | 27.5 |
+| long_03 | 1 | 4.89 | 57.5 | 27.6 |
+| long_04 | 1 | 8.33 | 59.9 | 52.7 |
+| long_05 | 5 | 13.21 | 103.6 | 20.5 |
+| long_06 | 7 | 11.73 | 110.8 | 28.1 |
+| long_07 | 4 | 11.17 | 93.3 | 26.4 |
+| medium_01 | 2 | 3.73 | 41.1 | 16.4 |
+| medium_02 | 5 | 8.87 | 70.6 | 14.1 |
+| medium_03 | 8 | 21.79 | 51.3 | 20.7 |
+| short_01 | 1 | 1.37 | 27.5 | 18.6 |
+| short_02 | 2 | 1.86 | 21.3 | 29.1 |
+
+The median speed-up is 23.6 and the worst 14.1, against targets of 20 and 10 (30.8 and 23.0 before the sink rows, commit 1529aa0). The same table run while CI or a signoff run shared the machine gave medians of 18.4 and 19.3, so judge the speed-up only on a quiet machine.
 
 The reductions against the full tree, from `python -m onloaddelay.playback --corner tt_025C_1v80 --report reports/reduction_playback.md` at commit 2c05eec (96 cases: two drivers, twelve nets, 40 and 250 ps inputs, both edges). The three-section ladder uses at most 0.50 of its share, on inv_lvt_4 into the 4 mm met1 line.
 
