@@ -34,7 +34,7 @@ The calculator's inner loops (the stepper of driver, net and receivers, the tree
     make run     # creates .venv, characterises the five cells at tt_025C_1v80, writes their Liberty and prints their delays
     make test    # installs, runs pytest, builds the five cells at all corners, maps a design onto each library and runs signoff
 
-`make run` also times the example nets of `tests/cases/nets/` with the calculator and prints their driver-pin table, whose columns carry the names of the CSV of `onloaddelay calc` (section Calculator), with the net, its driver and the calculator's time in milliseconds (`calc_ms`) added. After the install it took 36 s on eight cores from an empty build folder (`onloaddelay --build DIR run`, commit f7d8f80). `make test` took 47 minutes on two cores, including the install (section Budget).
+`make run` also times the example nets of `tests/cases/nets/` with the calculator and prints their driver-pin table, whose columns carry the names of the CSV of `onloaddelay calc` (section Calculator), with the net, its driver and the calculator's time in milliseconds (`calc_ms`) added, and under each net a line for each sink and edge with its Elmore and S2P wire delay, arrival and slew. After the install it took 36 s on eight cores from an empty build folder (`onloaddelay --build DIR run`, commit f7d8f80). `make test` took 47 minutes on two cores, including the install (section Budget).
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand on the pending list, a clean run ends with SIGNOFF OPEN.
 
@@ -51,7 +51,7 @@ The `onloaddelay` command takes these subcommands:
 | `onloaddelay playback` | drives the full tree and its reductions with each CI driver in ngspice (`--report FILE` writes the report) |
 | `onloaddelay thevenin` | plays the Thevenin source of every arc and edge into a capacitor between the grid indices in ngspice (`--corner`, `--report FILE`), or with `--net` the source fitted at each verification net's Ceff into the full tree beside the transistor driver |
 | `onloaddelay calc --lib LIB --spef SPEF --driver CELL --slew 40ps [--net NAME] [--receiver-lib LIB] [--csv FILE]` | the driver pin's delay and slew for a rising and a falling input (section Calculator) |
-| `make bench` | times the NLDM deck of each cell, one run at a time, and the reduction of each verification net against its ngspice run |
+| `make bench` | times the NLDM deck of each cell, one run at a time, and the reduction, the S2P wire delay at every sink and the whole calculation of each verification net against its ngspice run |
 
 `--cells` takes a comma-separated list or `sample`, and `--corners` a list or `all`. `--workers N` sets how many ngspice runs go at a time, 1 or more. Each run is one ngspice process on one thread, and the default is the number of cores the process may use. `--build DIR`, given before the subcommand, puts the run folders, tables and libraries under `DIR` instead of `build/`.
 
