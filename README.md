@@ -472,7 +472,7 @@ The CI machine may have two cores, and CI must end within 60 minutes. The table 
 | per-point sigma | 50 Monte Carlo runs of long_04 with the transistor driver and its gates, 3.6 s each | 1.5 min | planned |
 | path benches | 2 paths x 18 corners x 1 s | 0.5 min | planned |
 
-At commit 35563b8, with the S2P far-end bench, the sink rows and the m2 fault, the same two-core run took 3442 s (57.4 minutes): install 77 s, pytest 295 s, characterise 1597 s, mapping 150 s and signoff 1323 s, of which the faults check took 348 s. Signoff grew by 514 s, most of it the far-end bench's 24 ngspice decks run at every corner, twice; its rows now run at tt_025C_1v80 alone. The measured steps took 2837 s (47.3 minutes), against 3009 s to 3497 s for the same steps before this release's faster calculator and one-net fault row. The driver-pin benches now spend 0.9 s a corner in the calculator instead of 8.6 to 10 s, and signoff's faults check takes 107 s instead of 352 to 419 s, so the signoff step fell from 1171 to 1334 s to 850 s. With the planned steps (about 7 minutes) CI would take about 54 minutes. That is within the 60 minutes CI allows, but over the 45 minutes that leave the plan's 25% margin, so row B1 stays on the pending list. The characterisation step (1498 s) is now the largest, and the kit anchors, sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__clkinv_4, take 37% of its NLDM time (`make bench`, 33.5 s of 90.6 s a corner) although the kit's tables compare them at two corners only.
+At commit 35563b8, with the S2P far-end bench, the sink rows and the m2 fault, the same two-core run took 3442 s (57.4 minutes): install 77 s, pytest 295 s, characterise 1597 s, mapping 150 s and signoff 1323 s, of which the faults check took 348 s. Signoff grew by 514 s, most of it the far-end bench's 24 ngspice decks run at every corner, twice. With its rows at tt_025C_1v80 alone (commit fd05f11) the run took 3050 s (50.8 minutes): install 81 s, pytest 309 s, characterise 1602 s, mapping 171 s and signoff 887 s, of which the faults check took 193 s. The measured steps took 2837 s (47.3 minutes), against 3009 s to 3497 s for the same steps before this release's faster calculator and one-net fault row. The driver-pin benches now spend 0.9 s a corner in the calculator instead of 8.6 to 10 s, and signoff's faults check takes 107 s instead of 352 to 419 s, so the signoff step fell from 1171 to 1334 s to 850 s. With the planned steps (about 7 minutes) CI would take about 54 minutes. That is within the 60 minutes CI allows, but over the 45 minutes that leave the plan's 25% margin, so row B1 stays on the pending list. The characterisation step (1498 s) is now the largest, and the kit anchors, sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__clkinv_4, take 37% of its NLDM time (`make bench`, 33.5 s of 90.6 s a corner) although the kit's tables compare them at two corners only.
 
 Each fault of the specification is judged on a row that runs only what the fault breaks. The k=1 fault (`no_shielding`) fails `ceff_shielding_share_buf`, the buffer's Ceff delay on long_04 alone, at 12.09 to 17.87 of its bound, while the full benches keep their rows. The m2 sign fault (`m2_sign`) fails `s2p_far_end_share`: under the patch the first sink of long_01 has no S2P value and the far-end bench fails by name. The rise-into-fall fault of LVF a row of one cell at tt_025C_1v80, the corner that LVF covers in CI.
 
